@@ -1,0 +1,90 @@
+Bias block testbench
+
+.option num_threads=1
+
+* Supply and bench current
+vsupply vdd 0 {vdd}
+ibench vdd ibias 10u
+
+vblock vdd vdd_bias 0
+xbias ibias vref i_ramp i_comp i_pfol i_servo vdd_bias 0 bias
+
+* Receiving diodes with ammeters
+vram vdd ramp_top 0
+xdram ramp_dio ramp_dio ramp_top vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+rram ramp_dio i_ramp 1
+
+vcom vdd comp_top 0
+xdcom comp_dio comp_dio comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+rcom comp_dio i_comp 1
+
+vpfo vdd pfol_top 0
+xdpfo pfol_dio pfol_dio pfol_top vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+rpfo pfol_dio i_pfol 1
+
+vser vdd servo_top 0
+xdser servo_dio servo_dio servo_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+rser servo_dio i_servo 1
+
+* Second copy for the sink compliance sweep
+vsupply2 vdd2 0 {vdd}
+ibench2 vdd2 ibias2 10u
+xcheck ibias2 vref2 probe comp2 pfol2 servo2 vdd2 0 bias
+vprobe probe 0 1
+vc2 vdd2 comp2 0
+vp2 vdd2 pfol2 0
+vs2 vdd2 servo2 0
+
+* Gate loads on vref
+cgate vref 0 50f
+
+.control
+save v(vref) v(i_ramp) v(i_comp) v(i_pfol) v(i_servo) i(vram) i(vcom) i(vpfo) i(vser) i(vblock) i(vprobe) v(vdd)
+op
+let vref_v = v(vref)
+let i_ramp_ua = i(vram)*1e6
+let i_comp_ua = i(vcom)*1e6
+let i_pfol_ua = i(vpfo)*1e6
+let i_servo_ua = i(vser)*1e6
+let supply = v(vdd)
+let ramp_pin_v = v(i_ramp)
+let comp_pin_v = v(i_comp)
+
+let idd_ua = i(vblock)*1e6
+let vlow = supply - 0.1
+let vhigh = supply + 0.1
+let total_ua = idd_ua + 10 + i_ramp_ua + i_comp_ua + i_pfol_ua + i_servo_ua
+
+echo "vref_v = $&vref_v"
+echo "i_ramp_ua = $&i_ramp_ua"
+echo "i_comp_ua = $&i_comp_ua"
+echo "i_pfol_ua = $&i_pfol_ua"
+echo "i_servo_ua = $&i_servo_ua"
+echo "ramp_pin_v = $&ramp_pin_v"
+echo "comp_pin_v = $&comp_pin_v"
+echo "idd_ua = $&idd_ua"
+echo "total_ua = $&total_ua"
+
+* Sweep the supply for the vref slope
+set vlow = "$&vlow"
+set vhigh = "$&vhigh"
+set top = "$&supply"
+dc vsupply $vlow $vhigh 0.1
+let vref_slope_mv_per_v = (v(vref)[2] - v(vref)[0]) / 0.2 * 1000
+echo "vref_slope_mv_per_v = $&vref_slope_mv_per_v"
+
+* Sweep one sink from 0.6 V to vdd
+dc vprobe 0.6 $top 0.01
+let isink = -i(vprobe)*1e6
+meas dc sink_06_ua find isink at=0.6
+meas dc sink_top_ua find isink at=$top
+if sink_06_ua > 0 & sink_top_ua > 0
+  let sink_spread_pct = (sink_top_ua - sink_06_ua) / sink_06_ua * 100
+  echo "sink_spread_pct = $&sink_spread_pct"
+else
+  echo "measure failed: sink sweep"
+  quit 1
+end
+.endc
+
+.end

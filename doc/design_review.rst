@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit was designed, by
+working concrete cases through it by hand. A second reading of the plan
+added two more cases (7 and 8). Each case below held for the plan, and the
+table gives the fix taken in this design and the run that covers it.
+A run named as pending is listed in ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pfet follower's |Vgs| moves about three times as far as the
+       nfet follower's over process and twice as far over temperature, so
+       the two level shifts cancel at one corner only. Centred at tt, a
+       0.2 V input at ff_hot puts the slave below what the nfet sink needs,
+       and a 0.75 V input at ss_cold puts it above every ceiling.
+     - high
+     - A quarter-size replica pair at the 0.45 V reference sets the sink
+       current of both nfet followers through a slow servo amplifier, so the
+       shift is zero at mid-range at every corner. The slave window is 0.25
+       to 0.69 V at tt and stays within 0.25 to 0.70 V at ss_cold and
+       ff_hot (schematic, buffer alone).
+     - ``servo`` (phase margin at every corner), ``function`` and ``cal6``
+       at every corner; the crossing runs at 0.2 V ff_hot and 0.75 V
+       ss_cold are pending.
+   * - 2
+     - At the slowest ramp the top of the range is lost at ss_cold: the
+       ramp's 64 counts less the latency end below the top slave level, the
+       pfet comparator pair runs out of range, an nfet slave switch nears
+       threshold and the pfet follower's source loses its headroom.
+     - high
+     - Ramp full scale of 1.1 V nominal, a transmission gate for the slave,
+       a wide weak-inversion comparator pair with a low-Vdsat tail, the
+       window's top held to 0.70 V by the servo, and a pfet follower
+       sized for |Vgs| under 0.72 V at ss_cold.
+     - ``function`` and ``cal6`` at ss_cold; the crossing run at 0.75 V
+       ss_cold is pending.
+   * - 3
+     - The first calibration formula centred the averaged calibration
+       codes and a single test code alike. The average of two codes taken
+       half a clock apart sits 0.25 count below the crossing, and a single
+       code 0.5 count below it, so every reading was 0.25 LSB high and a
+       perfect chain could read 1.0 LSB at 0.2 V.
+     - high
+     - V = 0.3 V + (c + 0.5 − (c̄0.3 + 0.25)) × 0.4 V / (c̄0.7 − c̄0.3),
+       in ``measure/calibration.py``.
+     - pytest cases with known fractional crossing times that catch a
+       0.25 LSB offset; ``cal6``.
+   * - 4
+     - With a 30 ns strobe rising just after a clock edge, hold_request from
+       a third flip-flop arrives after the strobe has fallen, so the master
+       tracks again for a moment and an edge on the probed node in between
+       gives a wrong code.
+     - medium
+     - hold_request is the gated second synchroniser stage, and the
+       minimum strobe is 40 ns.
+     - ``logic``: worst clock phase with a 40 ns strobe and a step on
+       ``in`` after it; 40 ns strobes in ``function``.
+   * - 5
+     - The master's channel charge leaves through the input side. Through
+       50 ohm it bumps the node by about 9 mV, and through the 1 kohm
+       calibration source by about 28 mV, so calibration removes a pedestal
+       that differs from the one a measurement sees.
+     - medium
+     - ``vcal`` is decoupled inside the calibration mux by 2 pF of
+       cap_mim_m3_1.
+     - ``cal6`` converts 0.5 V through both paths and prints
+       ``path_difference_lsb``.
+   * - 6
+     - At a 0.9 V input, 1.62 V and −40 C the mux and master switches have
+       almost no gate drive, and the pfet follower's source would have to
+       sit above vdd.
+     - low
+     - None. The 0.9 V bandwidth row is a stretch row and gates nothing.
+       A bootstrapped master gate is the way to reach it later.
+     - ``track_bw_0v9`` (printed only).
+   * - 7
+     - At ff_hot the servo cuts the nfet follower's sink current to keep
+       the shift at zero. With the follower sized for moderate inversion
+       the sink falls to about 6 uA, and a 0.55 V fall of the probed node
+       just before the strobe takes over 70 ns to slew onto the 1 pF slave,
+       longer than the slave is given. The corner benches used DC levels
+       that settle before the strobe.
+     - high
+     - The nfet follower is wide, so it runs near threshold, where its Vgs
+       falls with temperature and process almost as fast as the pfet's.
+       The servo then holds the sink between 25 uA (ff_hot) and 190 uA
+       (ss_cold), 30 uA at tt, and the slave slews 0.44 V in under 20 ns
+       at every corner. ``cal6`` holds ``in`` at the far end of the range
+       until 5 ns before each test strobe.
+     - ``cal6`` at every corner.
+   * - 8
+     - A strobe that stays high past done starts a second conversion of a
+       stale, drooped master sample when the sequencer starts on the
+       synchronised strobe level, so a slow square-wave strobe gives two
+       done pulses per edge.
+     - medium
+     - A conversion starts only on a rising edge of the synchronised
+       strobe. The strobe must be low for two clocks before the next one.
+     - ``logic``: a 2 us square-wave strobe in 6-bit mode gives one done
+       per rising edge.

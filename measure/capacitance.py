@@ -1,0 +1,77 @@
+# Input capacitance
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import cli
+from .table import MeasureError, read_table
+
+DEFAULT_PATTERN = "input_cap_*.txt"
+
+
+def capacitance(frequency, admittance_imaginary):
+    """Capacitance in farads from the admittance at the lowest frequency."""
+    index = int(np.argmin(frequency))
+    lowest = frequency[index]
+    if lowest <= 0:
+        raise MeasureError(f"lowest frequency is {lowest:g} Hz, it must be positive")
+
+    value = admittance_imaginary[index] / (2 * np.pi * lowest)
+
+    # catch a swapped current sign rather than report it as the smallest load
+    if value <= 0:
+        raise MeasureError(
+            f"imaginary admittance {admittance_imaginary[index]:.4g} A/V at {lowest:.4g} Hz "
+            "is not capacitive (check the sign of the input current)"
+        )
+    return value
+
+
+def file_capacitance(path):
+    with cli.reading(path):
+        table = read_table(path, required=("frequency", "yre", "yim"))
+        return capacitance(table["frequency"], table["yim"])
+
+
+def worst_capacitance(paths):
+    """Largest capacitance over the files, and each file's value, in farads."""
+    values = {path: file_capacitance(path) for path in paths}
+    return max(values.values()), values
+
+
+def _figures(argv):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.capacitance",
+        description="Worst input capacitance over a set of .ac admittance files.",
+    )
+    parser.add_argument(
+        "files", nargs="*", metavar="FILE",
+        help=f"admittance files (default: {DEFAULT_PATTERN} in $SIGNOFF_DIR)",
+    )
+    arguments = parser.parse_args(argv)
+
+    # collect the files
+    if arguments.files:
+        paths = [Path(file) for file in arguments.files]
+    else:
+        directory = cli.run_directory()
+        paths = sorted(directory.glob(DEFAULT_PATTERN))
+        if not paths:
+            raise MeasureError(f"no {DEFAULT_PATTERN} in {directory}")
+
+    worst, values = worst_capacitance(paths)
+    for path, value in values.items():
+        cli.progress(f"capacitance: {path}: {value * 1e15:.2f} fF")
+
+    return {"cin_ff": worst * 1e15}
+
+
+def main(argv=None):
+    return cli.run("capacitance", _figures, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,21 @@
+* jelscope master track-and-hold
+
+.subckt master_th sample held strobe hold_request vdd vss
+
+* hold gate: NOR of strobe and hold_request
+XMNA gate strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast pull-down sets the sampling edge into the 20 fF switch gate
+XMNB gate hold_request vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the strobe leg
+XMPA norm strobe vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair reopens the switch within 0.2 ns
+XMPB gate hold_request norm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the upper device
+
+* dummy gate driver
+XMN3 dummy_gate gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter after the NOR turns the dummy on just after the switch opens
+XMP3 dummy_gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
+
+* sampling switch and half-size dummy
+XMSW held gate sample vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.2 kohm at 0.75 V, ss_cold, 1.62 V: other half of the bandwidth budget
+XMDUM held dummy_gate held vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half width takes back the half of the channel charge that goes to the hold node
+
+* hold capacitor
+XCH held vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF: kT/C of 0.26 mV, and with the switches under 150 fF at the input
+.ends master_th
