@@ -1,7 +1,8 @@
 # jelscope build and test
 
 PYTHON ?= python3
-IVERILOG ?= iverilog
+# ivlng runs the vvp of the Icarus installed beside ngspice, so compile with that one
+IVERILOG ?= $(dir $(shell command -v ngspice))iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 

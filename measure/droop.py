@@ -1,6 +1,7 @@
 # Slave hold droop
 
 import sys
+from collections import namedtuple
 
 import numpy as np
 
@@ -11,13 +12,15 @@ from .table import MeasureError, read_table
 DEFAULT_FILE = "droop.txt"
 
 SETTLE_TIME = 20e-9
-COMPARATOR_MARGIN = 5e-9
-MINIMUM_INTERVAL = 50e-9
+CLOSE_MARGIN = 5e-9
+DECISION_MARGIN = 5e-9
 
-# one 8-bit conversion of 256 clocks at 100 MHz
-CONVERSION_TIME = 2560e-9
+# The sequencer holds the slave for all 256 counts of an 8-bit conversion
+# whatever the comparator does, so a shorter interval is no whole conversion.
+MINIMUM_INTERVAL = 2500e-9
 
-FIT_POINTS = 2001
+# flip and decision are None in a window where the comparator never flips
+Hold = namedtuple("Hold", "start stop droop flip decision")
 
 
 def hold_windows(time, slave_track, threshold):
@@ -37,33 +40,45 @@ def hold_windows(time, slave_track, threshold):
     return windows
 
 
-def fit_interval(window, comparator_flips):
-    """Part of a hold window that is clear of the pedestal and the comparator kick."""
+def hold_interval(window):
+    """Part of a hold window that is clear of the pedestal and the close."""
     opened, closed = window
-    inside = comparator_flips[(comparator_flips > opened) & (comparator_flips < closed)]
-    end = inside[0] if inside.size else closed
-    return opened + SETTLE_TIME, end - COMPARATOR_MARGIN
-
-
-def interval_droop(time, slave, start, stop):
-    """Droop over an interval, scaled up to a whole 8-bit conversion."""
+    start, stop = opened + SETTLE_TIME, closed - CLOSE_MARGIN
     if stop - start < MINIMUM_INTERVAL:
         raise MeasureError(
-            f"fit interval {start * 1e9:.1f} to {stop * 1e9:.1f} ns is shorter than "
-            f"{MINIMUM_INTERVAL * 1e9:.0f} ns"
+            f"hold interval {start * 1e9:.1f} to {stop * 1e9:.1f} ns lasts "
+            f"{(stop - start) * 1e9:.1f} ns, shorter than {MINIMUM_INTERVAL * 1e9:.0f} ns, "
+            "so it is not a whole 8-bit conversion"
         )
+    return start, stop
 
-    # Resample on a uniform grid so that the fit weighs time evenly, whatever
-    # the simulator's step.
-    grid = np.linspace(start, stop, FIT_POINTS)
-    level = np.interp(grid, time, slave)
-    slope = np.polyfit(grid - start, level, 1)[0]
 
-    return max(abs(level[-1] - level[0]), abs(slope) * CONVERSION_TIME)
+def largest_excursion(time, slave, start, stop):
+    """Largest |v(t) - v(start)| from start to stop."""
+    # Take the file's own points, not a uniform grid, so that a spike one
+    # point wide is never stepped over.
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, slave)
+    level = np.concatenate([[ends[0]], slave[inside], [ends[1]]])
+    return float(np.max(np.abs(level - ends[0])))
+
+
+def decision_droop(time, slave, start, flip):
+    """Slave level change from start to just before the comparator flip."""
+    # a flip inside the pedestal leaves nothing held before the decision
+    decision = flip - DECISION_MARGIN
+    if decision <= start:
+        cli.progress(
+            f"droop: comparator flips at {flip * 1e9:.1f} ns, before the hold "
+            f"interval starts at {start * 1e9:.1f} ns, so the droop up to it is zero"
+        )
+        return 0.0
+    return float(abs(np.interp(decision, time, slave) - np.interp(start, time, slave)))
 
 
 def droop(time, slave_track, comparator_out, slave):
-    """Worst droop over the hold windows, and each window's (start, stop, droop)."""
+    """Worst droop over the hold windows, worst droop up to a comparator
+    flip (None if no window has one), and each window's Hold."""
     time = np.asarray(time, dtype=float)
     slave_track = np.asarray(slave_track, dtype=float)
     comparator_out = np.asarray(comparator_out, dtype=float)
@@ -76,11 +91,23 @@ def droop(time, slave_track, comparator_out, slave):
         raise MeasureError("no hold window (slave_track never falls and rises again)")
 
     flips = crossings(time, comparator_out, threshold, rising=True)
-    results = []
-    for window in windows:
-        start, stop = fit_interval(window, flips)
-        results.append((start, stop, interval_droop(time, slave, start, stop)))
-    return max(result[2] for result in results), results
+    holds = []
+    for opened, closed in windows:
+        start, stop = hold_interval((opened, closed))
+        value = largest_excursion(time, slave, start, stop)
+
+        # find the first flip inside the window
+        inside = flips[(flips > opened) & (flips < closed)]
+        if inside.size == 0:
+            holds.append(Hold(start, stop, value, None, None))
+            continue
+        flip = float(inside[0])
+        holds.append(Hold(start, stop, value, flip, decision_droop(time, slave, start, flip)))
+
+    worst = max(hold.droop for hold in holds)
+    decisions = [hold.decision for hold in holds if hold.flip is not None]
+    worst_decision = max(decisions) if decisions else None
+    return worst, worst_decision, holds
 
 
 def _figures(argv):
@@ -94,15 +121,28 @@ def _figures(argv):
         table = read_table(
             path, required=("time", "slave_track", "comparator_out", "slave"), min_rows=2
         )
-        worst, results = droop(
+        worst, worst_decision, holds = droop(
             table["time"], table["slave_track"], table["comparator_out"], table["slave"]
         )
 
-    for start, stop, value in results:
-        cli.progress(
-            f"droop: {start * 1e9:.1f} to {stop * 1e9:.1f} ns: {value * 1e3:.3f} mV"
+    # report each window
+    for hold in holds:
+        line = (
+            f"droop: hold {hold.start * 1e9:.1f} to {hold.stop * 1e9:.1f} ns: "
+            f"{hold.droop * 1e3:.3f} mV"
         )
-    return {"droop_mv": worst * 1e3}
+        if hold.flip is None:
+            line += ", no comparator flip"
+        else:
+            line += f", {hold.decision * 1e3:.3f} mV at the flip at {hold.flip * 1e9:.1f} ns"
+        cli.progress(line)
+
+    figures = {"droop_mv": worst * 1e3}
+    if worst_decision is None:
+        cli.progress("droop: the comparator flips in no hold window, so droop_at_decision_mv is not given")
+    else:
+        figures["droop_at_decision_mv"] = worst_decision * 1e3
+    return figures
 
 
 def main(argv=None):

@@ -39,7 +39,7 @@ Asequencer [clk_d rst_n_d strobe_d mode8_d ramp_half_d comparator_d]
 + sequencer
 Aoutputs [hold_d slave_track_d ramp_reset_d done_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + [hold_request slave_track ramp_reset done code7 code6 code5 code4 code3 code2 code1 code0] pin_out
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer_cosim"]
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer_cosim"] delay=50p
 .model pin_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 .model pin_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
 Cw_hold_request hold_request vss 5f $ 50 um, sequencer to the master gate

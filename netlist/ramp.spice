@@ -24,16 +24,20 @@ XMLC1 ramp i_ref lc1 vdd sky130_fd_pr__pfet_01v8_lvt w=32.0 l=2.0 ad=9.28 as=9.2
 
 * Legs 2 to 4, on in 6-bit mode
 * The enable switch sits between unit and cascode and is plain vt, because an lvt leg left
-* with its gate at vdd still leaks about 1 % of its current at ff_hot.
+* with its gate at vdd still leaks about 1 % of its current at ff_hot. The cascode source of
+* an idle leg is pulled to vss, or it bleeds a few nA into the ramp for microseconds.
 XML2 ls2 ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference unit
 XMLS2 lc2 mode8_buf ls2 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops under 5 mV when on
 XMLC2 ramp i_ref lc2 vdd sky130_fd_pr__pfet_01v8_lvt w=32.0 l=2.0 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ copy of the reference cascode
+XMLD2 lc2 mode8_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only drains the cascode source
 XML3 ls3 ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference unit
 XMLS3 lc3 mode8_buf ls3 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops under 5 mV when on
 XMLC3 ramp i_ref lc3 vdd sky130_fd_pr__pfet_01v8_lvt w=32.0 l=2.0 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ copy of the reference cascode
+XMLD3 lc3 mode8_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only drains the cascode source
 XML4 ls4 ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference unit
 XMLS4 lc4 mode8_buf ls4 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops under 5 mV when on
 XMLC4 ramp i_ref lc4 vdd sky130_fd_pr__pfet_01v8_lvt w=32.0 l=2.0 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ copy of the reference cascode
+XMLD4 lc4 mode8_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only drains the cascode source
 
 * Mode drivers
 XMI1N mode8_n mode8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
@@ -46,9 +50,12 @@ XMI3N reset_n ramp_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 XMI3P reset_n ramp_reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a centred trip
 XMI4N reset_gate reset_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the switch gate within 0.2 ns
 XMI4P reset_gate reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gate within 0.2 ns
+XMI5N dummy_gate reset_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMI5P dummy_gate reset_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a centred trip
 
 * Ramp capacitor and reset switch
 XCR ramp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF sets 1.75 V/us from 3.5 uA
 XMS ramp reset_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 200 ohm at ss_cold, so 3.5 uA holds the ramp below 1 mV
+XMSD ramp dummy_gate ramp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the switch takes back its channel charge
 
 .ends ramp

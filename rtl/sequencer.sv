@@ -60,7 +60,7 @@ module sequencer (
         end
     end
 
-    // Re-arm once the strobe has been seen low
+    // Arm once the strobe has been seen low since the last conversion
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             armed <= 1'b0;
@@ -70,11 +70,11 @@ module sequencer (
             armed <= 1'b1;
     end
 
-    // hold_request is the gated second synchroniser stage, so it rises on the
-    // same edge as strobe_sync. A third stage would come up to 30 ns after
-    // the strobe edge, and a 40 ns strobe must still be high when it arrives.
-    // Only hold_request and strobe_sync sample strobe_meta, and the state
-    // machine follows hold_request.
+    // hold_request is the gated second synchroniser stage, so it rises with
+    // strobe_sync at most 20 ns after the strobe edge. The master holds on
+    // strobe OR hold_request, and a 40 ns strobe must overlap hold_request
+    // with margin for its driver. Only hold_request and strobe_sync sample
+    // strobe_meta, and the state machine follows hold_request.
     assign start = (state == IDLE) && !hold_request && armed
                    && strobe_meta && !strobe_sync;
 

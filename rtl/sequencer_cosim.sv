@@ -1,16 +1,13 @@
 // Sequencer wrapper for d_cosim
-//
-// ivlng maps the nodes of a d_cosim instance onto each vector MSB first, so
-// the first input node drives dig_in[5] (clk) and the first output node is
-// dig_out[11] (hold_request). The instance lists its nodes in this order:
-//
-//   [clk rst_n strobe mode8 ramp_half comparator_out]
-//   [hold_request slave_track ramp_reset done code7 code6 ... code0]
-//
-// The timescale sets the tick that ngspice time is rounded to.
 
+// ngspice time is rounded to this tick
 `timescale 1ps/1ps
 
+// ivlng maps the nodes of a d_cosim instance onto each vector MSB first, so
+// the first input node drives dig_in[5] (clk) and the first output node is
+// dig_out[11] (hold_request). An instance lists its nodes in this order:
+//   [clk rst_n strobe mode8 ramp_half comparator_out]
+//   [hold_request slave_track ramp_reset done code7 code6 ... code0]
 module sequencer_cosim (
     input  wire [5:0]  dig_in,
     output wire [11:0] dig_out

@@ -32,7 +32,7 @@ module channel_standin #(
         comparator_out = 1'b0;
     end
 
-    // Track the input until either hold request arrives
+    // Track the input unless strobe or hold_request is high
     always @(input_level or master_hold)
         if (!master_hold)
             master_level = input_level;

@@ -105,6 +105,7 @@ module sequencer_tb;
     real    done_rise_time   = 0.0;
     integer done_pulses      = 0;
     integer hold_pulses      = 0;
+    integer ramp_releases    = 0;
     logic   running          = 1'b0;
     logic   overlap_expected = 1'b1;
     logic   unknown_seen     = 1'b0;
@@ -114,13 +115,12 @@ module sequencer_tb;
     always @(negedge hold_request) hold_fall_time   = $realtime;
     always @(negedge slave_track)  slave_fall_time  = $realtime;
     always @(posedge slave_track)  slave_rise_time  = $realtime;
-    integer ramp_releases    = 0;
+    always @(posedge ramp_reset)   ramp_rise_time   = $realtime;
 
     always @(negedge ramp_reset) begin
         ramp_fall_time = $realtime;
         ramp_releases  = ramp_releases + 1;
     end
-    always @(posedge ramp_reset)   ramp_rise_time   = $realtime;
 
     // Raise hold_request on the second clock edge after the strobe
     always @(posedge hold_request) begin
@@ -163,22 +163,31 @@ module sequencer_tb;
     end
 
     // Wait for the next done pulse, within a bound
+    // Poll just after each clock edge, so that code has settled with done.
     task automatic wait_done(input integer pulses_before, output logic seen);
-        fork
-            wait (done_pulses > pulses_before);
-            repeat (TIMEOUT_CLOCKS) @(posedge clk);
-        join_any
-        disable fork;
-
-        // Let code settle in the same time step as done
-        #(0.001);
+        integer clocks;
+        clocks = 0;
+        while (done_pulses == pulses_before && clocks < TIMEOUT_CLOCKS) begin
+            @(posedge clk);
+            #(0.001);
+            clocks = clocks + 1;
+        end
         seen = (done_pulses > pulses_before);
     endtask
+
+    // Drop the strobe after its width
+    real  strobe_width = 40.0;
+    event strobe_raised;
+
+    always @(strobe_raised) begin
+        #(strobe_width);
+        strobe = 1'b0;
+    end
 
     // Run one conversion and check its sequence
     //   phase: ns from a rising clock edge to the strobe edge
     task automatic convert(input real level, input logic eight_bit, input logic half,
-                           input real strobe_width, input real phase,
+                           input real width, input real phase,
                            output integer result);
         integer pulses_before;
         integer releases_before;
@@ -193,18 +202,15 @@ module sequencer_tb;
 
         @(posedge clk);
         #(phase);
-        pulses_before = done_pulses;
+        pulses_before   = done_pulses;
         releases_before = ramp_releases;
-        strobe = 1'b1;
-        fork
-            #(strobe_width) strobe = 1'b0;
-        join_none
+        strobe_width    = width;
+        strobe          = 1'b1;
+        -> strobe_raised;
 
         wait_done(pulses_before, seen);
         check(seen, $sformatf("no done for %0.3f V", level));
         result = code;
-        if (!seen)
-            return;
 
         // Check the steps against the conversion table
         release_delay = half ? 1.5 * CLOCK_PERIOD : CLOCK_PERIOD;
@@ -238,7 +244,15 @@ module sequencer_tb;
                         result, level, eight_bit ? "8-bit" : "6-bit", expected));
     endtask
 
-    real    levels [3] = '{0.2, 0.475, 0.75};
+    // Cover the ends and the middle of the input range
+    function automatic real range_level(input integer index);
+        case (index)
+            0:       return 0.2;
+            1:       return 0.475;
+            default: return 0.75;
+        endcase
+    endfunction
+
     integer result;
     integer result_half;
     real    first_done_time;
@@ -254,12 +268,12 @@ module sequencer_tb;
         running = 1'b1;
 
         $display("sequencer_tb: codes across the input range");
-        foreach (levels[i]) begin
-            convert(levels[i], 1'b0, 1'b0, 40.0, 5.0, result);
-            check_code(result, levels[i], 1'b0, 1'b0);
+        for (int i = 0; i < 3; i++) begin
+            convert(range_level(i), 1'b0, 1'b0, 40.0, 5.0, result);
+            check_code(result, range_level(i), 1'b0, 1'b0);
             repeat (5) @(posedge clk);
-            convert(levels[i], 1'b1, 1'b0, 40.0, 5.0, result);
-            check_code(result, levels[i], 1'b1, 1'b0);
+            convert(range_level(i), 1'b1, 1'b0, 40.0, 5.0, result);
+            check_code(result, range_level(i), 1'b1, 1'b0);
             repeat (5) @(posedge clk);
         end
 

@@ -8,17 +8,31 @@ from measure.table import MeasureError, write_table
 
 EDGE = 100e-12
 
-# window shapes: (length, comparator flip after opening or None, level, slope)
-FLIPPED = (2700e-9, 1500e-9, 0.52, 1.2e3)
-UNFLIPPED = (3000e-9, None, 0.31, -0.5e3)
-SMALL = (2700e-9, 1500e-9, 0.60, 0.4e3)
+# window shapes: (length, comparator flip after opening or None, level, slope, kick)
+# Windows last 2570 ns like the bench's, so each interval is 2545 ns.
+EARLY = (2570e-9, 300e-9, 0.52, 1.5e3, 0.5e-3)
+LATE = (2570e-9, 2400e-9, 0.31, -1.0e3, -0.5e-3)
+UNFLIPPED = (3000e-9, None, 0.45, -1.2e3, 0.0)
+FLAT = (2570e-9, None, 0.40, 0.0, 0.0)
+
+# EARLY: 1.5 mV/us over 2545 ns plus the kick, and 1.5 mV/us over 275 ns
+EARLY_DROOP = 4.3175e-3
+EARLY_DECISION = 0.4125e-3
+
+# LATE: 1 mV/us down over 2545 ns plus the kick, and 1 mV/us over 2375 ns
+LATE_DROOP = 3.045e-3
+LATE_DECISION = 2.375e-3
+
+# UNFLIPPED: 1.2 mV/us down over 2975 ns
+UNFLIPPED_DROOP = 3.57e-3
 
 
 def schedule(shapes, first=100e-9, gap=400e-9):
-    """Absolute windows (open, close, flip, level, slope) placed one after another."""
+    """Absolute windows (open, close, flip, level, slope, kick) placed one after another."""
     windows, opened = [], first
-    for length, flip, level, slope in shapes:
-        windows.append((opened, opened + length, None if flip is None else opened + flip, level, slope))
+    for length, flip, level, slope, kick in shapes:
+        flip_time = None if flip is None else opened + flip
+        windows.append((opened, opened + length, flip_time, level, slope, kick))
         opened += length + gap
     return windows
 
@@ -36,11 +50,11 @@ def droop_columns(windows, vdd=1.8, end=None, seed=5):
     """Columns of a droop file. slave_track is low in each window,
     comparator_out is high from the flip to the window's close with one
     glitch while tracking, and the held level settles from a 10 mV pedestal
-    to a steady drift, with a 20 mV kick 1 ns after the flip. While
-    tracking, the slave follows a 100 mV sine."""
+    to a steady drift, with the window's kick as a step 1 ns after the flip.
+    While tracking, the slave follows a 100 mV sine."""
     end = windows[-1][1] + 300e-9 if end is None else end
     glitch = (windows[0][1] + 50e-9, windows[0][1] + 60e-9)
-    flips = [(flip, closed) for _, closed, flip, _, _ in windows if flip is not None]
+    flips = [(window[2], window[1]) for window in windows if window[2] is not None]
 
     # sample on an uneven grid that keeps the logic corners
     random = np.random.default_rng(seed)
@@ -55,101 +69,201 @@ def droop_columns(windows, vdd=1.8, end=None, seed=5):
 
     # build the slave level
     slave = 0.45 + 0.05 * np.sin(2 * np.pi * time / 90e-9)
-    for opened, closed, flip, level, slope in windows:
+    for opened, closed, flip, level, slope, kick in windows:
         since = np.clip(time - opened, 0, None)
         held = level + slope * since + 0.010 * np.exp(-since / 1e-9)
         if flip is not None:
-            held += 0.020 * (time >= flip + 1e-9)
+            held += kick * (time >= flip + 1e-9)
         inside = (time >= opened) & (time < closed)
         slave[inside] = held[inside]
 
     return {"time": time, "slave_track": vdd - hold, "comparator_out": comparator_out, "slave": slave}
 
 
-def expected_droop(window):
-    opened, closed, flip, _, slope = window
-    stop = (flip if flip is not None else closed) - 5e-9
-    length = stop - (opened + 20e-9)
-    return max(abs(slope) * length, abs(slope) * 2560e-9)
+def interval(window):
+    return window[0] + 20e-9, window[1] - 5e-9
 
 
-def test_expected_values_cover_both_branches():
-    # a short interval is scaled up to a conversion, a long one is not
-    flipped, unflipped = schedule([FLIPPED, UNFLIPPED])
-    assert expected_droop(flipped) == pytest.approx(1.2e3 * 2560e-9)
-    assert expected_droop(unflipped) == pytest.approx(0.5e3 * 2975e-9)
-
-
-@pytest.mark.parametrize("shapes", [(FLIPPED, UNFLIPPED), (UNFLIPPED, FLIPPED)])
+@pytest.mark.parametrize("shapes", [(EARLY, LATE), (LATE, EARLY)])
 def test_worst_window_in_both_orders(shapes):
+    # the worst droop and the worst droop at the flip come from different windows
     windows = schedule(shapes)
-    worst, results = droop.droop(**droop_columns(windows))
+    worst, worst_decision, holds = droop.droop(**droop_columns(windows))
+    expected = {EARLY: (EARLY_DROOP, EARLY_DECISION), LATE: (LATE_DROOP, LATE_DECISION)}
 
-    assert len(results) == 2
-    for window, (start, stop, value) in zip(windows, results):
-        assert start == pytest.approx(window[0] + 20e-9, abs=1e-12)
-        assert value == pytest.approx(expected_droop(window), rel=1e-3)
-    assert worst == pytest.approx(1.2e3 * 2560e-9, rel=1e-3)
+    assert len(holds) == 2
+    for shape, window, hold in zip(shapes, windows, holds):
+        print(f"{hold.start * 1e9:.1f} to {hold.stop * 1e9:.1f} ns: {hold.droop * 1e3:.4f} mV")
+        assert hold.start == pytest.approx(interval(window)[0], abs=1e-12)
+        assert hold.stop == pytest.approx(interval(window)[1], abs=1e-12)
+        assert hold.flip == pytest.approx(window[2], abs=1e-12)
+        assert hold.droop == pytest.approx(expected[shape][0], rel=1e-3)
+        assert hold.decision == pytest.approx(expected[shape][1], rel=1e-3)
+    assert worst == pytest.approx(EARLY_DROOP, rel=1e-3)
+    assert worst_decision == pytest.approx(LATE_DECISION, rel=1e-3)
 
 
-@pytest.mark.parametrize("shapes", [(FLIPPED, SMALL), (SMALL, FLIPPED)])
-def test_worst_of_similar_windows(shapes):
-    worst, _ = droop.droop(**droop_columns(schedule(shapes)))
-    assert worst == pytest.approx(1.2e3 * 2560e-9, rel=1e-3)
+@pytest.mark.parametrize("shapes", [(UNFLIPPED, LATE), (LATE, UNFLIPPED)])
+def test_worst_of_unequal_lengths(shapes):
+    # the longer window without a flip has the worst droop and no decision
+    worst, worst_decision, holds = droop.droop(**droop_columns(schedule(shapes)))
+    assert [hold.flip is None for hold in holds] == [shape is UNFLIPPED for shape in shapes]
+    assert worst == pytest.approx(UNFLIPPED_DROOP, rel=1e-3)
+    assert worst_decision == pytest.approx(LATE_DECISION, rel=1e-3)
 
 
 @pytest.mark.parametrize("vdd", [1.62, 1.98])
 def test_supply_sets_threshold(vdd):
-    worst, _ = droop.droop(**droop_columns(schedule([FLIPPED]), vdd=vdd))
-    assert worst == pytest.approx(1.2e3 * 2560e-9, rel=1e-3)
+    worst, worst_decision, _ = droop.droop(**droop_columns(schedule([EARLY]), vdd=vdd))
+    assert worst == pytest.approx(EARLY_DROOP, rel=1e-3)
+    assert worst_decision == pytest.approx(EARLY_DECISION, rel=1e-3)
 
 
-def test_step_inside_interval():
-    # a 3 mV step at the middle of a flat interval of length L gives a
-    # least-squares slope of 1.5 * 3 mV / L
-    windows = schedule([(2700e-9, 1500e-9, 0.5, 0.0)])
-    opened, _, flip, _, _ = windows[0]
+@pytest.mark.parametrize("peak", [2.5e-3, -2.5e-3])
+def test_excursion_that_comes_back(peak):
+    # A 2.5 mV bump with a 20 ns flat top and 100 ns slopes, in the middle
+    # of a flat hold, ends where it began, so only its peak counts.
+    windows = schedule([FLAT])
     columns = droop_columns(windows)
-    start, stop = opened + 20e-9, flip - 5e-9
-    columns["slave"][(columns["time"] >= (start + stop) / 2) & (columns["time"] < flip)] += 0.003
-    worst, _ = droop.droop(**columns)
-    assert worst == pytest.approx(1.5 * 0.003 / (stop - start) * 2560e-9, rel=0.01)
+    start, stop = interval(windows[0])
+    middle = (start + stop) / 2
+    corners = [middle - 110e-9, middle - 10e-9, middle + 10e-9, middle + 110e-9]
+    columns["slave"] += np.interp(columns["time"], corners, [0.0, peak, peak, 0.0])
+
+    worst, worst_decision, _ = droop.droop(**columns)
+    assert worst == pytest.approx(2.5e-3, rel=1e-3)
+    assert worst_decision is None
+
+
+def test_spike_one_point_wide():
+    # A 3 mV spike on a single file point in a flat hold. A uniform grid of
+    # 2001 points over the interval would step over it.
+    windows = schedule([FLAT])
+    columns = droop_columns(windows)
+    start, stop = interval(windows[0])
+    spike = np.argmin(np.abs(columns["time"] - (start + stop) / 2))
+    columns["slave"][spike] += 3e-3
+
+    worst, _, _ = droop.droop(**columns)
+    assert worst == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_negative_droop():
+    worst, worst_decision, holds = droop.droop(**droop_columns(schedule([LATE])))
+    assert worst == pytest.approx(LATE_DROOP, rel=1e-3)
+    assert worst_decision == pytest.approx(LATE_DECISION, rel=1e-3)
+    assert holds[0].droop > 0 and holds[0].decision > 0
+
+
+def test_kick_counted_after_decision():
+    # 1 mV/us up with a 2 mV kick at 1000 ns: 2.545 + 2 mV over the
+    # interval, 0.975 mV up to 5 ns before the flip
+    shape = (2570e-9, 1000e-9, 0.5, 1.0e3, 2e-3)
+    worst, worst_decision, _ = droop.droop(**droop_columns(schedule([shape])))
+    assert worst == pytest.approx(4.545e-3, rel=1e-3)
+    assert worst_decision == pytest.approx(0.975e-3, rel=1e-3)
+
+
+def test_kick_against_the_drift():
+    # 1 mV/us up to +0.981 mV, then a -4 mV kick to -3.019 mV, which the
+    # drift brings back to -1.455 mV at the close. The drift between file
+    # points (3 ns at most) sets the tolerance.
+    shape = (2570e-9, 1000e-9, 0.5, 1.0e3, -4e-3)
+    worst, worst_decision, _ = droop.droop(**droop_columns(schedule([shape])))
+    assert worst == pytest.approx(3.019e-3, abs=4e-6)
+    assert worst_decision == pytest.approx(0.975e-3, rel=1e-3)
+
+
+def test_first_flip_decides():
+    # the comparator drops for 10 ns at 1500 ns and rises again
+    windows = schedule([(2570e-9, 1000e-9, 0.5, 1.0e3, 0.0)])
+    columns = droop_columns(windows)
+    opened = windows[0][0]
+    dip = (columns["time"] > opened + 1500e-9) & (columns["time"] < opened + 1510e-9)
+    columns["comparator_out"][dip] = 0.0
+
+    _, worst_decision, holds = droop.droop(**columns)
+    assert holds[0].flip == pytest.approx(opened + 1000e-9, abs=1e-12)
+    assert worst_decision == pytest.approx(0.975e-3, rel=1e-3)
+
+
+def test_flip_inside_pedestal(capsys):
+    # the kick 13 ns after opening is part of the level at the interval's start
+    shape = (2570e-9, 12e-9, 0.5, 1.0e3, 5e-3)
+    worst, worst_decision, _ = droop.droop(**droop_columns(schedule([shape])))
+    assert worst == pytest.approx(2.545e-3, rel=1e-3)
+    assert worst_decision == 0.0
+    assert "before the hold interval starts" in capsys.readouterr().err
+
+
+def test_shortest_whole_conversion():
+    # a 2530 ns window leaves a 2505 ns interval
+    shape = (2530e-9, None, 0.5, 1.0e3, 0.0)
+    worst, _, _ = droop.droop(**droop_columns(schedule([shape])))
+    assert worst == pytest.approx(2.505e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_window_too_short(first):
+    # a 2520 ns window leaves a 2495 ns interval, which fails beside a good window
+    short = (2520e-9, 1000e-9, 0.5, 1.0e3, 0.0)
+    shapes = [short, EARLY] if first else [EARLY, short]
+    with pytest.raises(MeasureError, match="shorter than 2500 ns, so it is not a whole 8-bit"):
+        droop.droop(**droop_columns(schedule(shapes)))
+
+
+def test_command_with_short_window(tmp_path, capsys):
+    path = tmp_path / "droop.txt"
+    write_table(path, droop_columns(schedule([EARLY, (2520e-9, None, 0.5, 1.0e3, 0.0)])))
+    assert droop.main([str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "droop.txt: hold interval" in captured.err
+    assert "not a whole 8-bit conversion" in captured.err
 
 
 def test_no_window():
-    columns = droop_columns(schedule([FLIPPED]))
+    columns = droop_columns(schedule([EARLY]))
     columns["slave_track"][:] = 1.8
     with pytest.raises(MeasureError, match="no hold window"):
         droop.droop(**columns)
 
 
 def test_window_open_at_the_end(capsys):
-    windows = schedule([FLIPPED, UNFLIPPED])
-    worst, results = droop.droop(**droop_columns(windows, end=windows[1][0] + 500e-9))
-    assert len(results) == 1
-    assert worst == pytest.approx(1.2e3 * 2560e-9, rel=1e-3)
+    windows = schedule([EARLY, LATE])
+    worst, worst_decision, holds = droop.droop(**droop_columns(windows, end=windows[1][0] + 500e-9))
+    assert len(holds) == 1
+    assert worst == pytest.approx(EARLY_DROOP, rel=1e-3)
+    assert worst_decision == pytest.approx(EARLY_DECISION, rel=1e-3)
     assert "does not close" in capsys.readouterr().err
 
 
-def test_short_interval():
-    columns = droop_columns(schedule([(2700e-9, 70e-9, 0.5, 1e3)]))
-    with pytest.raises(MeasureError, match="shorter than 50 ns"):
-        droop.droop(**columns)
-
-
 def test_command(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path / "droop.txt", droop_columns(schedule([UNFLIPPED, FLIPPED])))
+    write_table(tmp_path / "droop.txt", droop_columns(schedule([LATE, EARLY])))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert droop.main([]) == 0
     captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.strip().splitlines())
+    assert list(figures) == ["droop_mv", "droop_at_decision_mv"]
+    assert float(figures["droop_mv"]) == pytest.approx(4.3175, rel=1e-3)
+    assert float(figures["droop_at_decision_mv"]) == pytest.approx(2.375, rel=1e-3)
+    assert captured.err.count("droop: hold ") == 2
+
+
+def test_command_without_flip(tmp_path, capsys):
+    path = tmp_path / "droop.txt"
+    write_table(path, droop_columns(schedule([UNFLIPPED])))
+    assert droop.main([str(path)]) == 0
+    captured = capsys.readouterr()
     name, value = captured.out.strip().split(" = ")
     assert name == "droop_mv"
-    assert float(value) == pytest.approx(3.072, rel=1e-3)
-    assert captured.err.count(" mV") == 2
+    assert float(value) == pytest.approx(3.57, rel=1e-3)
+    assert "no comparator flip" in captured.err
+    assert "droop_at_decision_mv is not given" in captured.err
 
 
 def test_command_with_missing_column(tmp_path, capsys):
-    columns = droop_columns(schedule([FLIPPED]))
+    columns = droop_columns(schedule([EARLY]))
     del columns["comparator_out"]
     path = tmp_path / "droop.txt"
     write_table(path, columns)

@@ -9,22 +9,19 @@ ibench vdd ibias 10u
 vblock vdd vdd_bias 0
 xbias ibias vref i_ramp i_comp i_pfol i_servo vdd_bias 0 bias
 
-* Receiving diodes with ammeters
+* Receiving diodes with ammeters, sized as in the ramp, comparator and buffer
 vram vdd ramp_top 0
-xdram ramp_dio ramp_dio ramp_top vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-rram ramp_dio i_ramp 1
+xdram ramp_dio ramp_dio ramp_top vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrram ramp_dio i_ramp 0 sky130_fd_pr__res_high_po w=0.35 l=55.7
 
 vcom vdd comp_top 0
-xdcom comp_dio comp_dio comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-rcom comp_dio i_comp 1
+xdcom i_comp i_comp comp_top vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 vpfo vdd pfol_top 0
-xdpfo pfol_dio pfol_dio pfol_top vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-rpfo pfol_dio i_pfol 1
+xdpfo i_pfol i_pfol pfol_top vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 vser vdd servo_top 0
-xdser servo_dio servo_dio servo_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-rser servo_dio i_servo 1
+xdser i_servo i_servo servo_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Second copy for the sink compliance sweep
 vsupply2 vdd2 0 {vdd}
@@ -35,7 +32,7 @@ vc2 vdd2 comp2 0
 vp2 vdd2 pfol2 0
 vs2 vdd2 servo2 0
 
-* Gate loads on vref
+* Gate load on vref
 cgate vref 0 50f
 
 .control
@@ -73,13 +70,13 @@ dc vsupply $vlow $vhigh 0.1
 let vref_slope_mv_per_v = (v(vref)[2] - v(vref)[0]) / 0.2 * 1000
 echo "vref_slope_mv_per_v = $&vref_slope_mv_per_v"
 
-* Sweep one sink from 0.6 V to vdd
-dc vprobe 0.6 $top 0.01
+* Sweep one sink from 0.35 V to vdd
+dc vprobe 0.35 $top 0.01
 let isink = -i(vprobe)*1e6
-meas dc sink_06_ua find isink at=0.6
+meas dc sink_low_ua find isink at=0.35
 meas dc sink_top_ua find isink at=$top
-if sink_06_ua > 0 & sink_top_ua > 0
-  let sink_spread_pct = (sink_top_ua - sink_06_ua) / sink_06_ua * 100
+if sink_low_ua > 0 & sink_top_ua > 0
+  let sink_spread_pct = (sink_top_ua - sink_low_ua) / sink_low_ua * 100
   echo "sink_spread_pct = $&sink_spread_pct"
 else
   echo "measure failed: sink sweep"

@@ -2,8 +2,9 @@ sequencer d_cosim smoke test, one 6-bit conversion
 .option num_threads=1
 
 * Sequencer under Icarus
-* d_cosim delays every output by its own delay parameter, because dac_bridge
-* has none, so the 50 ps output delay is set here.
+* dac_bridge has no delay parameter, so the 50 ps output delay is d_cosim's.
+* Build the image first, because ngspice only warns when it is missing and
+* the run then stalls.
 .model sequencer_model d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/cosim/sequencer_cosim"] delay=50p
 
@@ -37,16 +38,17 @@ chalf ramp_half 0 5f
 
 * Stand in for the comparator
 * ramp_reset falls near 120.2 ns. comparator_out crosses vdd/2 at 323.15 ns,
-* 20.3 clocks later, and falls again after done. With two synchroniser stages
-* the code must be 22.
+* 20.3 clocks later, and falls again after done. The two synchroniser stages
+* add 2 counts, so the code must be 22.
 vcomparator comparator_source 0 PWL(0 0 323.1n 0 323.2n {vdd} 715n {vdd} 715.1n 0)
 rcomparator comparator_source comparator_out 1k
 ccomparator comparator_out 0 5f
 
-* Bridge the inputs, MSB first
+* Bridge the inputs
 ain [clk rst_n strobe mode8 ramp_half comparator_out]
 + [d_clk d_rst_n d_strobe d_mode8 d_ramp_half d_comparator_out] pin_in
 
+* The first node of each list is the vector's MSB (dig_in[5], dig_out[11])
 asequencer [d_clk d_rst_n d_strobe d_mode8 d_ramp_half d_comparator_out]
 + [d_hold_request d_slave_track d_ramp_reset d_done
 + d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] sequencer_model
@@ -139,7 +141,6 @@ let done_width_ns = (t_done_fall - t_done_rise)*1e9
 let conversion_ns = (t_done_fall - t_strobe_rise)*1e9
 print code_at_done
 print hold_delay_ns hold_overlap_ns settle_ns release_ns count_ns done_width_ns conversion_ns
-quit 0
 .endc
 
 .end
