@@ -93,8 +93,11 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - The nfet follower is wide, so it runs near threshold, where its Vgs
        falls with temperature and process almost as fast as the pfet's.
        The servo then holds the sink between 25 uA (ff_hot) and 190 uA
-       (ss_cold), 30 uA at tt, and the slave slews 0.44 V in under 20 ns
-       at every corner. ``cal6`` holds ``in`` at the far end of the range
+       (ss_cold), 30 uA at tt. After ``in`` falls from 0.75 to 0.2 V
+       5 ns before the strobe, the slave is within 1 mV of its final level
+       34 ns after the strobe at ff_hot, 18 ns at tt and 2 ns at ss_cold
+       (schematic, sampler alone), while the slave opens at least 50 ns
+       after the strobe. ``cal6`` holds ``in`` at the far end of the range
        until 5 ns before each test strobe.
      - ``cal6`` at every corner.
    * - 8

@@ -2,6 +2,10 @@
 
 .subckt bias ibias vref i_ramp i_comp i_pfol i_servo vdd vss
 
+* Every group of units has an lvt cascode with its gate on ibias. The lower threshold leaves
+* about 0.15 V across the units, so the diode and the sinks match, and each sink stays flat
+* from 0.35 V to vdd.
+
 * Reference diode
 XMD1 md_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units take ibias, L=4 for matching
 XMD2 md_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units take ibias, L=4 for matching
@@ -23,7 +27,7 @@ XMD17 md_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMD18 md_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units take ibias, L=4 for matching
 XMD19 md_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units take ibias, L=4 for matching
 XMD20 md_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units take ibias, L=4 for matching
-XMDC ibias ibias md_m vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ lvt cascode holds the units at Vds near 0.15 V
+XMDC ibias ibias md_m vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 4 um a unit sets 0.15 V across the units
 
 * Ramp sink
 XMRA1 mra_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7 units give 3.5 uA
@@ -33,7 +37,7 @@ XMRA4 mra_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 XMRA5 mra_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7 units give 3.5 uA
 XMRA6 mra_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7 units give 3.5 uA
 XMRA7 mra_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7 units give 3.5 uA
-XMRAC i_ramp ibias mra_m vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode keeps the sink flat from 0.35 V to vdd
+XMRAC i_ramp ibias mra_m vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 4 um a unit, as on the diode
 
 * Comparator sink
 XMCO1 mco_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
@@ -46,7 +50,7 @@ XMCO7 mco_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 XMCO8 mco_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
 XMCO9 mco_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
 XMCO10 mco_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
-XMCOC i_comp ibias mco_m vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode keeps the sink flat from 0.35 V to vdd
+XMCOC i_comp ibias mco_m vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 um a unit, as on the diode
 
 * Follower sink
 XMPF1 mpf_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units give 10 uA
@@ -69,7 +73,7 @@ XMPF17 mpf_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 XMPF18 mpf_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units give 10 uA
 XMPF19 mpf_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units give 10 uA
 XMPF20 mpf_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units give 10 uA
-XMPFC i_pfol ibias mpf_m vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode keeps the sink flat from 0.35 V to vdd
+XMPFC i_pfol ibias mpf_m vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 4 um a unit, as on the diode
 
 * Servo sink
 XMSE1 mse_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
@@ -82,7 +86,7 @@ XMSE7 mse_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 XMSE8 mse_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
 XMSE9 mse_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
 XMSE10 mse_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
-XMSEC i_servo ibias mse_m vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode keeps the sink flat from 0.35 V to vdd
+XMSEC i_servo ibias mse_m vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 um a unit, as on the diode
 
 * Reference branch sink
 XMRB1 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
@@ -95,18 +99,18 @@ XMRB7 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 XMRB8 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
 XMRB9 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
 XMRB10 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
-XMRBC pref ibias mrb_m vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode makes the branch independent of vdd
+XMRBC pref ibias mrb_m vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 um a unit, as on the diode
 
-* Reference current source
-XMPD1 pd_m pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps pref near 0.8 V at ss_cold
-XMPD2 pd_m pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps pref near 0.8 V at ss_cold
+* Reference source, cascoded the same way from pref
+XMPD1 pd_m pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA unit, lvt keeps pref near 0.8 V at ss_cold
+XMPD2 pd_m pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA unit, lvt keeps pref near 0.8 V at ss_cold
 XMPDC pref pref pd_m vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short lvt cascode leaves 0.2 V across the units
 XMPO1 po_m pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode units
 XMPO2 po_m pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode units
 XMPOC vref pref po_m vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the diode cascode
 
 * Reference resistor and bypass
-XRREF vref vss vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ 90 kohm at 5 uA, minimum width tracks the corners best
+XRREF vref vss vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ 90 kohm at 5 uA, minimum width partly offsets the sheet corners
 XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF bypass, bottom plate on vss
 
 .ends bias

@@ -2,10 +2,9 @@ Bias block testbench
 
 .option num_threads=1
 
-* Supply and bench current
+* Supply, bench current and block ammeter
 vsupply vdd 0 {vdd}
 ibench vdd ibias 10u
-
 vblock vdd vdd_bias 0
 xbias ibias vref i_ramp i_comp i_pfol i_servo vdd_bias 0 bias
 
@@ -23,6 +22,9 @@ xdpfo i_pfol i_pfol pfol_top vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=
 vser vdd servo_top 0
 xdser i_servo i_servo servo_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Gate load on vref
+cgate vref 0 50f
+
 * Second copy for the sink compliance sweep
 vsupply2 vdd2 0 {vdd}
 ibench2 vdd2 ibias2 10u
@@ -32,26 +34,20 @@ vc2 vdd2 comp2 0
 vp2 vdd2 pfol2 0
 vs2 vdd2 servo2 0
 
-* Gate load on vref
-cgate vref 0 50f
-
 .control
-save v(vref) v(i_ramp) v(i_comp) v(i_pfol) v(i_servo) i(vram) i(vcom) i(vpfo) i(vser) i(vblock) i(vprobe) v(vdd)
+save v(vref) v(i_ramp) v(i_comp) i(vram) i(vcom) i(vpfo) i(vser) i(vblock) i(vprobe) v(vdd)
+
+* Read the operating point
 op
 let vref_v = v(vref)
-let i_ramp_ua = i(vram)*1e6
-let i_comp_ua = i(vcom)*1e6
-let i_pfol_ua = i(vpfo)*1e6
-let i_servo_ua = i(vser)*1e6
-let supply = v(vdd)
+let i_ramp_ua = i(vram) * 1e6
+let i_comp_ua = i(vcom) * 1e6
+let i_pfol_ua = i(vpfo) * 1e6
+let i_servo_ua = i(vser) * 1e6
 let ramp_pin_v = v(i_ramp)
 let comp_pin_v = v(i_comp)
-
-let idd_ua = i(vblock)*1e6
-let vlow = supply - 0.1
-let vhigh = supply + 0.1
+let idd_ua = i(vblock) * 1e6
 let total_ua = idd_ua + 10 + i_ramp_ua + i_comp_ua + i_pfol_ua + i_servo_ua
-
 echo "vref_v = $&vref_v"
 echo "i_ramp_ua = $&i_ramp_ua"
 echo "i_comp_ua = $&i_comp_ua"
@@ -62,26 +58,30 @@ echo "comp_pin_v = $&comp_pin_v"
 echo "idd_ua = $&idd_ua"
 echo "total_ua = $&total_ua"
 
-* Sweep the supply for the vref slope
-set vlow = "$&vlow"
-set vhigh = "$&vhigh"
+* Step the supply by 0.1 V each way for the vref slope
+let supply = v(vdd)
+let low = supply - 0.1
+let high = supply + 0.1
+set low = "$&low"
+set high = "$&high"
 set top = "$&supply"
-dc vsupply $vlow $vhigh 0.1
+dc vsupply $low $high 0.1
 let vref_slope_mv_per_v = (v(vref)[2] - v(vref)[0]) / 0.2 * 1000
 echo "vref_slope_mv_per_v = $&vref_slope_mv_per_v"
 
 * Sweep one sink from 0.35 V to vdd
 dc vprobe 0.35 $top 0.01
-let isink = -i(vprobe)*1e6
+let isink = -i(vprobe) * 1e6
+let sink_low_ua = -1
+let sink_top_ua = -1
 meas dc sink_low_ua find isink at=0.35
 meas dc sink_top_ua find isink at=$top
-if sink_low_ua > 0 & sink_top_ua > 0
-  let sink_spread_pct = (sink_top_ua - sink_low_ua) / sink_low_ua * 100
-  echo "sink_spread_pct = $&sink_spread_pct"
-else
+if sink_low_ua < 0 | sink_top_ua < 0
   echo "measure failed: sink sweep"
   quit 1
 end
+let sink_spread_pct = (sink_top_ua - sink_low_ua) / sink_low_ua * 100
+echo "sink_spread_pct = $&sink_spread_pct"
 .endc
 
 .end

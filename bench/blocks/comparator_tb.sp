@@ -31,16 +31,17 @@ cwire out 0 10f
 
 .control
 save v(ramp) v(level) v(out) v(ramp_reset) i(vcomp) v(vdd)
-let delays6 = vector(5)*0
-let delays8 = vector(3)*0
-let kicks = vector(8)*0
-let couplings = vector(5)*0
-let recoveries = vector(5)*0
+let delays6 = vector(5) * 0
+let delays8 = vector(3) * 0
+let kicks = vector(8) * 0
+let couplings = vector(5) * 0
+let recoveries = vector(5) * 0
 let run = 0
 let failed = 0
 let idd_ua = 0
 let out_reset_v = 0
 
+* Convert each level in 6-bit mode, then the middle three in 8-bit mode
 foreach mode 0 1
   if $mode = 0
     set levels = ( 150 200 450 750 850 )
@@ -49,6 +50,7 @@ foreach mode 0 1
   end
   let slot = 0
   foreach mv $levels
+    echo "running $mv mV, mode8 $mode"
     alterparam lvl = $mv
     alterparam m8 = $mode
     reset
@@ -59,9 +61,8 @@ foreach mode 0 1
       tran 0.1n $&stop 0 0.3n
     end
     let half = v(vdd)[0] / 2
-    let treset_time = 786e-9
 
-    * Take the crossing, the flip and the delay
+    * Take the delay from the crossing to the flip
     let tcross = -1
     let tout = -1
     meas tran tcross when v(ramp)=v(level) cross=1
@@ -79,7 +80,7 @@ foreach mode 0 1
         echo "delay8_ns_$mv = $&delay"
       end
 
-      * Take the kickback as the step at the flip, off the trend before it
+      * Take the kickback as the step at the flip, off the trend just before it
       let t1 = tout - 13e-9
       let t2 = tout - 3e-9
       let t3 = tout + 20e-9
@@ -106,32 +107,29 @@ foreach mode 0 1
       end
     end
 
-    * Check the output during reset and the recovery after it
+    * Check the output during reset, the coupling over the ramp and the recovery
     if $mode = 0
       let out_high = -1
       let level_start = -1
       let level_top = -1
-      let ttop = treset_time - 5e-9
-      meas tran out_high max v(out) from=10e-9 to=95e-9
-      meas tran level_start find v(level) at=95e-9
-      meas tran level_top find v(level) at=$&ttop
       let trise = -1
       let tback = -1
+      meas tran out_high max v(out) from=10e-9 to=95e-9
+      meas tran level_start find v(level) at=95e-9
+      meas tran level_top find v(level) at=780e-9
       meas tran trise when v(ramp_reset)=$&half rise=1
       meas tran tback when v(out)=$&half fall=1
-      if out_high < 0 | trise < 0 | tback < 0 | level_start < 0 | level_top < 0
-        echo "measure failed: reset or recovery at $mv mV"
+      if out_high < 0 | level_start < 0 | level_top < 0 | trise < 0 | tback < 0
+        echo "measure failed: reset, coupling or recovery at $mv mV"
         let failed = failed + 1
       else
-        let recoveries[slot] = (tback - trise) * 1e9
-        let couplings[slot] = abs(level_top - level_start) * 1000
-        let cc = couplings[slot]
-        echo "debug coupling $mv $&cc"
         let out_reset_v = max(out_reset_v, out_high)
+        let couplings[slot] = abs(level_top - level_start) * 1000
+        let recoveries[slot] = (tback - trise) * 1e9
       end
     end
 
-    * Take the idle supply current once
+    * Take the idle supply current in the first run
     if run = 0
       let idd = -1
       meas tran idd avg i(vcomp) from=50e-9 to=95e-9
@@ -148,7 +146,7 @@ foreach mode 0 1
   end
 end
 
-* Sum up over the levels from 0.2 to 0.75 V
+* Sum up, with the spreads over 0.2 to 0.75 V
 if failed > 0
   echo "$&failed measures failed"
   quit 1
@@ -163,7 +161,8 @@ echo "spread8_ns = $&spread8_ns"
 echo "kick_mv = $&kick_mv"
 echo "coupling_mv = $&coupling_mv"
 echo "recovery_ns = $&recovery_ns"
-echo "out_reset_v = $&out_reset_v"
+let reset_margin_v = v(vdd)[0] / 2 - out_reset_v
+echo "reset_margin_v = $&reset_margin_v"
 echo "idd_ua = $&idd_ua"
 .endc
 

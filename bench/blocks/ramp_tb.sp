@@ -51,8 +51,8 @@ end
 let top6 = -1
 let clear6 = -1
 let clear8 = -1
-let hold6 = -1
-let hold8 = -1
+let hold6 = -10
+let hold8 = -10
 let before6 = release6 - 2e-9
 let before8 = release8 - 2e-9
 meas tran top6 find v(ramp) at=$&reset6
@@ -60,7 +60,7 @@ meas tran clear6 when v(ramp)=1e-3 fall=1 td=$&reset6
 meas tran clear8 when v(ramp)=1e-3 fall=1 td=$&reset8
 meas tran hold6 find v(ramp) at=$&before6
 meas tran hold8 find v(ramp) at=$&before8
-if top6 < 0 | clear6 < 0 | clear8 < 0 | hold6 < -1 | hold8 < -1
+if top6 < 0 | clear6 < 0 | clear8 < 0 | hold6 < -5 | hold8 < -5
   echo "measure failed: reset time"
   quit 1
 end

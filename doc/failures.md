@@ -38,3 +38,64 @@ runs near threshold. The sink then stays between 25 uA (ff_hot) and 190 uA
 The first smoke test read the code at the rising edge of done and printed 17.5,
 because the code register and done change on the same clock edge. The measure
 now reads the code in the middle of the done pulse.
+
+## Bias sinks and vref moved with vdd
+Plain 4 um long mirrors in the bias block changed their output by 8 % from
+0.6 V to vdd, and vref moved by 33 mV/V, through drain-induced barrier
+lowering. nfet_01v8_lvt cascodes with their gates on the diode node bring both
+to 0.5 % and 8 mV/V.
+
+## Ramp output resistance of 9 to 15 Mohm
+The lvt units of the ramp mirror had only 0.2 V across them, where their
+output resistance is poor. The cascode gates now sit 57 kohm (res_high_po)
+below the unit gates, and the cascodes are wide with L = 2 um, which gives
+128 to 215 Mohm.
+
+## Ramp slope ratio of 4.28 at ff_hot
+Idle lvt legs leaked about 6 nA each with their gates at vdd. A plain-vt
+enable switch between each unit and its cascode stops them, with L = 0.35 um
+because a plain pfet at 0.15 um leaks about 186 nA/um at ff_hot. The idle
+cascode sources are pulled to vss, because they otherwise bled a few nA into
+the ramp for microseconds. The ratio is now 3.991 to 3.994.
+
+## Ramp start 1.5 to 2.7 mV below 0 V
+The reset switch's channel charge went into the ramp capacitor when it opened.
+The switch cannot shrink, because the level held during reset must stay under
+1 mV. A half-size dummy, switched one inverter later, takes the charge back.
+
+## Comparator delay spread of 9 ns over the level
+Before the crossing, the first-stage output swung towards the tail, which
+follows the level, so the delay depended on where the crossing was. Small
+diode clamps on both mirror nodes make the delay independent of the level
+(0.02 ns spread at tt in 6-bit mode).
+
+## Comparator offset of 31 mV at a 0.15 V level, ff_hot
+The input pair left saturation over a 0.55 V nfet mirror. A wider mirror (20 by
+0.5 um) sits at 0.42 V.
+
+## Comparator 8-bit delay falling by 2 to 3 ns across the level range
+The lvt tail current changed by 10 % with the level, which unbalanced the
+second stage. The tail, its diode and the second-stage load are plain vt.
+
+## Wide comparator pair coupled into the slave
+An input pair of 20 to 56 um put 2 to 3.6 mV onto the 1 pF slave at ff_hot
+during a conversion, because the tail follows the ramp before the crossing and
+couples through the level device's gate. The pair is 10 by 0.35 um, in
+moderate inversion, and the slave changes by 1.1 mV over an 8-bit conversion
+at ff_hot.
+
+## Strobe held through reset started a conversion
+The strobe synchroniser reset to 0, which looked like a strobe seen low, so a
+strobe held high through reset armed the sequencer. Both synchroniser stages
+now reset high.
+
+## d_cosim outputs 1 ns late
+d_cosim's own output delay defaults to 1 ns, and dac_bridge has no delay
+parameter, so hold_request and the other outputs came 0.95 ns later than
+intended. The model line sets `delay=50p`.
+
+## Sequencer image refused by ngspice
+An image compiled by the older Icarus in the system path is refused by the
+libvvp that ivlng loads ("VVP input file 12.0 can not be run with run time
+version 13.0"). The Makefile compiles with the iverilog installed beside
+ngspice.
