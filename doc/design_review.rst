@@ -25,9 +25,9 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - high
      - A quarter-size replica pair at the 0.45 V reference sets the sink
        current of both nfet followers through a slow servo amplifier, so the
-       shift is zero at mid-range at every corner. The slave window is 0.25
-       to 0.69 V at tt and stays within 0.25 to 0.70 V at ss_cold and
-       ff_hot (schematic, buffer alone).
+       shift is zero at mid-range at every corner. The slave window, held
+       pedestal included, is 0.26 to 0.69 V at tt, 0.26 to 0.70 V at ss_cold
+       and 0.27 to 0.67 V at ff_hot (schematic, ``buffer_tb``).
      - ``servo`` (phase margin at every corner), ``function`` and ``cal6``
        at every corner; the crossing runs at 0.2 V ff_hot and 0.75 V
        ss_cold are pending.
@@ -92,14 +92,15 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - high
      - The nfet follower is wide, so it runs near threshold, where its Vgs
        falls with temperature and process almost as fast as the pfet's.
-       The servo then holds the sink between 25 uA (ff_hot) and 190 uA
-       (ss_cold), 30 uA at tt. After ``in`` falls from 0.75 to 0.2 V
+       The servo then holds the sink at 21 uA at ff_hot, 30 uA at tt and
+       132 uA at ss_cold. After ``in`` falls from 0.75 to 0.2 V
        5 ns before the strobe, the slave is within 1 mV of its final level
-       34 ns after the strobe at ff_hot, 18 ns at tt and 2 ns at ss_cold
-       (schematic, sampler alone), while the slave opens at least 50 ns
+       34 ns after the strobe at ff_hot, 18 ns at tt and 3.5 ns at ss_cold
+       (schematic, ``buffer_tb``), while the slave opens at least 50 ns
        after the strobe. ``cal6`` holds ``in`` at the far end of the range
        until 5 ns before each test strobe.
-     - ``cal6`` at every corner.
+     - ``cal6`` at every corner; ``buffer_tb`` by ``signoff sim`` at each
+       corner (no row).
    * - 8
      - A strobe that stays high past done starts a second conversion of a
        stale, drooped master sample when the sequencer starts on the

@@ -19,13 +19,13 @@ XMPF3 vss in shift shift sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.3625 as=
 XMPF4 vss in shift shift sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit
 
 * main nfet follower
-XMNF1 vdd shift out vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ wide enough to sit near threshold, so its Vgs falls with the pfet's and the sink keeps 25 uA at ff_hot
+XMNF1 vdd shift out vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ wide enough to sit near threshold, so its Vgs falls with the pfet's and the sink keeps 21 uA at ff_hot
 XMNF2 vdd shift out vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ unit
 XMNF3 vdd shift out vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ unit
 XMNF4 vdd shift out vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ unit
 
 * main sink, set by the servo
-XMNS1 out vservo vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 48 uA a unit at ss_cold with Vdsat under 0.15 V
+XMNS1 out vservo vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ up to 33 uA a unit at ss_cold with Vdsat under 0.15 V
 XMNS2 out vservo vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMNS3 out vservo vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMNS4 out vservo vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit

@@ -35,7 +35,7 @@ Every figure below is from the schematic netlists with estimated wire loads, sim
 | Model against transistors, 6-bit and 8-bit | at most 1 LSB | not built | | model |
 | Sequencer flow slack and violations | 0 or better | not built | | flow |
 
-The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 203 MHz at the worst tt sample and 20 MHz at ss_cold, where the switches have almost no gate drive. The supply current includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `signoff run` prints it.
+The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 203 MHz at the worst tt sample, and 20 MHz at the worst ss_cold sample of `signoff sim signoff/jelscope.toml track_bw --corner ss_cold --samples 30`, where the switches have almost no gate drive. The supply current includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `signoff run` prints it.
 
 ![Reconstructed 100 MHz sine at tt](doc/plots/sine.png)
 
@@ -77,7 +77,7 @@ make test    # pytest, then signoff run on each configuration in signoff/
 |---|---|
 | netlist/ | One subcircuit a block, and `channel.spice`, which joins them with estimated wire loads and the sequencer |
 | rtl/ | The sequencer and its d_cosim wrapper |
-| bench/ | ngspice benches of the rows; `bench/blocks/` holds the bring-up benches of bias, ramp and comparator |
+| bench/ | ngspice benches of the rows; `bench/blocks/` holds the bring-up benches of the follower pair, bias, ramp and comparator |
 | measure/ | Python measures that the benches' post scripts run |
 | tb/ | Self-checking sequencer testbench and the `logic` bench |
 | tests/ | pytest tests of the measures, and planted faults in `tests/faults/` |
@@ -99,6 +99,7 @@ CPU time of one run of each bench at one corner, from `signoff sim signoff/jelsc
 | function | tt | 40 s |
 | sine | tt | 157 s |
 | logic | none | 0.3 s |
+| buffer_tb | tt | 2.3 s |
 | bias_tb | tt | 2.6 s |
 | ramp_tb | tt | 3.0 s |
 | comparator_tb | tt | 24 s |

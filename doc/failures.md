@@ -15,24 +15,26 @@ sit lower.
 After that fix the replica still sat 4 to 8 mV low. The mirror load
 (nfet_01v8_lvt, 1 by 4 um) ran in strong inversion with its diode at 0.74 V, and
 the output node at 0.4 to 0.6 V pushed the output device towards triode. The
-load is now 4 by 2 um, near weak inversion, and the offset is under 2 mV at
-every corner.
+load is now 4 by 2 um, near weak inversion, and the replica sits within
+1.4 mV of vref at every corner (schematic, `buffer_tb`).
 
 ## Input capacitance of 151 fF at ss_cold
 With 10 um mux and master switches the worst input capacitance was 151 fF, over
 the specification's 150 fF, while the track bandwidth was 1.3 GHz at ss_cold,
-six times the limit. Both switches are now 5 um wide, which gives 116 fF and
-725 MHz at ss_cold.
+six times the limit (schematic, `input_cap` and `track_bw` with an ideal stand-in
+for the bias block). Both switches are now 5 um wide, which gives 116 fF at
+ss_cold and 629 MHz at the worst ss_cold mismatch sample (`signoff run`).
 
 ## nfet follower starved at ff_hot
 The pfet follower's |Vgs| falls by 0.45 V from ss_cold to ff_hot and the nfet
 follower's by only 0.24 V at a fixed current, so with a follower in moderate
 inversion the servo had to cut the sink to a few uA at ff_hot to keep the shift
-at zero. A sweep of both sizes against the three corners picked a pfet follower
-of 5 um by 0.35 um at 20 uA, small enough for its source to keep 0.15 V of
-headroom at 0.75 V and ss_cold, and an nfet follower of 84 um by 0.15 um, which
-runs near threshold. The sink then stays between 25 uA (ff_hot) and 190 uA
-(ss_cold).
+at zero. An operating-point sweep of both sizes at the three corners, with ideal
+bias currents and a 0.45 V reference, picked a pfet follower of 5 um by 0.35 um
+at 20 uA, small enough for its source to keep 0.15 V of headroom at 0.75 V and
+ss_cold, and an nfet follower of 84 um by 0.15 um, which runs near threshold.
+With the bias block in place the sink is 21 uA at ff_hot, 30 uA at tt and
+132 uA at ss_cold (schematic, `buffer_tb`).
 
 ## Code read while its bits change
 The first smoke test read the code at the rising edge of done and printed 17.5,
