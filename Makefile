@@ -6,9 +6,9 @@ IVERILOG ?= $(dir $(shell command -v ngspice))iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim python test pytest signoff sine logic clean
+.PHONY: all cosim python layout test pytest signoff sine logic crossings mc-master clean
 
-all: cosim python
+all: cosim python layout
 
 # Compile the sequencer for d_cosim
 cosim: build/cosim/sequencer_cosim
@@ -16,6 +16,13 @@ cosim: build/cosim/sequencer_cosim
 build/cosim/sequencer_cosim: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	mkdir -p build/cosim
 	$(IVERILOG) -g2012 -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
+
+# Draw the sampler chain
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sampler.tcl < /dev/null
 
 # Install the measures
 python:
@@ -40,6 +47,13 @@ logic:
 sine: cosim
 	signoff sim signoff/jelscope.toml sine --corner tt
 	$(PYTHON) -m measure.sine --plot doc/plots/sine.png build/signoff/jelscope.sim.sine/spec/sine/tt/conversions.txt
+
+# Longer runs, recorded in doc/
+crossings: cosim
+	$(PYTHON) -m measure.crossings
+
+mc-master: cosim
+	$(PYTHON) -m measure.mc_master
 
 clean:
 	rm -rf build

@@ -2,10 +2,10 @@
 .include $ROOT/netlist/channel.spice
 .option num_threads=1
 
-* strobe times: four calibration conversions, three test levels, path check
+* strobe times: four calibration conversions, then three test levels
 .param first=203.3n period=850n
 .param t0={first} t1={first+period} t2={first+2*period} t3={first+3*period}
-.param t4={first+4*period} t5={first+5*period} t6={first+6*period} t7={first+7*period}
+.param t4={first+4*period} t5={first+5*period} t6={first+6*period}
 
 * supplies, bias and reset
 Vdd vdd 0 {vdd}
@@ -17,16 +17,14 @@ Rreset reset_source rst_n 50
 Vclock clock_source 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
 Rclock clock_source clk 50
 
-* 40 ns strobes every 850 ns
+* 40 ns strobes every 850 ns, the eighth after the end of the run
 Vstrobe strobe_source 0 PULSE(0 {vdd} {first} 100p 100p 40n {period})
 Rstrobe strobe_source strobe 50
 
-* calibration levels 0.3 and 0.7 V, then 0.5 V for the path check
-Vcal vcal_source 0 PWL(0 0.3 {t2-150n} 0.3 {t2-149.9n} 0.7
-+ {t4-150n} 0.7 {t4-149.9n} 0.5)
+* calibration levels 0.3 and 0.7 V
+Vcal vcal_source 0 PWL(0 0.3 {t2-150n} 0.3 {t2-149.9n} 0.7)
 Rcal vcal_source vcal 1k
-Vselect select_source 0 PWL(0 {vdd} {t4-150n} {vdd} {t4-149.9n} 0
-+ {t7-150n} 0 {t7-149.9n} {vdd})
+Vselect select_source 0 PWL(0 {vdd} {t4-150n} {vdd} {t4-149.9n} 0)
 Rselect select_source cal 50
 Vhalf half_source 0 PWL(0 0 {t1-150n} 0 {t1-149.9n} {vdd} {t2-150n} {vdd} {t2-149.9n} 0
 + {t3-150n} 0 {t3-149.9n} {vdd} {t4-150n} {vdd} {t4-149.9n} 0)
@@ -37,8 +35,7 @@ Rhalf half_source ramp_half 50
 Vin in_source 0 PWL(0 0.45
 + {t4-150n} 0.45 {t4-149.9n} 0.75 {t4-5n} 0.75 {t4-4.9n} 0.2
 + {t5-150n} 0.2 {t5-5n} 0.2 {t5-4.9n} 0.5
-+ {t6-150n} 0.5 {t6-149.9n} 0.2 {t6-5n} 0.2 {t6-4.9n} 0.75
-+ {t7-150n} 0.75 {t7-149.9n} 0.45)
++ {t6-150n} 0.5 {t6-149.9n} 0.2 {t6-5n} 0.2 {t6-4.9n} 0.75)
 Rin in_source in 50
 
 * 6-bit mode
@@ -52,7 +49,7 @@ Xjelscope in vcal cal strobe clk rst_n mode8 ramp_half ibias
 set wr_singlescale
 set wr_vecnames
 save done_pin code0 code1 code2 code3 code4 code5 code6 code7 vdd
-tran 0.2n 6.95u 0 1n
+tran 0.2n 6.08u 0 1n
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5) + 64*v(code6) + 128*v(code7))/v(vdd)
 let done = v(done_pin)
 wrdata conversions.txt done code

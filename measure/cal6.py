@@ -10,15 +10,14 @@ BITS = 6
 
 # levels at in after the four calibration conversions
 TEST_LEVELS = {0.2: "error_0v2_lsb", 0.5: "error_0v5_lsb", 0.75: "error_0v75_lsb"}
-PATH_CHECK_LEVEL = 0.5
-CONVERSIONS = 4 + len(TEST_LEVELS) + 1
+OFFSET_LEVEL = 0.5
+CONVERSIONS = 4 + len(TEST_LEVELS)
 
 
 def cal6_figures(codes):
-    """Figures from the eight codes of the cal6 bench, in bench order."""
+    """Figures from the seven codes of the cal6 bench, in bench order."""
     calibration = calibrate(*codes[:4])
     test_codes = dict(zip(TEST_LEVELS, codes[4:7]))
-    path_check_code = codes[7]
 
     # error of each level
     errors = {
@@ -28,15 +27,10 @@ def cal6_figures(codes):
     for level, name in TEST_LEVELS.items():
         figures[name] = errors[level]
 
-    # compare vcal with in at the same level
-    in_code = test_codes[PATH_CHECK_LEVEL]
-    figures["path_difference_lsb"] = (
-        calibration.volts(path_check_code) - calibration.volts(in_code)
-    ) / calibration.lsb
-
     # offset at mid-range, before and after calibration
-    figures["offset_before_mv"] = (nominal_volts(in_code, BITS) - PATH_CHECK_LEVEL) * 1e3
-    figures["offset_after_mv"] = (calibration.volts(in_code) - PATH_CHECK_LEVEL) * 1e3
+    middle_code = test_codes[OFFSET_LEVEL]
+    figures["offset_before_mv"] = (nominal_volts(middle_code, BITS) - OFFSET_LEVEL) * 1e3
+    figures["offset_after_mv"] = (calibration.volts(middle_code) - OFFSET_LEVEL) * 1e3
     figures["lsb_mv"] = calibration.lsb * 1e3
     return figures
 

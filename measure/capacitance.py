@@ -11,6 +11,9 @@ from .table import MeasureError, read_table
 
 DEFAULT_PATTERN = "input_cap_*.txt"
 
+# levels that the input_cap bench sweeps, as it names its files
+LEVELS = ("0.2", "0.3", "0.4", "0.5", "0.6", "0.7", "0.75")
+
 
 def capacitance(frequency, admittance_imaginary):
     """Capacitance in farads from the admittance at the lowest frequency."""
@@ -36,6 +39,22 @@ def file_capacitance(path):
         return capacitance(table["frequency"], table["yim"])
 
 
+def level_files(directory):
+    """The file of every level of the bench, which must all be there."""
+    expected = {f"input_cap_{level}.txt" for level in LEVELS}
+    found = {path.name for path in directory.glob(DEFAULT_PATTERN)}
+    missing = sorted(expected - found, key=lambda name: float(name[10:-4]))
+    unknown = sorted(found - expected)
+    if missing:
+        raise MeasureError(
+            f"{len(missing)} of {len(LEVELS)} levels missing in {directory}: "
+            + ", ".join(missing) + " (the sweep stopped partway?)"
+        )
+    if unknown:
+        raise MeasureError(f"files of no level of the bench in {directory}: " + ", ".join(unknown))
+    return [directory / f"input_cap_{level}.txt" for level in LEVELS]
+
+
 def worst_capacitance(paths):
     """Largest capacitance over the files, and each file's value, in farads."""
     values = {path: file_capacitance(path) for path in paths}
@@ -49,7 +68,7 @@ def _figures(argv):
     )
     parser.add_argument(
         "files", nargs="*", metavar="FILE",
-        help=f"admittance files (default: {DEFAULT_PATTERN} in $SIGNOFF_DIR)",
+        help="admittance files (default: every level's input_cap_LEVEL.txt in $SIGNOFF_DIR)",
     )
     arguments = parser.parse_args(argv)
 
@@ -57,10 +76,7 @@ def _figures(argv):
     if arguments.files:
         paths = [Path(file) for file in arguments.files]
     else:
-        directory = cli.run_directory()
-        paths = sorted(directory.glob(DEFAULT_PATTERN))
-        if not paths:
-            raise MeasureError(f"no {DEFAULT_PATTERN} in {directory}")
+        paths = level_files(cli.run_directory())
 
     worst, values = worst_capacitance(paths)
     for path, value in values.items():

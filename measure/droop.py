@@ -19,6 +19,9 @@ DECISION_MARGIN = 5e-9
 # whatever the comparator does, so a shorter interval is no whole conversion.
 MINIMUM_INTERVAL = 2500e-9
 
+# the droop bench converts 0.2 V and then 0.75 V
+WINDOWS = 2
+
 # flip and decision are None in a window where the comparator never flips
 Hold = namedtuple("Hold", "start stop droop flip decision")
 
@@ -31,11 +34,10 @@ def hold_windows(time, slave_track, threshold):
     for fall in falls:
         later = rises[rises > fall]
         if later.size == 0:
-            cli.progress(
-                f"droop: hold window opened at {fall * 1e9:.1f} ns "
-                "does not close before the end of the file, ignored"
+            raise MeasureError(
+                f"hold window opened at {fall * 1e9:.1f} ns does not close "
+                "before the end of the file (the run stopped partway?)"
             )
-            continue
         windows.append((float(fall), float(later[0])))
     return windows
 
@@ -70,15 +72,16 @@ def decision_droop(time, slave, start, flip):
     if decision <= start:
         cli.progress(
             f"droop: comparator flips at {flip * 1e9:.1f} ns, before the hold "
-            f"interval starts at {start * 1e9:.1f} ns, so the droop up to it is zero"
+            f"interval starts at {start * 1e9:.1f} ns, so no droop up to it can be measured"
         )
-        return 0.0
+        return None
     return float(abs(np.interp(decision, time, slave) - np.interp(start, time, slave)))
 
 
-def droop(time, slave_track, comparator_out, slave):
+def droop(time, slave_track, comparator_out, slave, windows=None):
     """Worst droop over the hold windows, worst droop up to a comparator
-    flip (None if no window has one), and each window's Hold."""
+    flip (None if no window has a measurable one), and each window's Hold.
+    windows, if given, is the number of hold windows that must be found."""
     time = np.asarray(time, dtype=float)
     slave_track = np.asarray(slave_track, dtype=float)
     comparator_out = np.asarray(comparator_out, dtype=float)
@@ -86,13 +89,15 @@ def droop(time, slave_track, comparator_out, slave):
 
     # take vdd from the high level of slave_track, which idles in track
     threshold = slave_track.max() / 2
-    windows = hold_windows(time, slave_track, threshold) if swings(slave_track) else []
-    if not windows:
+    found = hold_windows(time, slave_track, threshold) if swings(slave_track) else []
+    if not found:
         raise MeasureError("no hold window (slave_track never falls and rises again)")
+    if windows is not None and len(found) != windows:
+        raise MeasureError(f"{len(found)} hold windows found, {windows} expected")
 
     flips = crossings(time, comparator_out, threshold, rising=True)
     holds = []
-    for opened, closed in windows:
+    for opened, closed in found:
         start, stop = hold_interval((opened, closed))
         value = largest_excursion(time, slave, start, stop)
 
@@ -105,7 +110,7 @@ def droop(time, slave_track, comparator_out, slave):
         holds.append(Hold(start, stop, value, flip, decision_droop(time, slave, start, flip)))
 
     worst = max(hold.droop for hold in holds)
-    decisions = [hold.decision for hold in holds if hold.flip is not None]
+    decisions = [hold.decision for hold in holds if hold.decision is not None]
     worst_decision = max(decisions) if decisions else None
     return worst, worst_decision, holds
 
@@ -122,7 +127,8 @@ def _figures(argv):
             path, required=("time", "slave_track", "comparator_out", "slave"), min_rows=2
         )
         worst, worst_decision, holds = droop(
-            table["time"], table["slave_track"], table["comparator_out"], table["slave"]
+            table["time"], table["slave_track"], table["comparator_out"], table["slave"],
+            windows=WINDOWS,
         )
 
     # report each window
@@ -133,13 +139,18 @@ def _figures(argv):
         )
         if hold.flip is None:
             line += ", no comparator flip"
+        elif hold.decision is None:
+            line += f", comparator flip at {hold.flip * 1e9:.1f} ns inside the settling time"
         else:
             line += f", {hold.decision * 1e3:.3f} mV at the flip at {hold.flip * 1e9:.1f} ns"
         cli.progress(line)
 
     figures = {"droop_mv": worst * 1e3}
     if worst_decision is None:
-        cli.progress("droop: the comparator flips in no hold window, so droop_at_decision_mv is not given")
+        cli.progress(
+            "droop: no hold window has a comparator flip after its settling time, "
+            "so droop_at_decision_mv is not given"
+        )
     else:
         figures["droop_at_decision_mv"] = worst_decision * 1e3
     return figures

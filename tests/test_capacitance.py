@@ -41,10 +41,17 @@ def test_negative_admittance_is_refused(tmp_path):
         capacitance.file_capacitance(path)
 
 
-@pytest.mark.parametrize("values", [(131e-15, 95e-15, 64e-15), (64e-15, 95e-15, 131e-15)])
-def test_command_globs_run_folder(tmp_path, monkeypatch, capsys, values):
-    for level, value in zip(("0v2", "0v5", "0v75"), values):
-        admittance_file(tmp_path / f"input_cap_{level}.txt", value)
+def sweep_files(directory, values):
+    for level, value in zip(capacitance.LEVELS, values):
+        admittance_file(directory / f"input_cap_{level}.txt", value)
+
+
+SWEEP = (112e-15, 114e-15, 116e-15, 131e-15, 120e-15, 95e-15, 64e-15)
+
+
+@pytest.mark.parametrize("values", [SWEEP, SWEEP[::-1]])
+def test_command_reads_every_level(tmp_path, monkeypatch, capsys, values):
+    sweep_files(tmp_path, values)
     admittance_file(tmp_path / "other_cap.txt", 500e-15)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
@@ -52,7 +59,35 @@ def test_command_globs_run_folder(tmp_path, monkeypatch, capsys, values):
     captured = capsys.readouterr()
     assert captured.out.split()[:2] == ["cin_ff", "="]
     assert float(captured.out.split()[2]) == pytest.approx(131, rel=1e-4)
-    assert "input_cap_0v75.txt" in captured.err and "other_cap" not in captured.err
+    assert captured.err.count("capacitance: ") == 7
+    assert "input_cap_0.75.txt" in captured.err and "other_cap" not in captured.err
+
+
+def test_command_with_sweep_cut_off(tmp_path, monkeypatch, capsys):
+    # an ss_cold run stopped after its second level
+    sweep_files(tmp_path, SWEEP[:2])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert capacitance.main([]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "5 of 7 levels missing" in captured.err
+    assert "input_cap_0.4.txt" in captured.err and "input_cap_0.75.txt" in captured.err
+
+
+def test_command_with_one_level_missing(tmp_path, monkeypatch, capsys):
+    sweep_files(tmp_path, SWEEP)
+    (tmp_path / "input_cap_0.5.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert capacitance.main([]) == 1
+    assert "1 of 7 levels missing" in capsys.readouterr().err
+
+
+def test_command_with_unknown_level(tmp_path, monkeypatch, capsys):
+    sweep_files(tmp_path, SWEEP)
+    admittance_file(tmp_path / "input_cap_0.9.txt", 90e-15)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert capacitance.main([]) == 1
+    assert "no level of the bench" in capsys.readouterr().err
 
 
 def test_command_with_no_files(tmp_path, monkeypatch, capsys):
@@ -60,7 +95,7 @@ def test_command_with_no_files(tmp_path, monkeypatch, capsys):
     assert capacitance.main([]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "no input_cap_*.txt" in captured.err
+    assert "7 of 7 levels missing" in captured.err
 
 
 def test_command_with_one_bad_file(tmp_path, capsys):

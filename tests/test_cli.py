@@ -12,7 +12,7 @@ CASES = Path(__file__).parent / "cases"
 
 MODULES = {
     "bandwidth": "track_bw.txt",
-    "capacitance": "input_cap_0v2.txt",
+    "capacitance": "input_cap_0.2.txt",
     "cal6": "conversions.txt",
     "sine": "conversions.txt",
     "droop": "droop.txt",
@@ -40,7 +40,7 @@ def test_missing_default_file(name, tmp_path):
     print(result.stderr.strip())
     assert result.returncode != 0
     assert result.stdout == ""
-    expected = "input_cap_*.txt" if name == "capacitance" else MODULES[name]
+    expected = "7 of 7 levels missing" if name == "capacitance" else MODULES[name]
     assert expected in result.stderr
 
 

@@ -133,22 +133,21 @@ CALIBRATION_CODES = [10, 10, 34, 35]
 
 
 def test_cal6_exact_figures():
-    figures = cal6.cal6_figures(CALIBRATION_CODES + [4, 22, 37, 23])
+    figures = cal6.cal6_figures(CALIBRATION_CODES + [4, 22, 37])
     lsb = 0.4 / 24.5
     assert figures["lsb_mv"] == pytest.approx(lsb * 1e3)
     assert figures["error_0v2_lsb"] == pytest.approx(0.375)
     assert figures["error_0v5_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert figures["error_0v75_lsb"] == pytest.approx(0.3125)
     assert figures["error_lsb"] == pytest.approx(0.375)
-    assert figures["path_difference_lsb"] == pytest.approx(1.0)
+    assert "path_difference_lsb" not in figures
     assert figures["offset_before_mv"] == pytest.approx((22.5 * 1.1 / 64 - 0.5) * 1e3)
     assert figures["offset_after_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_cal6_signs():
-    figures = cal6.cal6_figures(CALIBRATION_CODES + [4, 23, 37, 22])
+def test_cal6_offset_sign():
+    figures = cal6.cal6_figures(CALIBRATION_CODES + [4, 23, 37])
     lsb_mv = 400 / 24.5
-    assert figures["path_difference_lsb"] == pytest.approx(-1.0)
     assert figures["offset_after_mv"] == pytest.approx(lsb_mv)
     assert figures["offset_before_mv"] == pytest.approx((23.5 * 1.1 / 64 - 0.5) * 1e3)
 
@@ -158,25 +157,54 @@ def test_cal6_signs():
     [([6, 22, 37], 2.375), ([4, 24, 37], 2.0), ([4, 22, 39], 1.6875)],
 )
 def test_cal6_worst_level_in_every_place(level_codes, worst):
-    figures = cal6.cal6_figures(CALIBRATION_CODES + level_codes + [22])
+    figures = cal6.cal6_figures(CALIBRATION_CODES + level_codes)
+    assert figures["error_lsb"] == pytest.approx(worst)
+
+
+# Signed errors at 0.2 and 0.75 V, each case with the larger magnitude on the
+# negative side in one order and on the positive side in the other. A measure
+# that took the largest signed error would report the smaller or the wrong one.
+@pytest.mark.parametrize(
+    "level_codes, low_error, high_error, worst",
+    [
+        ([4, 22, 30], 0.375, -7.3125, 7.3125),
+        ([2, 22, 38], -1.625, 0.6875, 1.625),
+        ([4, 22, 35], 0.375, -2.3125, 2.3125),
+        ([6, 22, 37], 2.375, -0.3125, 2.375),
+        ([3, 22, 39], -0.625, 1.6875, 1.6875),
+        ([4, 20, 37], 0.375, -0.3125, 2.0),
+    ],
+)
+def test_cal6_errors_of_both_signs(level_codes, low_error, high_error, worst):
+    figures = cal6.cal6_figures(CALIBRATION_CODES + level_codes)
+    assert figures["error_0v2_lsb"] == pytest.approx(abs(low_error))
+    assert figures["error_0v75_lsb"] == pytest.approx(abs(high_error))
     assert figures["error_lsb"] == pytest.approx(worst)
 
 
 def test_cal6_command(tmp_path, capsys):
-    path = conversion_file(tmp_path / "conversions.txt", CALIBRATION_CODES + [6, 22, 37, 22])
+    path = conversion_file(tmp_path / "conversions.txt", CALIBRATION_CODES + [4, 22, 30])
     status, figures, errors = run_command(cal6, path, capsys)
     assert status == 0
-    assert figures["error_lsb"] == pytest.approx(2.375, rel=1e-5)
-    assert figures["path_difference_lsb"] == pytest.approx(0.0, abs=1e-9)
-    assert "10 10 34 35 6 22 37 22" in errors
+    assert figures["error_lsb"] == pytest.approx(7.3125, rel=1e-5)
+    assert figures["error_0v75_lsb"] == pytest.approx(7.3125, rel=1e-5)
+    assert "10 10 34 35 4 22 30" in errors
 
 
 def test_cal6_command_with_missing_conversion(tmp_path, capsys):
-    path = conversion_file(tmp_path / "conversions.txt", CALIBRATION_CODES + [6, 22, 37])
+    path = conversion_file(tmp_path / "conversions.txt", CALIBRATION_CODES + [6, 22])
     status, figures, errors = run_command(cal6, path, capsys)
     assert status == 1
     assert figures == {}
-    assert "conversions.txt: 7 conversions found, 8 expected" in errors
+    assert "conversions.txt: 6 conversions found, 7 expected" in errors
+
+
+def test_cal6_command_with_extra_conversion(tmp_path, capsys):
+    path = conversion_file(tmp_path / "conversions.txt", CALIBRATION_CODES + [6, 22, 37, 22])
+    status, figures, errors = run_command(cal6, path, capsys)
+    assert status == 1
+    assert figures == {}
+    assert "8 conversions found, 7 expected" in errors
 
 
 # sine

@@ -190,10 +190,31 @@ def test_first_flip_decides():
 def test_flip_inside_pedestal(capsys):
     # the kick 13 ns after opening is part of the level at the interval's start
     shape = (2570e-9, 12e-9, 0.5, 1.0e3, 5e-3)
-    worst, worst_decision, _ = droop.droop(**droop_columns(schedule([shape])))
+    worst, worst_decision, holds = droop.droop(**droop_columns(schedule([shape])))
     assert worst == pytest.approx(2.545e-3, rel=1e-3)
-    assert worst_decision == 0.0
-    assert "before the hold interval starts" in capsys.readouterr().err
+    assert worst_decision is None
+    assert holds[0].decision is None
+    assert "no droop up to it can be measured" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_flip_inside_pedestal_beside_a_late_flip(first):
+    # only the window whose flip comes after the settling time gives a decision
+    early = (2570e-9, 12e-9, 0.5, 1.0e3, 5e-3)
+    shapes = [early, LATE] if first else [LATE, early]
+    _, worst_decision, _ = droop.droop(**droop_columns(schedule(shapes)))
+    assert worst_decision == pytest.approx(LATE_DECISION, rel=1e-3)
+
+
+def test_command_with_flip_inside_pedestal(tmp_path, capsys):
+    early = (2570e-9, 12e-9, 0.5, 1.0e3, 5e-3)
+    path = tmp_path / "droop.txt"
+    write_table(path, droop_columns(schedule([early, (2570e-9, 14e-9, 0.4, 1.0e3, 0.0)])))
+    assert droop.main([str(path)]) == 0
+    captured = capsys.readouterr()
+    assert [line.split(" = ")[0] for line in captured.out.strip().splitlines()] == ["droop_mv"]
+    assert "inside the settling time" in captured.err
+    assert "droop_at_decision_mv is not given" in captured.err
 
 
 def test_shortest_whole_conversion():
@@ -229,13 +250,30 @@ def test_no_window():
         droop.droop(**columns)
 
 
-def test_window_open_at_the_end(capsys):
+def test_window_open_at_the_end():
+    # a run cut off in its second 8-bit conversion
     windows = schedule([EARLY, LATE])
-    worst, worst_decision, holds = droop.droop(**droop_columns(windows, end=windows[1][0] + 500e-9))
-    assert len(holds) == 1
-    assert worst == pytest.approx(EARLY_DROOP, rel=1e-3)
-    assert worst_decision == pytest.approx(EARLY_DECISION, rel=1e-3)
-    assert "does not close" in capsys.readouterr().err
+    with pytest.raises(MeasureError, match="opened at .* does not close"):
+        droop.droop(**droop_columns(windows, end=windows[1][0] + 500e-9))
+
+
+def test_command_with_run_cut_off(tmp_path, capsys):
+    windows = schedule([EARLY, LATE])
+    path = tmp_path / "droop.txt"
+    write_table(path, droop_columns(windows, end=windows[1][0] + 500e-9))
+    assert droop.main([str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "does not close before the end of the file" in captured.err
+
+
+def test_command_with_one_window(tmp_path, capsys):
+    path = tmp_path / "droop.txt"
+    write_table(path, droop_columns(schedule([EARLY])))
+    assert droop.main([str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "1 hold windows found, 2 expected" in captured.err
 
 
 def test_command(tmp_path, monkeypatch, capsys):
@@ -252,7 +290,7 @@ def test_command(tmp_path, monkeypatch, capsys):
 
 def test_command_without_flip(tmp_path, capsys):
     path = tmp_path / "droop.txt"
-    write_table(path, droop_columns(schedule([UNFLIPPED])))
+    write_table(path, droop_columns(schedule([UNFLIPPED, FLAT])))
     assert droop.main([str(path)]) == 0
     captured = capsys.readouterr()
     name, value = captured.out.strip().split(" = ")

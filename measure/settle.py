@@ -1,0 +1,146 @@
+# Slave settling against the slave's opening
+
+import sys
+from collections import namedtuple
+
+import numpy as np
+
+from . import cli
+from .edges import crossings, swings
+from .table import MeasureError, read_table
+
+DEFAULT_FILE = "settle.txt"
+
+# the settle bench steps 0.75 V to 0.2 V, then 0.2 V to 0.75 V
+STEPS = ("fall", "rise")
+BAND = 1e-3
+
+# The final level is read this long before the master lets go.
+FINAL_MARGIN = 5e-9
+
+Step = namedtuple("Step", "strobe final_time final drift settle opening")
+
+
+def final_line(time, slave, strobe, final_time):
+    """Level and slope of the slave over the second half of the hold.
+    The master's own droop makes the tracking slave drift slowly at the hot
+    corner, so the slave settles onto this line, not onto one level."""
+    middle = (strobe + final_time) / 2
+    inside = (time >= middle) & (time <= final_time)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(
+            f"fewer than 3 points from {middle * 1e9:.1f} to {final_time * 1e9:.1f} ns"
+        )
+    slope, offset = np.polyfit(time[inside] - final_time, slave[inside], 1)
+    return float(offset), float(slope)
+
+
+def settle_time(time, slave, strobe, final_time):
+    """Final level, drift and time from strobe until slave stays within BAND of
+    the final line."""
+    final, drift = final_line(time, slave, strobe, final_time)
+    inside = (time > strobe) & (time < final_time)
+    points = np.concatenate([[strobe], time[inside], [final_time]])
+    error = np.interp(points, time, slave) - final - drift * (points - final_time)
+    outside = np.flatnonzero(np.abs(error) > BAND)
+    if outside.size == 0:
+        return final, drift, 0.0
+
+    # interpolate the last exit from the band
+    index = outside[-1]
+    if index + 1 >= points.size:
+        raise MeasureError(
+            f"slave is more than 1 mV off its final line at {final_time * 1e9:.1f} ns, "
+            "so it has no final level"
+        )
+    before, after = error[index], error[index + 1]
+    edge = BAND if before > 0 else -BAND
+    fraction = (edge - before) / (after - before)
+    leaves = points[index] + fraction * (points[index + 1] - points[index])
+    return final, drift, float(leaves - strobe)
+
+
+def settling(time, strobe, hold, sequencer_track, slave):
+    """One Step for each strobe of the bench."""
+    time = np.asarray(time, dtype=float)
+    strobe = np.asarray(strobe, dtype=float)
+    hold = np.asarray(hold, dtype=float)
+    sequencer_track = np.asarray(sequencer_track, dtype=float)
+    slave = np.asarray(slave, dtype=float)
+
+    # find the strobes, the master releases and the slave openings
+    if not swings(strobe):
+        raise MeasureError("strobe never swings")
+    threshold = strobe.max() / 2
+    rises = crossings(time, strobe, threshold, rising=True)
+    if rises.size != len(STEPS):
+        raise MeasureError(f"{rises.size} strobes found, {len(STEPS)} expected")
+    releases = crossings(time, hold, threshold, rising=False) if swings(hold) else np.array([])
+    openings = (
+        crossings(time, sequencer_track, threshold, rising=False)
+        if swings(sequencer_track) else np.array([])
+    )
+
+    steps = []
+    for index, rise in enumerate(rises):
+        following = rises[index + 1] if index + 1 < rises.size else np.inf
+        release = releases[(releases > rise) & (releases < following)]
+        if release.size == 0:
+            raise MeasureError(
+                f"the master does not let go after the strobe at {rise * 1e9:.1f} ns "
+                "(the run stopped partway?)"
+            )
+        opening = openings[(openings > rise) & (openings < following)]
+        if opening.size == 0:
+            raise MeasureError(f"the sequencer never opens the slave after the strobe at {rise * 1e9:.1f} ns")
+
+        # settle to the level read just before the release
+        final_time = float(release[0]) - FINAL_MARGIN
+        final, drift, settle = settle_time(time, slave, float(rise), final_time)
+        if settle > (final_time - rise) / 2:
+            raise MeasureError(
+                f"slave still moves {settle * 1e9:.1f} ns after the strobe at {rise * 1e9:.1f} ns, "
+                "past half of the hold, so it has no final level"
+            )
+        steps.append(Step(float(rise), final_time, final, drift, settle, float(opening[0] - rise)))
+    return steps
+
+
+def _figures(argv):
+    parser = cli.single_file_parser(
+        "settle", DEFAULT_FILE, "Slave settling after a full-range step, against the slave's opening."
+    )
+    arguments = parser.parse_args(argv)
+    path = cli.input_path(arguments.file, DEFAULT_FILE)
+
+    with cli.reading(path):
+        table = read_table(
+            path, required=("time", "strobe", "hold", "sequencer_track", "slave"), min_rows=2
+        )
+        steps = settling(
+            table["time"], table["strobe"], table["hold"], table["sequencer_track"], table["slave"]
+        )
+
+    # report each step
+    for name, step in zip(STEPS, steps):
+        cli.progress(
+            f"settle: {name} step, strobe at {step.strobe * 1e9:.2f} ns: within 1 mV of "
+            f"{step.final:.4f} V (drifting {step.drift * 1e-3:.2f} mV/us) after "
+            f"{step.settle * 1e9:.2f} ns, slave opens after {step.opening * 1e9:.2f} ns"
+        )
+
+    settle = max(step.settle for step in steps)
+    opening = min(step.opening for step in steps)
+    figures = {f"settle_{name}_ns": step.settle * 1e9 for name, step in zip(STEPS, steps)}
+    figures["settle_ns"] = settle * 1e9
+    figures["open_ns"] = opening * 1e9
+    figures["settle_margin_ns"] = (opening - settle) * 1e9
+    return figures
+
+
+def main(argv=None):
+    return cli.run("settle", _figures, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
