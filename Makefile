@@ -6,7 +6,7 @@ IVERILOG ?= $(dir $(shell command -v ngspice))iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim python layout test pytest signoff sine logic crossings mc-master clean
+.PHONY: all cosim python layout test pytest signoff plots sine layout-plot logic crossings mc-master clean
 
 all: cosim python layout
 
@@ -34,7 +34,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Sign off every configuration; only a last line of SIGNOFF PASS is signed off
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -42,6 +42,14 @@ signoff: cosim
 
 logic:
 	$(PYTHON) tb/logic_bench.py
+
+# Plots of the datasheet
+PYTHON_EXE ?= python3
+
+plots: sine layout-plot
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout doc/plots/layout.png
 
 # Capture the 100 MHz sine at typical and plot it
 sine: cosim

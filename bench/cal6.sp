@@ -3,7 +3,7 @@
 .option num_threads=1
 
 * strobe times: four calibration conversions, then three test levels
-.param first=203.3n period=850n
+.param first=203.3n period=900n
 .param t0={first} t1={first+period} t2={first+2*period} t3={first+3*period}
 .param t4={first+4*period} t5={first+5*period} t6={first+6*period}
 
@@ -17,7 +17,7 @@ Rreset reset_source rst_n 50
 Vclock clock_source 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
 Rclock clock_source clk 50
 
-* 40 ns strobes every 850 ns, the eighth after the end of the run
+* 40 ns strobes every 900 ns, the eighth after the end of the run
 Vstrobe strobe_source 0 PULSE(0 {vdd} {first} 100p 100p 40n {period})
 Rstrobe strobe_source strobe 50
 
@@ -49,7 +49,7 @@ Xjelscope in vcal cal strobe clk rst_n mode8 ramp_half ibias
 set wr_singlescale
 set wr_vecnames
 save done_pin code0 code1 code2 code3 code4 code5 code6 code7 vdd
-tran 0.2n 6.08u 0 1n
+tran 0.2n 6.44u 0 1n
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5) + 64*v(code6) + 128*v(code7))/v(vdd)
 let done = v(done_pin)
 wrdata conversions.txt done code

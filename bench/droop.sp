@@ -3,7 +3,7 @@
 .option num_threads=1
 
 * two 8-bit conversions, at the bottom and the top of the range
-.param first=203.3n period=2800n
+.param first=203.3n period=2850n
 .param t0={first} t1={first+period}
 
 * supplies, bias and reset
@@ -41,7 +41,7 @@ Xjelscope in vcal cal strobe clk rst_n mode8 ramp_half ibias
 set wr_singlescale
 set wr_vecnames
 save xjelscope.slave_track xjelscope.comparator_out xjelscope.xchannel.level
-tran 0.2n 5.8u 0 1n
+tran 0.2n 5.9u 0 1n
 let slave_track = v(xjelscope.slave_track)
 let comparator_out = v(xjelscope.comparator_out)
 let slave = v(xjelscope.xchannel.level)

@@ -3,7 +3,7 @@
 .option num_threads=1
 
 * strobe times: three 6-bit conversions, then three 8-bit ones
-.param first=203.3n period6=850n period8=2800n
+.param first=203.3n period6=900n period8=2850n
 .param t0={first} t1={first+period6} t2={first+2*period6}
 .param t3={first+3*period6+200n} t4={t3+period8} t5={t3+2*period8}
 
@@ -51,7 +51,7 @@ Xjelscope in vcal cal strobe clk rst_n mode8 ramp_half ibias
 set wr_singlescale
 set wr_vecnames
 save done_pin code0 code1 code2 code3 code4 code5 code6 code7 vdd
-tran 0.2n 11.36u 0 1n
+tran 0.2n 11.66u 0 1n
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5) + 64*v(code6) + 128*v(code7))/v(vdd)
 let done = v(done_pin)
 wrdata conversions.txt done code

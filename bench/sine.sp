@@ -2,9 +2,9 @@
 .include $ROOT/netlist/channel.spice
 .option num_threads=1
 
-* calibration strobes every 850 ns, then one strobe a period, each 1.25 ns
+* calibration strobes every 900 ns, then one strobe a period, each 1.25 ns
 * later in the sine than the one before
-.param first=203.3n period=850n step=1.25n
+.param first=203.3n period=900n step=1.25n
 .param t0={first} t1={first+period} t2={first+2*period} t3={first+3*period}
 .param s0={first+4*period} s1={s0+period+step} s2={s0+2*period+2*step}
 .param s3={s0+3*period+3*step} s4={s0+4*period+4*step} s5={s0+5*period+5*step}
@@ -60,7 +60,7 @@ Xjelscope in vcal cal strobe clk rst_n mode8 ramp_half ibias
 set wr_singlescale
 set wr_vecnames
 save done_pin code0 code1 code2 code3 code4 code5 code6 code7 vdd
-tran 0.05n 10.44u 0 0.1n
+tran 0.05n 10.95u 0 0.1n
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5) + 64*v(code6) + 128*v(code7))/v(vdd)
 let done = v(done_pin)
 wrdata conversions.txt done code

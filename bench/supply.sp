@@ -39,7 +39,7 @@ Xjelscope in vcal cal strobe clk rst_n mode8 ramp_half ibias
 * The bench's ibias is drawn from vdd, so the figure includes it.
 .control
 save vdd#branch done_pin
-tran 0.2n 3.2u 0 1n
+tran 0.2n 3.3u 0 1n
 meas tran idle_a avg vdd#branch from=100n to=400n
 meas tran done_at when v(done_pin)=0.9 rise=1
 meas tran convert_a avg vdd#branch from=403.3n to=done_at

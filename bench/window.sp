@@ -3,9 +3,9 @@
 .param vin=0.2
 .option num_threads=1
 
-* Conversion steps as the sequencer times them, one clock apart, with the
-* ramp released 10 ns after the slave opens.
-.param strobe=100n track_end=160n release=170n
+* Conversion steps as the sequencer times them: the slave opens 120 ns after
+* the strobe and the ramp is released one clock later.
+.param strobe=100n track_end=220n release=230n
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -53,7 +53,7 @@ let slot = 0
 foreach level 0.2 0.75
   alterparam vin = $level
   reset
-  tran 0.1n 850n 0 0.5n
+  tran 0.1n 910n 0 0.5n
   let half = v(vdd)[0] / 2
 
   * read the held level, the crossing and the flip
@@ -61,10 +61,10 @@ foreach level 0.2 0.75
   let start = -1
   let crossed = -1
   let flipped = -1
-  meas tran held find v(level) at=169n
-  meas tran start find v(ramp) at=170.5n
-  meas tran crossed when v(ramp)=$&held cross=1 td=170n
-  meas tran flipped when v(comparator_out)=$&half rise=1 td=170n
+  meas tran held find v(level) at=229n
+  meas tran start find v(ramp) at=230.5n
+  meas tran crossed when v(ramp)=$&held cross=1 td=230n
+  meas tran flipped when v(comparator_out)=$&half rise=1 td=230n
   if held < 0 | start < -0.1 | crossed < 0 | flipped < 0
     echo "window: measure failed at $level V"
     let failed = failed + 1
@@ -77,7 +77,7 @@ foreach level 0.2 0.75
     if slot = 0
       let range_low = start
     else
-      let last = 170e-9 + 60 * 10e-9 - (flipped - crossed)
+      let last = 230e-9 + 60 * 10e-9 - (flipped - crossed)
       meas tran range_high find v(ramp) at=$&last
     end
   end

@@ -72,8 +72,9 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - medium
      - ``vcal`` is decoupled inside the calibration mux by 2 pF of
        cap_mim_m3_1.
-     - ``cal6`` converts 0.5 V through both paths and prints
-       ``path_difference_lsb``.
+     - ``path_check``: the master's held level at 0.5 V through ``vcal``
+       and through ``in`` differ by 0.38 to 1.62 mV over the corners
+       against 4.29 mV (schematic, ``signoff run``).
    * - 6
      - At a 0.9 V input, 1.62 V and −40 C the mux and master switches have
        almost no gate drive, and the pfet follower's source would have to
@@ -99,8 +100,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        (schematic, ``buffer_tb``), while the slave opens at least 50 ns
        after the strobe. ``cal6`` holds ``in`` at the far end of the range
        until 5 ns before each test strobe.
-     - ``cal6`` at every corner; ``buffer_tb`` by ``signoff sim`` at each
-       corner (no row).
+     - ``slave_settling`` at every corner; ``cal6`` at every corner.
    * - 8
      - A strobe that stays high past done starts a second conversion of a
        stale, drooped master sample when the sequencer starts on the
@@ -111,3 +111,57 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        strobe. The strobe must be low for two clocks before the next one.
      - ``logic``: a 2 us square-wave strobe in 6-bit mode gives one done
        per rising edge.
+   * - 9
+     - Row 1 was sampled under mismatch at the typical corner alone, while
+       the slow corner has the least gate drive on the switches.
+     - medium
+     - ``track_bw`` samples 30 fixed seeds at every corner.
+     - ``track_bw``: 629 MHz at the worst ss_cold sample (schematic,
+       ``signoff run``).
+   * - 10
+     - Slave settling rested on a bench run by hand, and no row held it
+       against the time that the sequencer gives the slave.
+     - high
+     - The ``settle`` bench steps ``in`` across the whole range 5 ns before
+       a strobe that rises 0.2 ns before a clock edge, and runs the
+       sequencer in d_cosim beside the sampler for the opening time. The
+       slave settles onto the master's slowly drooping level, so the final
+       level is a line fitted over the second half of the hold.
+     - ``slave_settling``: 22.2 ns of margin at ff_hot, where the slave
+       settles in 28.2 ns and opens 50.4 ns after the strobe (schematic,
+       ``signoff run``).
+   * - 11
+     - The path check was the difference of two single 6-bit codes, which
+       cannot resolve less than a code.
+     - medium
+     - The ``path`` bench reads the master's held level at 0.5 V through
+       ``in`` (50 ohm) and through ``vcal`` (1 kohm) in mV.
+     - ``path_check``, at most a quarter of the nominal 6-bit LSB.
+   * - 12
+     - The slave window was read off a bring-up bench at nominal devices,
+       so no row held the servo offset and the replica-to-main mismatch
+       against the range that the ramp and comparator convert.
+     - medium
+     - The ``window`` bench converts 0.2 and 0.75 V with the sampler, ramp
+       and comparator under 30 mismatch samples at every corner, and
+       prints the margin to the ramp's start and to the highest level that
+       flips within 60 counts of the release.
+     - ``slave_window``: 158 mV at the worst ss_cold sample (schematic,
+       ``signoff run``).
+   * - 13
+     - ``input_cap`` and ``droop`` reported a passing figure from a run that
+       stopped partway, from the levels or the hold window that were there.
+     - medium
+     - Each measure now requires every level or window that its bench
+       writes and fails otherwise.
+     - pytest: a sweep cut off after two levels, and a run cut off in its
+       second 8-bit conversion, both fail.
+   * - 14
+     - The ``cal6`` tests had positive errors only, so a measure that took
+       the largest signed error would have passed them, and
+       ``droop_at_decision_mv`` printed 0 for a flip inside the settling
+       time.
+     - low
+     - Tests with unequal errors of both signs in both orders. A decision
+       droop that cannot be measured is left out with a note.
+     - pytest: codes 10 10 34 35 4 22 30 give 7.31 LSB at 0.75 V.

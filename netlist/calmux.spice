@@ -13,5 +13,8 @@ XMIN out cal_b in vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=
 XMCAL out cal_on vcal vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as the input switch, so both paths inject alike
 
 * vcal decoupling
-XCDEC vcal vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF holds vcal against the master's kickback through the 1 kohm source
+XCDEC1 vcal vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ one of four units that make the 2 pF holding vcal against the master's kickback through the 1 kohm source, as the generator draws at most 30 um a side
+XCDEC2 vcal vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ second quarter
+XCDEC3 vcal vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ third quarter
+XCDEC4 vcal vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ fourth quarter
 .ends calmux

@@ -1,7 +1,8 @@
 * jelscope channel
 
 * Wire loads are estimates at 0.1 fF/um of metal, each with its assumed
-* length. A block drops its loads once it is drawn and extracted.
+* length. The drawn blocks are extracted one by one, so the wires between
+* them keep their estimates here.
 
 .subckt sampler in vcal cal strobe hold_request slave_track level vref i_pfol i_servo vdd vss
 Xmux in vcal cal sample vdd vss calmux

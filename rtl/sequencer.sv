@@ -20,8 +20,10 @@ module sequencer (
     localparam logic [2:0] COUNT  = 3'd3;
     localparam logic [2:0] LATCH  = 3'd4;
 
-    // The settle state starts one clock after hold_request rises
-    localparam logic [7:0] SETTLE_LAST = 8'd2;
+    // The slave opens 11 clocks after hold_request rises. At ff, 1.62 V and
+    // 125 C the servo holds the follower sink near 7.5 uA, and a full-range
+    // fall onto the 1 pF slave then takes 94 ns to settle to 1 mV.
+    localparam logic [7:0] SETTLE_LAST = 8'd9;
 
     logic       strobe_meta;
     logic       strobe_sync;

@@ -214,8 +214,8 @@ module sequencer_tb;
 
         // Check the steps against the conversion table
         release_delay = half ? 1.5 * CLOCK_PERIOD : CLOCK_PERIOD;
-        check(near(slave_fall_time - hold_rise_time, 4.0 * CLOCK_PERIOD),
-              "slave opened after a settle other than 4 clocks");
+        check(near(slave_fall_time - hold_rise_time, 11.0 * CLOCK_PERIOD),
+              "slave opened after a settle other than 11 clocks");
         check(near(hold_fall_time - slave_fall_time, CLOCK_PERIOD),
               "hold_request did not drop one clock after the slave opened");
         check(near(ramp_fall_time - slave_fall_time, release_delay),
@@ -228,7 +228,7 @@ module sequencer_tb;
         check(ramp_releases - releases_before == 1,
               $sformatf("ramp_reset fell %0d times in one conversion",
                         ramp_releases - releases_before));
-        check(done_rise_time - strobe_rise_time <= (counts + 8) * CLOCK_PERIOD + TOLERANCE,
+        check(done_rise_time - strobe_rise_time <= (counts + 15) * CLOCK_PERIOD + TOLERANCE,
               "conversion longer than its clock budget");
         if (!eight_bit)
             check(code[7:6] == 2'b00, "code[7:6] set in 6-bit mode");

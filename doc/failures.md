@@ -101,3 +101,18 @@ An image compiled by the older Icarus in the system path is refused by the
 libvvp that ivlng loads ("VVP input file 12.0 can not be run with run time
 version 13.0"). The Makefile compiles with the iverilog installed beside
 ngspice.
+
+## Slave settling of 94 ns at ff, 1.62 V and 125 C
+The crossing runs found the slave still 1 mV off its final level 94 ns after
+a 0.75 to 0.2 V step at ff, 1.62 V and 125 C, and 76 ns at ff, 1.98 V and
+125 C with res and cap high, while the sequencer opened it 50 ns after the
+strobe. At the low supply the nfet followers see 0.36 V less across them, and
+their short channels need a higher Vgs for the same current, so the servo
+holds the sink at 7.5 uA, and the slave slews down at 7.5 V/us. Longer
+followers lose more current to threshold than they gain from the smaller
+drain effect (0.4 to 0.9 uA at ff_hot with L = 0.25 or 0.5 um), and followers
+twice as wide settle in 47 ns at the cost of 480 uA of sink at ss, 1.62 V and
+-40 C with res and cap low. The sequencer now opens the slave 11 clocks after
+hold_request, 120 ns after the strobe at the earliest, which leaves 27 ns of
+margin at that crossing (`settle` bench by `signoff sim`). A 6-bit conversion
+takes 80 clocks and an 8-bit one 272.
