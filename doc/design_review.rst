@@ -3,8 +3,10 @@ Design review
 
 The plan of the channel was reviewed before any circuit was designed, by
 working concrete cases through it by hand. A second reading of the plan
-added two more cases (7 and 8). Each case below held for the plan, and the
-table gives the fix taken in this design and the run that covers it.
+added two more cases (7 and 8), and cases 9 to 14 came from a review of the
+first channel's benches and measures. Each case below held for the plan or
+the first channel, and the table gives the fix taken in this design and the
+run that covers it.
 A run named as pending is listed in ``signoff/pending`` until it exists.
 
 .. list-table::
@@ -29,8 +31,9 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        pedestal included, is 0.26 to 0.69 V at tt, 0.26 to 0.70 V at ss_cold
        and 0.27 to 0.67 V at ff_hot (schematic, ``buffer_tb``).
      - ``servo`` (phase margin at every corner), ``function`` and ``cal6``
-       at every corner; the crossing runs at 0.2 V ff_hot and 0.75 V
-       ss_cold are pending.
+       at every corner; ``slave_window`` under mismatch; ``make crossings``
+       converts 0.2, 0.475 and 0.75 V at five crossing corners
+       (doc/crossings.md).
    * - 2
      - At the slowest ramp the top of the range is lost at ss_cold: the
        ramp's 64 counts less the latency end below the top slave level, the
@@ -41,8 +44,8 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        a wide weak-inversion comparator pair with a low-Vdsat tail, the
        window's top held to 0.70 V by the servo, and a pfet follower
        sized for |Vgs| under 0.72 V at ss_cold.
-     - ``function`` and ``cal6`` at ss_cold; the crossing run at 0.75 V
-       ss_cold is pending.
+     - ``function`` and ``cal6`` at ss_cold; ``slave_window``;
+       ``make crossings`` (doc/crossings.md).
    * - 3
      - The first calibration formula centred the averaged calibration
        codes and a single test code alike. The average of two codes taken
@@ -73,8 +76,8 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - ``vcal`` is decoupled inside the calibration mux by 2 pF of
        cap_mim_m3_1.
      - ``path_check``: the master's held level at 0.5 V through ``vcal``
-       and through ``in`` differ by 0.38 to 1.62 mV over the corners
-       against 4.29 mV (schematic, ``signoff run``).
+       and through ``in`` differ by 0.27 to 1.29 mV over the corners
+       against 4.29 mV (extracted chain, ``make test``).
    * - 6
      - At a 0.9 V input, 1.62 V and −40 C the mux and master switches have
        almost no gate drive, and the pfet follower's source would have to
@@ -97,9 +100,10 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        132 uA at ss_cold. After ``in`` falls from 0.75 to 0.2 V
        5 ns before the strobe, the slave is within 1 mV of its final level
        34 ns after the strobe at ff_hot, 18 ns at tt and 3.5 ns at ss_cold
-       (schematic, ``buffer_tb``), while the slave opens at least 50 ns
-       after the strobe. ``cal6`` holds ``in`` at the far end of the range
-       until 5 ns before each test strobe.
+       (schematic, ``buffer_tb``). The crossing runs later found 94 ns at
+       ff, 1.62 V and 125 C, so the slave now opens 120 ns after the strobe
+       at the earliest (case 10). ``cal6`` holds ``in`` at the far end of
+       the range until 5 ns before each test strobe.
      - ``slave_settling`` at every corner; ``cal6`` at every corner.
    * - 8
      - A strobe that stays high past done starts a second conversion of a
@@ -116,8 +120,8 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        the slow corner has the least gate drive on the switches.
      - medium
      - ``track_bw`` samples 30 fixed seeds at every corner.
-     - ``track_bw``: 629 MHz at the worst ss_cold sample (schematic,
-       ``signoff run``).
+     - ``track_bw``: 566 MHz at the worst ss_cold sample (extracted
+       chain, ``make test``); ``make mc-master``, 300 samples.
    * - 10
      - Slave settling rested on a bench run by hand, and no row held it
        against the time that the sequencer gives the slave.
@@ -127,16 +131,20 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        sequencer in d_cosim beside the sampler for the opening time. The
        slave settles onto the master's slowly drooping level, so the final
        level is a line fitted over the second half of the hold.
-     - ``slave_settling``: 22.2 ns of margin at ff_hot, where the slave
-       settles in 28.2 ns and opens 50.4 ns after the strobe (schematic,
-       ``signoff run``).
+     - ``slave_settling``: 88.8 ns of margin at ff_hot, where the slave
+       settles in 31.6 ns and opens 120.4 ns after the strobe, and
+       ``slave_settling_hot`` in ``signoff/jelscope_crossings.toml``:
+       18.9 ns at ff, 1.62 V and 125 C (extracted chain, ``make test``).
+       The slave used to open 50 ns after the strobe, and the crossing runs
+       showed that this was too short.
    * - 11
      - The path check was the difference of two single 6-bit codes, which
        cannot resolve less than a code.
      - medium
      - The ``path`` bench reads the master's held level at 0.5 V through
        ``in`` (50 ohm) and through ``vcal`` (1 kohm) in mV.
-     - ``path_check``, at most a quarter of the nominal 6-bit LSB.
+     - ``path_check``, at most a quarter of the nominal 6-bit LSB: 0.27
+       to 1.29 mV over the corners (extracted chain, ``make test``).
    * - 12
      - The slave window was read off a bring-up bench at nominal devices,
        so no row held the servo offset and the replica-to-main mismatch
@@ -146,8 +154,8 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        and comparator under 30 mismatch samples at every corner, and
        prints the margin to the ramp's start and to the highest level that
        flips within 60 counts of the release.
-     - ``slave_window``: 158 mV at the worst ss_cold sample (schematic,
-       ``signoff run``).
+     - ``slave_window``: 172 mV at the worst ss_cold sample (extracted
+       chain, ``make test``).
    * - 13
      - ``input_cap`` and ``droop`` reported a passing figure from a run that
        stopped partway, from the levels or the hold window that were there.

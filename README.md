@@ -17,33 +17,49 @@ The sampler is a master-follower-slave chain. The master track-and-hold samples 
 
 ## Results
 
-Every figure below is from the schematic netlists with estimated wire loads, simulated in ngspice by `signoff run signoff/jelscope.toml` on the commit that carries this file. None comes from an extracted layout or from the model yet, because neither exists.
+The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and passes DRC and LVS. Every figure below was simulated in ngspice by `make test` (`signoff run` on each configuration in signoff/) on the commit that carries this file. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the bias, servo, ramp and comparator stay schematics, as planned, and the wires between blocks keep their estimated loads in `netlist/channel.spice`. Because part of each bench is still a schematic, `signoff run` prints these rows as "met on the schematic". No figure comes from the model yet, because it is not built.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Track bandwidth at 0.75 V, 1.62 V | at least 200 MHz | 629 MHz | ss_cold, worst of 30 mismatch samples | schematic |
-| Track bandwidth at 0.75 V, 1.62 V | at least 200 MHz | 1139 MHz | tt, worst of 30 mismatch samples | schematic |
-| Input capacitance, 0.2 to 0.75 V | at most 150 fF | 116 fF | ss_cold | schematic |
-| Slave droop over an 8-bit conversion | at most 4 mV | 1.1 mV | ff_hot | schematic |
-| Calibrated 6-bit error at 0.2, 0.5, 0.75 V | at most 1 LSB | 0.50, 0.63, 0.63 LSB | tt, ss_cold, ff_hot | schematic |
-| 100 MHz sine, amplitude error | at most 12 % | 0.83 % | tt | schematic |
-| 100 MHz sine, fit residual | at most 1.5 LSB rms | 0.08 LSB rms | tt | schematic |
-| Supply current, 8-bit conversion | at most 350 uA | 134 uA | tt | schematic |
-| Servo phase margin | at least 60 degrees | 90.8 degrees | ff_hot (worst) | schematic |
-| Good conversions of 0.2, 0.475, 0.75 V in both modes | 6 | 6 | tt, ss_cold, ff_hot | schematic |
+| Track bandwidth at 0.75 V, 1.62 V | at least 200 MHz | 566, 1009, 1331 MHz | ss_cold, tt, ff_hot, worst of 30 mismatch samples each | extracted |
+| Input capacitance, 0.2 to 0.75 V | at most 150 fF | 130 fF | ss_cold | extracted |
+| Slave droop over an 8-bit conversion | at most 4 mV | 1.05 mV | ff_hot | extracted |
+| Calibrated 6-bit error at 0.2, 0.5, 0.75 V | at most 1 LSB | 0.50, 0.25, 0.75 LSB | tt, ss_cold, ff_hot | extracted |
+| 100 MHz sine, amplitude error | at most 12 % | 1.46 % | tt | extracted |
+| 100 MHz sine, fit residual | at most 1.5 LSB rms | 0.35 LSB rms | tt | extracted |
+| Supply current, 8-bit conversion | at most 350 uA | 134 uA | tt | extracted |
+| Servo phase margin | at least 60 degrees | 90.8 degrees | ff_hot (worst) | extracted |
+| Good conversions of 0.2, 0.475, 0.75 V in both modes | 6 | 6 | tt, ss_cold, ff_hot | extracted |
+| Slave settling margin to its earliest opening | at least 0 ns | 88.8 ns | ff_hot (worst); settles in 31.6 ns, opens at 120.4 ns | extracted |
+| Slave settling margin at the hot crossings | at least 0 ns | 18.9 ns | ff, 1.62 V, 125 C (worst) | extracted |
+| Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 1.29 mV | ff_hot (worst) | extracted |
+| Slave window margin to the converted range | at least 0 mV | 172 mV | ss_cold, worst of 30 mismatch samples | extracted |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
 | Model against transistors, 6-bit and 8-bit | at most 1 LSB | not built | | model |
 | Sequencer flow slack and violations | 0 or better | not built | | flow |
 
-The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 203 MHz at the worst tt sample, and 20 MHz at the worst ss_cold sample of `signoff sim signoff/jelscope.toml track_bw --corner ss_cold --samples 30`, where the switches have almost no gate drive. The supply current includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `signoff run` prints it.
+The settling, path, window and crossing rows are the project's own. Each drawn block also has a configuration of kind analog with DRC, LVS, extraction and one row on that block alone.
+
+| Block | Row | Limit | Result | Size |
+|---|---|---|---|---|
+| calmux | Bandwidth from 50 ohm at 0.75 V, master as load | at least 600 MHz | 1021 MHz at ss_cold | 47.8 x 34.8 um |
+| master_th | Track bandwidth from 50 ohm at 0.75 V to the hold node | at least 600 MHz | 1387 MHz at ss_cold | 21.0 x 17.0 um |
+| buffer | Net shift at 0.45 V, 30 mismatch samples | -50 to 50 mV | -27.3 to 26.1 mV | 20.0 x 38.8 um |
+| slave_th | Droop over 2.56 us | at most 2.5 mV | 1.87 mV at ff_hot | 33.8 x 23.8 um |
+
+![Drawn sampler chain: calmux, master_th, buffer and slave_th](doc/plots/layout.png)
+
+The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 18 MHz at the worst ss_cold sample, where the switches have almost no gate drive. The supply current includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 400 uV rms at tt, 355 uV at ss_cold and 465 uV at ff_hot, against a plan of about 0.4 mV, with the follower's current sources as the largest part. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `signoff run` prints it.
+
+Two longer runs are recorded in doc/ and are not part of CI. `make mc-master` runs 300 mismatch samples of the track bandwidth at ss_cold, 0.75 V and 1.62 V. All 300 meet 200 MHz, the worst is 566 MHz and the median 641 MHz (doc/mc-master.md). `make crossings` runs each block's shortest bench and the whole channel at five crossing corners (doc/crossings.md). Every row holds there, and two budgets of the plan are missed: the reference `vref` and the comparator's coupling onto the slave at 125 C.
 
 ![Reconstructed 100 MHz sine at tt](doc/plots/sine.png)
 
-The plot shows the eight calibrated codes of the `sine` bench at tt over the fitted sine. `make sine` generates it with `measure/sine.py`.
+The plot shows the eight calibrated codes of the `sine` bench at tt over the fitted sine. `make sine` generates it with `measure/sine.py`, and `make layout-plot` draws the layout picture with `layout/plot.py`.
 
 ## Using the probe
 
-You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 73 clocks later in 6-bit mode and 265 in 8-bit mode, and the next strobe may come 5 clocks after `done`.
+You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 80 clocks later in 6-bit mode and 272 in 8-bit mode, and the next strobe may come 5 clocks after `done`. The slave opens 11 clocks after the strobe is synchronised, because at ff, 1.62 V and 125 C a full-range fall needs about 100 ns to settle onto the slave.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
@@ -64,24 +80,28 @@ Calibrate each mode on its own. With `cal` high, convert `vcal` at 0.3 V and at 
 
 ## Building and testing
 
-The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45 with its d_cosim library for Icarus (`ivlng`), Icarus Verilog 13 installed beside ngspice, and Python 3 with numpy, pytest and matplotlib. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stay in `signoff/pending`, the last line is SIGNOFF OPEN.
+The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45 with its d_cosim library for Icarus (`ivlng`), Icarus Verilog 13 installed beside ngspice, Magic with the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy, pytest and matplotlib. `make layout-plot` also needs a Python with the klayout module (`$PYTHON_EXE`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stay in `signoff/pending`, the last line is SIGNOFF OPEN.
 
 ```
-make sine    # capture the 100 MHz sine at tt and write doc/plots/sine.png
-make test    # pytest, then signoff run on each configuration in signoff/
+make test         # pytest, then signoff run on each configuration in signoff/
+make sine         # capture the 100 MHz sine at tt and write doc/plots/sine.png
+make layout-plot  # draw the sampler chain into doc/plots/layout.png
+make crossings    # crossing corners, four runs at a time, writes doc/crossings.md
+make mc-master    # 300 mismatch samples of the track bandwidth, writes doc/mc-master.md
 ```
 
-`make` compiles the sequencer for d_cosim into `build/cosim` and installs the measures. `.ci/run` installs the packages, builds and runs `make test`.
+`make` compiles the sequencer for d_cosim into `build/cosim`, installs the measures and draws the layout into `build/layout` with `layout/sampler.tcl`. `make crossings` exits non-zero when a case misses its limit or budget, as it does now for the two budgets above. `.ci/run` installs the packages, builds and runs `make test`.
 
 | Folder | Contents |
 |---|---|
 | netlist/ | One subcircuit a block, and `channel.spice`, which joins them with estimated wire loads and the sequencer |
+| layout/ | The Magic script that draws the sampler chain from the kit's generators, and the layout picture's generator |
 | rtl/ | The sequencer and its d_cosim wrapper |
-| bench/ | ngspice benches of the rows; `bench/blocks/` holds the bring-up benches of the follower pair, bias, ramp and comparator |
+| bench/ | ngspice benches of the rows and the crossing configuration; `bench/blocks/` holds the block benches |
 | measure/ | Python measures that the benches' post scripts run |
 | tb/ | Self-checking sequencer testbench and the `logic` bench |
 | tests/ | pytest tests of the measures, and planted faults in `tests/faults/` |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| signoff/ | Sign-off configurations (the channel, its hot crossings and each drawn block), the locked limits and the pending list |
 | doc/ | Design review, design failures and plots |
 
 ## Bench run times
@@ -103,5 +123,9 @@ CPU time of one run of each bench at one corner, from `signoff sim signoff/jelsc
 | bias_tb | tt | 2.6 s |
 | ramp_tb | tt | 3.0 s |
 | comparator_tb | tt | 24 s |
+| settle | tt | 6.6 s |
+| path | tt | 4.9 s |
+| window | tt | 5.2 s |
+| noise | tt | 3.5 s |
 
-A whole `signoff run` simulates the rows at their corners and the 90 mismatch samples of the track bandwidth in parallel, and took about 3 minutes on 8 cores.
+The times above the settle bench were taken on the schematic before the chain was drawn; the four new benches were timed with the drawn blocks extracted. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 222 s of its spec check on 8 cores. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. `make test` took 4 minutes 38 seconds.

@@ -114,5 +114,32 @@ drain effect (0.4 to 0.9 uA at ff_hot with L = 0.25 or 0.5 um), and followers
 twice as wide settle in 47 ns at the cost of 480 uA of sink at ss, 1.62 V and
 -40 C with res and cap low. The sequencer now opens the slave 11 clocks after
 hold_request, 120 ns after the strobe at the earliest, which leaves 27 ns of
-margin at that crossing (`settle` bench by `signoff sim`). A 6-bit conversion
-takes 80 clocks and an 8-bit one 272.
+margin at that crossing on the schematic and 19 ns on the extracted chain
+(`slave_settling_hot` in `signoff/jelscope_crossings.toml`). A 6-bit
+conversion takes 80 clocks and an 8-bit one 272.
+
+## vcal decoupling too large for the generator
+The 2 pF decoupling capacitor of the calibration mux was one 32 by 32 um MIM,
+and the kit's generator draws at most 30 um a side. It is now four 16 by 16 um
+units in a 2 by 2 array, repeated in the schematic so that LVS compares like
+with like.
+
+## Metal1 and MIM rule errors in the first layouts
+Each generated MOS keeps both gate contacts, and the unused one was under the
+metal1 minimum area (met1.6), so the script pads it. The via stack to a
+capacitor's top plate sat 1.34 um from unrelated metal3 (capm.11) and under
+the metal3 minimum area; the capacitors moved away and the stack has a
+0.5 um metal3 pad.
+
+## Decap loop variable overwrote a coordinate
+A loop variable in the decoupling placement reused `y`, which left `in` and
+`out` of the mux unlabelled and `vcal` unconnected, and LVS failed. The loop
+variables have their own names.
+
+## Slave droop of 2.31 mV from in beside held
+Extracted, the slave's own droop bench read 2.31 mV at ff_hot against 1.07 mV
+on the schematic. `in` and `held` ran side by side on metal2 for about 10 um
+(2.84 fF), so the follower's swing during the hold coupled onto the 1 pF
+slave. `held` now runs down at x = 8 um, the coupling is 2.11 fF, most of it
+the transmission gate's own source and drain metal, and the droop is 1.87 mV
+(`signoff run signoff/slave_th.toml`).
