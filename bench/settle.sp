@@ -29,7 +29,8 @@ Vin in_source 0 PWL(0 0.75 {s1-5n} 0.75 {s1-4.9n} 0.2 {s2-5n} 0.2 {s2-4.9n} 0.75
 Rin in_source in 50
 Vcal vcal_source 0 0.5
 Rcal vcal_source vcal 1k
-Vselect cal 0 0
+Vselect select_source 0 0
+Rselect select_source cal 50
 
 * The master holds for 400 ns after each strobe and the slave keeps tracking,
 * so the slave's final level is read before the master lets go.

@@ -17,7 +17,8 @@ Vin in_source 0 {vin}
 Rin in_source in 50
 Vcal vcal_source 0 0.5
 Rcal vcal_source vcal 1k
-Vselect cal 0 0
+Vselect select_source 0 0
+Rselect select_source cal 50
 
 * strobe, hold_request, slave_track and ramp_reset as the sequencer drives them
 Vstrobe strobe_source 0 PWL(0 0 {strobe} 0 {strobe+0.1n} {vdd} {strobe+40n} {vdd} {strobe+40.1n} 0)

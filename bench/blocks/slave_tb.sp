@@ -20,10 +20,12 @@ Vfollower follower_source 0 PWL(0 {held_v} {tmove} {held_v} {tmove + 1n} {later_
 Rfollower follower_source in 1.7k
 
 * Slave opens with a 100 ps edge, the ramp starts one clock later in 8-bit mode
-Vtrack slave_track 0 PWL(0 {vdd} {thold} {vdd} {thold + 100p} 0)
+Vtrack track_source 0 PWL(0 {vdd} {thold} {vdd} {thold + 100p} 0)
+Rtrack track_source slave_track 50
 Vreset reset_source 0 PWL(0 {vdd} {thold + 10n} {vdd} {thold + 10.1n} 0)
 Rreset reset_source ramp_reset 50
-Vmode mode8 0 {vdd}
+Vmode mode_source 0 {vdd}
+Rmode mode_source mode8 50
 Xramp i_ramp ramp_reset mode8 ramp vdd 0 ramp
 
 * Slave loaded by the comparator
