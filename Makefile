@@ -6,7 +6,7 @@ IVERILOG ?= $(dir $(shell command -v ngspice))iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim python layout test pytest signoff plots sine layout-plot logic crossings mc-master clean
+.PHONY: all cosim python layout test pytest signoff plots sine layout-plot logic flow crossings mc-master model-sweep clean
 
 all: cosim python layout
 
@@ -45,10 +45,14 @@ signoff: cosim layout
 logic:
 	$(PYTHON) tb/logic_bench.py
 
+# Take the sequencer through the stock OpenROAD flow on sky130hd
+flow:
+	$(PYTHON) flow/sequencer_flow.py
+
 # Plots of the datasheet
 PYTHON_EXE ?= python3
 
-plots: sine layout-plot
+plots: sine layout-plot model-sweep
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout doc/plots/layout.png
@@ -64,6 +68,10 @@ crossings: cosim
 
 mc-master: cosim
 	$(PYTHON) -m measure.mc_master
+
+# The model's 8-bit sweeps at every corner, with the transfer-error plot
+model-sweep: cosim layout
+	$(PYTHON) -m measure.model_sweep
 
 clean:
 	rm -rf build

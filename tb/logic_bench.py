@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "logic"
-SOURCES = ["tb/sequencer_tb.sv", "tb/channel_standin.sv", "rtl/sequencer.sv"]
+SOURCES = ["tb/sequencer_tb.sv", "model/channel.sv", "rtl/sequencer.sv"]
 
 # Each top prints one figure
 BENCHES = [

@@ -4,9 +4,13 @@
 
 module sequencer_tb;
 
+    // Defaults of the channel model
     localparam real    CLOCK_PERIOD     = 10.0;  // ns
     localparam real    FULL_SCALE       = 1.1;   // V
+    localparam real    RAMP_START       = 0.0;   // V
     localparam real    COMPARATOR_DELAY = 1.0;   // ns
+    localparam real    PIN_DELAY        = 0.15;  // ns
+
     localparam real    TOLERANCE        = 0.01;  // ns
     localparam integer TIMEOUT_CLOCKS   = 400;
 
@@ -18,8 +22,9 @@ module sequencer_tb;
     logic strobe    = 1'b0;
     logic mode8     = 1'b0;
     logic ramp_half = 1'b0;
-    real  input_level = 0.0;
-    real  chatter     = 0.0;
+    logic cal       = 1'b0;
+    real  in_level   = 0.0;
+    real  vcal_level = 0.45;
 
     wire       comparator_out;
     wire       hold_request;
@@ -27,6 +32,9 @@ module sequencer_tb;
     wire       ramp_reset;
     wire       done;
     wire [7:0] code;
+    real       held_level;
+    real       slave_level;
+    integer    predicted_code;
 
     integer checks   = 0;
     integer failures = 0;
@@ -47,19 +55,20 @@ module sequencer_tb;
         .done           (done)
     );
 
-    channel_standin #(
-        .FULL_SCALE       (FULL_SCALE),
-        .CLOCK_PERIOD     (CLOCK_PERIOD),
-        .COMPARATOR_DELAY (COMPARATOR_DELAY)
-    ) channel (
-        .input_level    (input_level),
-        .chatter        (chatter),
+    channel_model channel (
+        .in_level       (in_level),
+        .vcal_level     (vcal_level),
+        .cal            (cal),
+        .clk            (clk),
         .strobe         (strobe),
         .hold_request   (hold_request),
         .slave_track    (slave_track),
         .ramp_reset     (ramp_reset),
         .mode8          (mode8),
-        .comparator_out (comparator_out)
+        .comparator_out (comparator_out),
+        .held_level     (held_level),
+        .slave_level    (slave_level),
+        .predicted_code (predicted_code)
     );
 
     task automatic check(input logic pass, input string what);
@@ -83,8 +92,8 @@ module sequencer_tb;
                                              input logic half);
         real    crossing;
         integer value;
-        crossing = level * full_count(eight_bit) / FULL_SCALE
-                   + COMPARATOR_DELAY / CLOCK_PERIOD + (half ? 0.5 : 0.0);
+        crossing = (level - RAMP_START) * full_count(eight_bit) / FULL_SCALE
+                   + (COMPARATOR_DELAY + PIN_DELAY) / CLOCK_PERIOD + (half ? 0.5 : 0.0);
         if (crossing < 0.0)
             crossing = 0.0;
         value = $rtoi(crossing) + LATENCY;
@@ -106,6 +115,8 @@ module sequencer_tb;
     integer done_pulses      = 0;
     integer hold_pulses      = 0;
     integer ramp_releases    = 0;
+    integer releases_at_done = 0;
+    integer model_checks     = 0;
     logic   running          = 1'b0;
     logic   overlap_expected = 1'b1;
     logic   unknown_seen     = 1'b0;
@@ -143,6 +154,22 @@ module sequencer_tb;
     always @(posedge done) begin
         done_rise_time = $realtime;
         done_pulses    = done_pulses + 1;
+    end
+
+    // Match every code to the model's count for its own release
+    // Wait a tenth of a clock first, because code and done are written on the same edge.
+    always @(posedge done) begin
+        integer releases;
+        releases         = ramp_releases - releases_at_done;
+        releases_at_done = ramp_releases;
+        #(CLOCK_PERIOD / 10.0);
+        if (running) begin
+            model_checks = model_checks + 1;
+            check(releases == 1,
+                  $sformatf("%0d ramp releases before this done", releases));
+            check(code === predicted_code[7:0] && predicted_code >= 0 && predicted_code <= 255,
+                  $sformatf("code %0d, model predicted %0d", code, predicted_code));
+        end
     end
 
     always @(negedge done)
@@ -195,10 +222,10 @@ module sequencer_tb;
         logic   seen;
         real    release_delay;
 
-        input_level = level;
-        mode8       = eight_bit;
-        ramp_half   = half;
-        counts      = full_count(eight_bit);
+        in_level  = level;
+        mode8     = eight_bit;
+        ramp_half = half;
+        counts    = full_count(eight_bit);
 
         @(posedge clk);
         #(phase);
@@ -244,6 +271,52 @@ module sequencer_tb;
                         result, level, eight_bit ? "8-bit" : "6-bit", expected));
     endtask
 
+    // Pull comparator_out low for a while after its first rise
+    // Force the net between the model and the sequencer, not the model's own
+    // variable, so that the release hands the net back to the model's driver.
+    logic chatter_low;
+    logic chatter_back;
+
+    task automatic chatter_after_rise(input real delay, input real width);
+        @(posedge comparator_out);
+        #(delay);
+        force comparator_out = 1'b0;
+        #(width / 2.0);
+        chatter_low = (comparator_out === 1'b0) && (ramp_reset === 1'b0);
+        #(width / 2.0);
+        release comparator_out;
+        #(0.001);
+        chatter_back = (comparator_out === 1'b1) && (ramp_reset === 1'b0);
+    endtask
+
+    // Check that the model still has the defaults that expected_code assumes
+    function automatic logic same(input real value, input real target);
+        return (value - target <= 1.0e-12) && (target - value <= 1.0e-12);
+    endfunction
+
+    task automatic check_model_defaults();
+        check(same(channel.CLOCK_PERIOD, CLOCK_PERIOD) && same(channel.PIN_DELAY, PIN_DELAY)
+              && channel.SYNCHRONISER_LATENCY == LATENCY,
+              "model clock period, pin delay or latency differs from the bench");
+        check(same(channel.RAMP_START_6, RAMP_START) && same(channel.RAMP_START_8, RAMP_START)
+              && same(channel.RAMP_SLOPE_6, FULL_SCALE / (64.0 * CLOCK_PERIOD))
+              && same(channel.RAMP_SLOPE_8, FULL_SCALE / (256.0 * CLOCK_PERIOD))
+              && same(channel.RAMP_CURVATURE_6, 0.0) && same(channel.RAMP_CURVATURE_8, 0.0),
+              "model ramp differs from the bench full scale");
+        check(same(channel.COMPARATOR_DELAY_6, COMPARATOR_DELAY)
+              && same(channel.COMPARATOR_DELAY_8, COMPARATOR_DELAY)
+              && same(channel.COMPARATOR_DELAY_SLOPE_6, 0.0)
+              && same(channel.COMPARATOR_DELAY_SLOPE_8, 0.0)
+              && same(channel.COMPARATOR_OFFSET, 0.0),
+              "model comparator differs from the bench delay");
+        check(same(channel.MASTER_PEDESTAL, 0.0) && same(channel.MASTER_PEDESTAL_SLOPE, 0.0)
+              && same(channel.FOLLOWER_SHIFT, 0.0) && same(channel.FOLLOWER_GAIN, 1.0)
+              && same(channel.FOLLOWER_CURVATURE, 0.0) && same(channel.SLAVE_PEDESTAL, 0.0)
+              && same(channel.SLAVE_PEDESTAL_SLOPE, 0.0) && same(channel.SLAVE_DROOP, 0.0)
+              && same(channel.SLAVE_DROOP_SLOPE, 0.0),
+              "model level path is not ideal");
+    endtask
+
     // Cover the ends and the middle of the input range
     function automatic real range_level(input integer index);
         case (index)
@@ -261,6 +334,9 @@ module sequencer_tb;
     logic   seen;
 
     initial begin
+        $display("sequencer_tb: channel model defaults");
+        check_model_defaults();
+
         $display("sequencer_tb: reset");
         #(23.0);
         rst_n = 1'b1;
@@ -289,9 +365,9 @@ module sequencer_tb;
         repeat (5) @(posedge clk);
 
         $display("sequencer_tb: worst strobe phase with a step after the strobe");
-        input_level = 0.3;
-        mode8       = 1'b0;
-        ramp_half   = 1'b0;
+        in_level  = 0.3;
+        mode8     = 1'b0;
+        ramp_half = 1'b0;
         @(posedge clk);
         #(0.1);
         pulses_before = done_pulses;
@@ -299,7 +375,7 @@ module sequencer_tb;
         #(40.0);
         strobe = 1'b0;
         #(0.1);
-        input_level = 0.7;
+        in_level = 0.7;
         wait_done(pulses_before, seen);
         check(seen, "no done after the worst-phase strobe");
         check_code(code, 0.3, 1'b0, 1'b0);
@@ -346,7 +422,7 @@ module sequencer_tb;
         repeat (5) @(posedge clk);
 
         $display("sequencer_tb: one done per strobe");
-        input_level   = 0.45;
+        in_level      = 0.45;
         mode8         = 1'b0;
         ramp_half     = 1'b0;
         pulses_before = done_pulses;
@@ -422,9 +498,16 @@ module sequencer_tb;
         repeat (5) @(posedge clk);
 
         $display("sequencer_tb: comparator chatter at the crossing");
-        chatter = 2.5 * CLOCK_PERIOD;
+        chatter_low  = 1'b0;
+        chatter_back = 1'b0;
+        fork
+            chatter_after_rise(1.5 * CLOCK_PERIOD, 2.5 * CLOCK_PERIOD);
+        join_none
         convert(0.45, 1'b0, 1'b0, 40.0, 5.0, result);
-        chatter = 0.0;
+        disable chatter_after_rise;
+        release comparator_out;
+        check(chatter_low && chatter_back,
+              "comparator_out was not pulled low and handed back during the count");
         check(result == expected_code(0.45, 1'b0, 1'b0),
               $sformatf("code %0d with comparator chatter, expected %0d", result,
                         expected_code(0.45, 1'b0, 1'b0)));
@@ -448,8 +531,14 @@ module sequencer_tb;
         convert(0.5, 1'b0, 1'b0, 40.0, 5.0, result);
         check_code(result, 0.5, 1'b0, 1'b0);
 
+        // Let the model check of the last conversion run
+        repeat (2) @(posedge clk);
+        check(model_checks == done_pulses,
+              $sformatf("%0d codes matched to the model for %0d conversions",
+                        model_checks, done_pulses));
         check(!unknown_seen, "an output was unknown after reset");
-        $display("sequencer_tb: %0d checks, %0d failed", checks, failures);
+        $display("sequencer_tb: %0d checks, %0d codes against the model, %0d failed",
+                 checks, model_checks, failures);
         $display("failures = %0d", failures);
         $finish;
     end
@@ -473,7 +562,9 @@ module sequencer_reset_tb;
     logic strobe    = 1'b0;
     logic mode8     = 1'b0;
     logic ramp_half = 1'b0;
-    real  input_level = 0.45;
+    logic cal       = 1'b0;
+    real  in_level   = 0.45;
+    real  vcal_level = 0.45;
 
     wire       comparator_out;
     wire       hold_request;
@@ -481,6 +572,9 @@ module sequencer_reset_tb;
     wire       ramp_reset;
     wire       done;
     wire [7:0] code;
+    real       held_level;
+    real       slave_level;
+    integer    predicted_code;
 
     logic [11:0] unknown_bits = 12'b0;
     logic        watching     = 1'b0;
@@ -502,15 +596,20 @@ module sequencer_reset_tb;
         .done           (done)
     );
 
-    channel_standin channel (
-        .input_level    (input_level),
-        .chatter        (0.0),
+    channel_model channel (
+        .in_level       (in_level),
+        .vcal_level     (vcal_level),
+        .cal            (cal),
+        .clk            (clk),
         .strobe         (strobe),
         .hold_request   (hold_request),
         .slave_track    (slave_track),
         .ramp_reset     (ramp_reset),
         .mode8          (mode8),
-        .comparator_out (comparator_out)
+        .comparator_out (comparator_out),
+        .held_level     (held_level),
+        .slave_level    (slave_level),
+        .predicted_code (predicted_code)
     );
 
     wire [11:0] outputs = {hold_request, slave_track, ramp_reset, done, code};

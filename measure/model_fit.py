@@ -1,0 +1,216 @@
+# Channel model parameters from block runs
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .edges import crossings
+from .table import MeasureError
+
+REFERENCE_LEVEL = 0.45
+
+# nominal ramp, for window lengths only
+NOMINAL_SLOPE = {False: 1.1 / 640e-9, True: 1.1 / 2560e-9}
+
+
+@dataclass(frozen=True)
+class SamplerCycle:
+    """One level through the sampler chain: track, hold, open the slave, hold."""
+    start: float
+    cal: bool
+    level: float
+
+    # times from the cycle's start, as the sequencer spaces them
+    STROBE = 150e-9
+    HOLD = 170e-9
+    OPEN = 280e-9
+    HOLD_END = 290e-9
+    TRACK = 800e-9
+    LENGTH = 900e-9
+
+    # sample points
+    BEFORE_OPEN = 279e-9
+    AFTER_OPEN = 290e-9
+    DROOP_END = 790e-9
+
+
+@dataclass(frozen=True)
+class ConverterCycle:
+    """One ramp release against a level held on the slave."""
+    start: float
+    eight_bit: bool
+    level: float
+
+    OPEN = 40e-9
+    RELEASE = 50e-9
+
+    # Leave room for an 8-bit ramp 45 % slower than nominal, and for a 6-bit
+    # ramp with only two of its four legs, so that a leg fault is measured.
+    STRETCH = {False: 2.5, True: 1.45}
+
+    @property
+    def length(self):
+        return 150e-9 + self.STRETCH[self.eight_bit] * self.level / NOMINAL_SLOPE[self.eight_bit]
+
+
+def sampler_cycles(levels, first=200e-9):
+    """levels: (cal, volts) pairs."""
+    return [
+        SamplerCycle(first + index * SamplerCycle.LENGTH, bool(cal), float(level))
+        for index, (cal, level) in enumerate(levels)
+    ]
+
+
+def converter_cycles(levels, first=200e-9):
+    """levels: (eight_bit, volts) pairs, each ramp from its own release."""
+    cycles = []
+    start = first
+    for eight_bit, level in levels:
+        cycle = ConverterCycle(start, bool(eight_bit), float(level))
+        cycles.append(cycle)
+        start += cycle.length
+    return cycles
+
+
+def _sample(table, name, when):
+    time = table["time"]
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"{name} is not recorded at {when * 1e9:.1f} ns")
+    return float(np.interp(when, time, table[name]))
+
+
+def _polyfit(x, y, degree):
+    """Coefficients from the constant term up, about the reference level."""
+    x = np.asarray(x, dtype=float)
+    if len(x) <= degree:
+        raise MeasureError(f"{len(x)} points cannot fit a polynomial of degree {degree}")
+    return np.polynomial.polynomial.polyfit(x - REFERENCE_LEVEL, np.asarray(y, dtype=float), degree)
+
+
+def sampler_parameters(table, cycles):
+    """Master pedestal, follower pair and slave pedestal and droop from the
+    held, follower and slave columns of the sampler run."""
+    held = []
+    follower = []
+    slave = []
+    slave_late = []
+    for cycle in cycles:
+        held.append(_sample(table, "held", cycle.start + cycle.BEFORE_OPEN))
+        follower.append(_sample(table, "follower", cycle.start + cycle.BEFORE_OPEN))
+        slave.append(_sample(table, "slave", cycle.start + cycle.AFTER_OPEN))
+        slave_late.append(_sample(table, "slave", cycle.start + cycle.DROOP_END))
+    held = np.array(held)
+    follower = np.array(follower)
+    slave = np.array(slave)
+    slave_late = np.array(slave_late)
+    levels = np.array([cycle.level for cycle in cycles])
+    through_cal = np.array([cycle.cal for cycle in cycles])
+    if np.count_nonzero(~through_cal) < 3:
+        raise MeasureError("the sampler run needs three levels through in")
+
+    # master pedestal through in, and the extra through vcal
+    pedestal = held - levels
+    master = _polyfit(levels[~through_cal], pedestal[~through_cal], 2)
+    in_pedestal = np.polynomial.polynomial.polyval(levels - REFERENCE_LEVEL, master)
+    if np.count_nonzero(through_cal) < 2:
+        raise MeasureError("the sampler run needs two levels through vcal")
+    cal_path = _polyfit(levels[through_cal], (pedestal - in_pedestal)[through_cal], 1)
+
+    # follower pair against the held level
+    pair = _polyfit(held, follower - held, 2)
+
+    # slave pedestal against the follower, droop against the held level
+    slave_pedestal = _polyfit(follower, slave - follower, 1)
+    droop_time_ns = (SamplerCycle.DROOP_END - SamplerCycle.AFTER_OPEN) * 1e9
+    droop = _polyfit(slave, (slave_late - slave) / droop_time_ns, 1)
+
+    return {
+        "MASTER_PEDESTAL": master[0],
+        "MASTER_PEDESTAL_SLOPE": master[1],
+        "MASTER_PEDESTAL_CURVATURE": master[2],
+        "CAL_PATH_OFFSET": cal_path[0],
+        "CAL_PATH_SLOPE": cal_path[1],
+        "FOLLOWER_SHIFT": pair[0],
+        "FOLLOWER_GAIN": 1.0 + pair[1],
+        "FOLLOWER_CURVATURE": pair[2],
+        "SLAVE_PEDESTAL": slave_pedestal[0],
+        "SLAVE_PEDESTAL_SLOPE": slave_pedestal[1],
+        "SLAVE_DROOP": droop[0],
+        "SLAVE_DROOP_SLOPE": droop[1],
+    }
+
+
+def comparator_offset(flips):
+    """Offset at the reference from (level, ramp input at the flip) pairs."""
+    for level, flip in flips:
+        if abs(level - REFERENCE_LEVEL) < 1e-9:
+            return flip - level
+    raise MeasureError(f"no comparator flip at the {REFERENCE_LEVEL} V reference")
+
+
+def converter_parameters(table, cycles, offset, droop=(0.0, 0.0)):
+    """Ramp, comparator delay and the comparator's kick onto the slave in
+    each mode. The ramp is fitted through its crossings of the held level, so
+    the pull of the comparator on the ramp near each crossing is in it. droop
+    is the slave's (SLAVE_DROOP, SLAVE_DROOP_SLOPE), which the kick excludes."""
+    time = table["time"]
+    half = float(np.max(table["flip"])) / 2
+    difference = table["ramp_node"] - table["held"] - offset
+    parameters = {}
+    for eight_bit, suffix in ((False, "6"), (True, "8")):
+        mode_cycles = [cycle for cycle in cycles if cycle.eight_bit == eight_bit]
+        if len(mode_cycles) < 4:
+            raise MeasureError(f"the converter run needs four levels in {suffix}-bit mode")
+
+        levels = []
+        elapsed = []
+        ramp = []
+        delays = []
+        kicks = []
+        for cycle in mode_cycles:
+            # release and flip
+            window = (time >= cycle.start) & (time <= cycle.start + cycle.length)
+            releases = crossings(time[window], table["ramp_pin"][window], half, rising=False)
+            flips = crossings(time[window], table["flip"][window], half, rising=True)
+            if releases.size != 1 or flips.size != 1:
+                raise MeasureError(
+                    f"{suffix}-bit ramp to {cycle.level:.3f} V: {releases.size} releases "
+                    f"and {flips.size} flips, one of each expected"
+                )
+            release, flip = releases[0], flips[0]
+
+            # the ramp passing the held level plus the offset
+            between = window & (time >= release) & (time <= flip)
+            passes = crossings(time[between], difference[between], 0.0, rising=True)
+            if passes.size == 0:
+                raise MeasureError(
+                    f"{suffix}-bit ramp to {cycle.level:.3f} V never passes the held level "
+                    "before the comparator flips"
+                )
+            crossing = passes[0]
+            start_level = float(np.interp(release, time, table["held"]))
+            crossing_level = float(np.interp(crossing, time, table["held"]))
+            crossing_ns = (crossing - release) * 1e9
+            rate = droop[0] + droop[1] * (start_level - REFERENCE_LEVEL)
+
+            levels.append(start_level)
+            elapsed.append(crossing_ns)
+            ramp.append(crossing_level + offset)
+            delays.append((flip - crossing) * 1e9)
+            kicks.append(crossing_level - start_level - rate * crossing_ns)
+
+        start, slope, curvature = np.polynomial.polynomial.polyfit(elapsed, ramp, 2)
+        if slope <= 0:
+            raise MeasureError(f"the {suffix}-bit ramp does not rise")
+        delay = _polyfit(levels, delays, 1)
+        kick = _polyfit(levels, kicks, 1)
+
+        parameters[f"RAMP_START_{suffix}"] = start
+        parameters[f"RAMP_SLOPE_{suffix}"] = slope
+        parameters[f"RAMP_CURVATURE_{suffix}"] = curvature
+        parameters[f"COMPARATOR_DELAY_{suffix}"] = delay[0]
+        parameters[f"COMPARATOR_DELAY_SLOPE_{suffix}"] = delay[1]
+        parameters[f"COMPARATOR_KICK_{suffix}"] = kick[0]
+        parameters[f"COMPARATOR_KICK_SLOPE_{suffix}"] = kick[1]
+    parameters["COMPARATOR_OFFSET"] = offset
+    return parameters

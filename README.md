@@ -1,6 +1,6 @@
 # jelscope
 
-jelscope is an on-chip waveform probe for SKY130. It is placed beside a gate-driver or sensor node of a mixed-signal chip, loads that node with about 100 fF, and returns its waveform as codes through a digital port. An equivalent-time sampler takes one sample of the repetitive node per conversion, and a single-slope converter turns the sample into a count of the 100 MHz clock. Sliding the strobe across successive periods rebuilds a 100 MHz waveform from a 50 ohm node over a 0.2 to 0.75 V range at 1.62 to 1.98 V.
+jelscope is an on-chip waveform probe for SKY130. It is placed beside a gate-driver or sensor node of a mixed-signal chip, loads that node with at most 130 fF, and returns its waveform as codes through a digital port. An equivalent-time sampler takes one sample of the repetitive node per conversion, and a single-slope converter turns the sample into a count of the 100 MHz clock. Sliding the strobe across successive periods rebuilds a 100 MHz waveform from a 50 ohm node over a 0.2 to 0.75 V range at 1.62 to 1.98 V.
 
 The sampler is a master-follower-slave chain. The master track-and-hold samples on the rising edge of `strobe`. A pfet_01v8_lvt source follower, its body tied to its source, shifts the held level up by one |Vgs|, and an nfet_01v8_lvt follower shifts it back down onto the 1 pF slave. A quarter-size replica of the follower pair, held at a 0.45 V reference, sets the sink current of both nfet followers through a slow servo amplifier, so the two shifts cancel at mid-range at every corner. The slave then holds the level for the whole conversion while the master is free to track again.
 
@@ -17,7 +17,7 @@ The sampler is a master-follower-slave chain. The master track-and-hold samples 
 
 ## Results
 
-The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and passes DRC and LVS. Every figure below was simulated in ngspice by `make test` (`signoff run` on each configuration in signoff/) on the commit that carries this file. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the bias, servo, ramp and comparator stay schematics, as planned, and the wires between blocks keep their estimated loads in `netlist/channel.spice`. Because part of each bench is still a schematic, `signoff run` prints these rows as "met on the schematic". No figure comes from the model yet, because it is not built.
+The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and passes DRC and LVS. Every figure below was simulated in ngspice by `make test` (`signoff run` on each configuration in signoff/) on the commit that carries this file. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the bias, servo, ramp and comparator stay schematics, as planned, and the wires between blocks keep their estimated loads in `netlist/channel.spice`. Because part of each bench is still a schematic, `signoff run` prints these rows as "met on the schematic". "Model" means the real-number model of `model/channel.sv`, whose parameters come from block runs at the same corner. Every simulation runs at a relative tolerance of 1e-4, because the switches' charge injection does not converge at ngspice's default (doc/failures.md). doc/datasheet.md is the user guide, with the calibration procedure and the offsets before and after calibration.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -25,18 +25,22 @@ The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and
 | Input capacitance, 0.2 to 0.75 V | at most 150 fF | 130 fF | ss_cold | extracted |
 | Slave droop over an 8-bit conversion | at most 4 mV | 1.05 mV | ff_hot | extracted |
 | Calibrated 6-bit error at 0.2, 0.5, 0.75 V | at most 1 LSB | 0.50, 0.25, 0.75 LSB | tt, ss_cold, ff_hot | extracted |
-| 100 MHz sine, amplitude error | at most 12 % | 1.46 % | tt | extracted |
+| 100 MHz sine, amplitude error | at most 12 % | 1.20 % | tt | extracted |
 | 100 MHz sine, fit residual | at most 1.5 LSB rms | 0.35 LSB rms | tt | extracted |
 | Supply current, 8-bit conversion | at most 350 uA | 134 uA | tt | extracted |
 | Servo phase margin | at least 60 degrees | 90.8 degrees | ff_hot (worst) | extracted |
 | Good conversions of 0.2, 0.475, 0.75 V in both modes | 6 | 6 | tt, ss_cold, ff_hot | extracted |
 | Slave settling margin to its earliest opening | at least 0 ns | 88.8 ns | ff_hot (worst); settles in 31.6 ns, opens at 120.4 ns | extracted |
-| Slave settling margin at the hot crossings | at least 0 ns | 18.9 ns | ff, 1.62 V, 125 C (worst) | extracted |
-| Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 1.29 mV | ff_hot (worst) | extracted |
+| Slave settling margin at the hot crossings | at least 0 ns | 18.8 ns | ff, 1.62 V, 125 C (worst) | extracted |
+| Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 1.44 mV | ff_hot (worst) | extracted |
 | Slave window margin to the converted range | at least 0 mV | 172 mV | ss_cold, worst of 30 mismatch samples | extracted |
-| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
-| Model against transistors, 6-bit and 8-bit | at most 1 LSB | not built | | model |
-| Sequencer flow slack and violations | 0 or better | not built | | flow |
+| Model against transistors, calibrated 6-bit codes | at most 1 LSB | 0.63, 0, 0.62 LSB | tt, ss_cold, ff_hot | model and extracted |
+| Model against transistors, calibrated 8-bit codes | at most 1 LSB | 0 LSB | tt | model and extracted |
+| Calibrated 8-bit error (stretch, no limit) | none | 1.10, 0.94, 1.18 LSB | tt, ss_cold, ff_hot | model |
+| 8-bit INL (stretch) | at most 1 LSB | 0.71, 0.68, 0.70 LSB | tt, ss_cold, ff_hot | model |
+| Sequencer bench around the model: failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL and model |
+| Sequencer slack at 10 ns with a 5 % derate | at least 0 ns | 0.403, 0.147 ns | slow, fast Liberty | stock flow |
+| Sequencer DRC, antenna and unrouted nets | 0 | 0 | routed | stock flow |
 
 The settling, path, window and crossing rows are the project's own. Each drawn block also has a configuration of kind analog with DRC, LVS, extraction and one row on that block alone.
 
@@ -51,15 +55,15 @@ The settling, path, window and crossing rows are the project's own. Each drawn b
 
 The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 18 MHz at the worst ss_cold sample, where the switches have almost no gate drive. The supply current includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 400 uV rms at tt, 355 uV at ss_cold and 465 uV at ff_hot, against a plan of about 0.4 mV, with the follower's current sources as the largest part. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `signoff run` prints it.
 
-Two longer runs are recorded in doc/ and are not part of CI. `make mc-master` runs 300 mismatch samples of the track bandwidth at ss_cold, 0.75 V and 1.62 V. All 300 meet 200 MHz, the worst is 566 MHz and the median 641 MHz (doc/mc-master.md). `make crossings` runs each block's shortest bench and the whole channel at five crossing corners (doc/crossings.md). Every row holds there, and two budgets of the plan are missed: the reference `vref` and the comparator's coupling onto the slave at 125 C.
+Three longer runs are recorded in doc/ and are not part of CI. `make mc-master` runs 300 mismatch samples of the track bandwidth at ss_cold, 0.75 V and 1.62 V. All 300 meet 200 MHz, the worst is 566 MHz and the median 641 MHz (doc/mc-master.md). `make crossings` runs each block's shortest bench and the whole channel at five crossing corners (doc/crossings.md). Every row holds there, and two budgets of the plan are missed: the reference `vref` and the comparator's coupling onto the slave at 125 C. `make model-sweep` runs the model's 8-bit sweeps at every corner, in 0.05 mV steps, and writes doc/model-sweep.md and the transfer-error plot of the datasheet.
 
 ![Reconstructed 100 MHz sine at tt](doc/plots/sine.png)
 
-The plot shows the eight calibrated codes of the `sine` bench at tt over the fitted sine. `make sine` generates it with `measure/sine.py`, and `make layout-plot` draws the layout picture with `layout/plot.py`.
+The plot shows the eight calibrated codes of the `sine` bench at tt over the fitted sine. `make sine` generates it with `measure/sine.py`, `make layout-plot` draws the layout picture with `layout/plot.py`, and `make model-sweep` draws doc/plots/transfer8.png with `measure/model_sweep.py`. `make plots` makes all three.
 
 ## Using the probe
 
-You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 80 clocks later in 6-bit mode and 272 in 8-bit mode, and the next strobe may come 5 clocks after `done`. The slave opens 11 clocks after the strobe is synchronised, because at ff, 1.62 V and 125 C a full-range fall needs about 100 ns to settle onto the slave.
+You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 80 clocks later in 6-bit mode and 272 in 8-bit mode, and the next strobe may come 5 clocks after `done`. The slave opens 11 clocks after the strobe is synchronised, because at ff, 1.62 V and 125 C a full-range fall needs about 95 ns to settle onto the slave.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
@@ -76,11 +80,11 @@ You start a conversion with a rising edge of `strobe`, which must stay high for 
 | code[7:0] | digital output | vdd | Count latched at the comparator flip; 6-bit mode uses code[5:0] |
 | done | digital output | vdd | One-clock pulse when code is valid |
 
-Calibrate each mode on its own. With `cal` high, convert `vcal` at 0.3 V and at 0.7 V, each once with `ramp_half` low and once high, and average the two codes of each level (c̄0.3, c̄0.7). A code c then reads as V = 0.3 V + (c + 0.5 − (c̄0.3 + 0.25)) × 0.4 V / (c̄0.7 − c̄0.3). `measure/calibration.py` implements it.
+Calibrate each mode on its own. With `cal` high, convert `vcal` at 0.3 V and at 0.7 V, each once with `ramp_half` low and once high, and average the two codes of each level (c̄0.3, c̄0.7). A code c then reads as V = 0.3 V + (c + 0.5 − (c̄0.3 + 0.25)) × 0.4 V / (c̄0.7 − c̄0.3). `measure/calibration.py` implements it, and doc/datasheet.md gives the procedure step by step.
 
 ## Building and testing
 
-The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45 with its d_cosim library for Icarus (`ivlng`), Icarus Verilog 13 installed beside ngspice, Magic with the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy, pytest and matplotlib. `make layout-plot` also needs a Python with the klayout module (`$PYTHON_EXE`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stay in `signoff/pending`, the last line is SIGNOFF OPEN.
+The project needs these tools on the path: `signoff` (the sign-off command of this machine), ngspice 45 with its d_cosim library for Icarus (`ivlng`), Icarus Verilog 13 installed beside ngspice, Magic with the sky130A PDK under `$PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` for the sequencer's flow, and Python 3 with numpy, pytest and matplotlib. `make layout-plot` also needs a Python with the klayout module (`$PYTHON_EXE`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stay in `signoff/pending`, the last line is SIGNOFF OPEN.
 
 ```
 make test         # pytest, then signoff run on each configuration in signoff/
@@ -88,7 +92,21 @@ make sine         # capture the 100 MHz sine at tt and write doc/plots/sine.png
 make layout-plot  # draw the sampler chain into doc/plots/layout.png
 make crossings    # crossing corners, four runs at a time, writes doc/crossings.md
 make mc-master    # 300 mismatch samples of the track bandwidth, writes doc/mc-master.md
+make model-sweep  # the model's 8-bit sweeps at every corner, writes doc/model-sweep.md
+make flow         # the sequencer through the stock OpenROAD flow, as the flow bench runs it
+make plots        # every plot of the datasheet
 ```
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, and each must turn a met row into a failing one.
+
+| Fault | Slip | Row that fails |
+|---|---|---|
+| level_start | The sequencer starts on the strobe's level instead of its rising edge | logic_bench |
+| servo_compensation | The servo's compensation capacitor is drawn 3.6 um a side instead of 36 um | servo_stability |
+| ramp_legs | Ramp legs 3 and 4 take their enable from mode8_n, so only two legs charge the ramp in 6-bit mode | cal6_error, at every corner |
+| mux_gate_via | The via to the gate strap of the mux's calibration switch is left out of the layout | LVS of calmux |
+
+The ramp_legs fault is the one that moves a figure of the model. On a patched copy, `signoff sim` of the `model` bench at tt printed a 6-bit ramp slope (ramp_slope6_mv_per_ns) of 0.871 mV/ns against 1.741 mV/ns on the clean design, with the 8-bit slope unchanged.
 
 `make` compiles the sequencer for d_cosim into `build/cosim`, installs the measures and draws the layout into `build/layout` with `layout/sampler.tcl`. `make crossings` exits non-zero when a case misses its limit or budget, as it does now for the two budgets above. `.ci/run` installs the packages, builds and runs `make test`.
 
@@ -97,12 +115,14 @@ make mc-master    # 300 mismatch samples of the track bandwidth, writes doc/mc-m
 | netlist/ | One subcircuit a block, and `channel.spice`, which joins them with estimated wire loads and the sequencer |
 | layout/ | The Magic script that draws the sampler chain from the kit's generators, and the layout picture's generator |
 | rtl/ | The sequencer and its d_cosim wrapper |
-| bench/ | ngspice benches of the rows and the crossing configuration; `bench/blocks/` holds the block benches |
+| model/ | Real-number model of the channel and its conversion testbench |
+| flow/ | The sequencer's stock OpenROAD flow script, configuration and constraints |
+| bench/ | ngspice benches of the rows, the crossing and model-sweep configurations; `bench/blocks/` holds the block benches and `bench/model/` the model's block runs and conversions |
 | measure/ | Python measures that the benches' post scripts run |
-| tb/ | Self-checking sequencer testbench and the `logic` bench |
+| tb/ | Self-checking sequencer testbench around the model, and the `logic` bench |
 | tests/ | pytest tests of the measures, and planted faults in `tests/faults/` |
 | signoff/ | Sign-off configurations (the channel, its hot crossings and each drawn block), the locked limits and the pending list |
-| doc/ | Design review, design failures and plots |
+| doc/ | Datasheet, design review, design failures, the long records and plots |
 
 ## Bench run times
 
@@ -127,5 +147,7 @@ CPU time of one run of each bench at one corner, from `signoff sim signoff/jelsc
 | path | tt | 4.9 s |
 | window | tt | 5.2 s |
 | noise | tt | 3.5 s |
+| model | tt | 235 s |
+| flow | none | 104 s |
 
-The times above the settle bench were taken on the schematic before the chain was drawn; the four new benches were timed with the drawn blocks extracted. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 222 s of its spec check on 8 cores. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. `make test` took 4 minutes 38 seconds.
+The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The model bench took 190 s at tt both at the default and at 1e-4, and 235 s at 1e-4 once its comparator run held the level on the slave. The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 222 s of its spec check on 8 cores. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. `make test` took 4 minutes 38 seconds.

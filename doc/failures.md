@@ -143,3 +143,29 @@ on the schematic. `in` and `held` ran side by side on metal2 for about 10 um
 slave. `held` now runs down at x = 8 um, the coupling is 2.11 fF, most of it
 the transmission gate's own source and drain metal, and the droop is 1.87 mV
 (`signoff run signoff/slave_th.toml`).
+
+## Master pedestal that followed the time step
+The first model bench read a master pedestal 2 mV apart from the one in the
+whole-channel conversions at ss_cold. The charge injection of the master
+switch turns off in about 0.1 ns, and at ngspice's default relative
+tolerance of 1e-3 the step through that edge was left to the truncation-error
+control. One 0.3 V sample through vcal then held +0.67 mV with a 0.5 ns
+largest step, +0.02 mV with 0.05 ns, and -1.69 and -1.72 mV with 5 and 2 ps.
+At a relative tolerance of 1e-4 and the benches' own steps it held -1.60 mV,
+within 0.12 mV of the 2 ps run, for about the same run time. Every
+configuration now sets `reltol=1e-4` in its [spice] options.
+
+## First model missed the 8-bit agreement at tt
+The first model read 1.12 LSB against the transistors' calibrated 8-bit codes
+at tt, over the 1 LSB limit. Its flip times were up to 0.3 count early or
+late. Three terms were wrong. The comparator's block run held its level on a
+stiff source and fitted the ramp away from its crossings, which gave a delay
+slope of 2.7 ns/V that the chain does not have (its delay is 18.65 ns from
+0.2 to 0.75 V). The master pedestal is curved over the input range, and a
+straight fit left 0.5 mV at the ends and the middle. The calibration path
+differed from `in` in slope as well as in offset. The block run now holds
+the level on the slave, the ramp is fitted through its crossings of the held
+level, the rise of the held level as the ramp nears it is a term of its own,
+and the master pedestal and the calibration path have a curvature and a
+slope. The model's flip times are within 0.13 count of the transistors' at
+tt, and the agreement rows read 0 to 0.75 LSB at the three corners.

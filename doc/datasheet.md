@@ -1,0 +1,137 @@
+# jelscope datasheet
+
+jelscope is an equivalent-time waveform probe for SKY130. You place it beside a repetitive node of a mixed-signal chip, such as a gate-driver output or a sensor line, and it returns that node's waveform as codes through a digital port. Each conversion takes one sample. A master track-and-hold holds the node on the rising edge of `strobe`, a pair of source followers copies the held level onto a 1 pF slave track-and-hold, and a single-slope converter counts the 100 MHz clock until a ramp passes the slave's level. Moving the strobe across successive periods of the node rebuilds its waveform. The probe tracks a 100 MHz signal from a 50 ohm node over 0.2 to 0.75 V and loads the node with at most 130 fF while it tracks.
+
+## Block diagram
+
+```
+ in ──50Ω──┐
+           calmux ── master_th ── buffer ── slave_th ──┐
+ vcal ─1k──┘    ▲        ▲      (pfet SF,   (1 pF)     comparator ── sequencer ── code[7:0], done
+               cal     strobe    nfet SF)              ▲                ▲
+                                    ▲ vservo           ramp            clk, mode8, ramp_half
+                         replica pair ── servo
+                                  ▲ vref
+                        bias ◄── ibias (feeds every block)
+```
+
+| Block | Function |
+|---|---|
+| calmux | Two nfet_01v8_lvt switches connect `in` (cal low) or `vcal` (cal high) to the master. `vcal` is decoupled by 2 pF inside the block. |
+| master_th | An nfet_01v8_lvt switch with a half-size dummy holds the input on 60 fF from the rising edge of `strobe` until the sequencer drops `hold_request`. |
+| buffer | A pfet_01v8_lvt follower with its body on its source shifts the level up, and an nfet_01v8_lvt follower shifts it back down. A replica pair at the 0.45 V reference sets the sink current through a slow servo, so the two shifts cancel at mid-range at every corner. |
+| slave_th | A transmission gate onto 1 pF holds the copied level for the whole conversion. |
+| ramp | Cascoded pfet legs charge a 2 pF MIM capacitor from 0 V, one leg in 8-bit mode and four in 6-bit mode. |
+| comparator | A two-stage comparator with a pfet_01v8_lvt input pair flips when the ramp passes the slave's level. |
+| sequencer | Synthesisable SystemVerilog synchronises `strobe` and the comparator output, times the conversion and counts. |
+
+The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic from the PDK's device generators. The ramp, comparator, bias and servo are schematics.
+
+![Drawn sampler chain](plots/layout.png)
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | One supply for the whole channel |
+| in | analog input | 0.2 to 0.75 V | Probed node |
+| vcal | analog input | 0.2 to 0.75 V | DC calibration level, decoupled by 2 pF inside the mux |
+| cal | digital input | vdd | 1 selects vcal |
+| ibias | current input | 10 uA | Forced into the bias diode |
+| clk | digital input | 100 MHz | Counting clock |
+| strobe | digital input | vdd | Rising edge is the sampling instant; high for at least 40 ns |
+| mode8 | digital input | vdd | 1 gives 8-bit mode (256 counts), 0 gives 6-bit mode (64 counts) |
+| ramp_half | digital input | vdd | 1 releases the ramp on the falling clock edge, for calibration |
+| rst_n | digital input | vdd | Asynchronous reset of the sequencer |
+| code[7:0] | digital output | vdd | Count latched at the comparator flip; 6-bit mode uses code[5:0] |
+| done | digital output | vdd | One-clock pulse when code is valid |
+
+## Conversion timing
+
+The master holds on the rising edge of `strobe` itself, so the sampling instant never passes through the logic. The sequencer sees the strobe through a two-stage synchroniser and raises `hold_request`, which keeps the master holding after the strobe falls.
+
+| Step | Clocks | Master | Slave | Ramp |
+|---|---|---|---|---|
+| Idle | open-ended | track | track | reset at 0 V |
+| Strobe rises | 0 | hold | track | reset |
+| hold_request rises on the second clock edge | 1 to 2 | hold | track | reset |
+| The slave settles | 11 | hold | track | reset |
+| The slave opens, hold_request falls one clock later | 1 | track | hold | reset |
+| Count until the synchronised comparator output is high | 64 or 256 | track | hold | rising |
+| Latch the code and pulse done | 1 | track | track | reset |
+
+`done` rises 80 clocks after the strobe in 6-bit mode and 272 clocks after it in 8-bit mode. The code counts the rising clock edges from the ramp's release until the synchronised comparator output is seen high, so it carries a fixed latency of two counts plus the comparator's delay, which calibration removes. It saturates at 63 or 255 and never wraps. Hold `mode8` and `ramp_half` steady from the strobe to `done`, because the ramp reads `mode8` directly. The next strobe may rise 5 clocks after `done`, which gives the master time to reacquire.
+
+The slave waits 11 clocks because the servo holds the nfet follower's sink near 7.5 uA at ff, 1.62 V and 125 C, and a full-range fall then needs about 95 ns to settle onto the slave to 1 mV.
+
+## Electrical characteristics
+
+Every figure in the table was simulated in ngspice by `make test` (`signoff run` on each configuration in signoff/) on the commit that carries this file, at a relative tolerance of 1e-4. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the ramp, comparator, bias and servo are schematics and the wires between blocks keep their estimated loads. "Model" means the real-number model of model/channel.sv, whose parameters come from block runs of the same netlists at the same corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low).
+
+| Parameter | Condition | Limit | Result | Corner | Source |
+|---|---|---|---|---|---|
+| Track bandwidth, -3 dB | 50 ohm source, 0.75 V, 1.62 V, worst of 30 mismatch samples | at least 200 MHz | 566 / 1009 / 1331 MHz | ss_cold / tt / ff_hot | extracted |
+| Track bandwidth at 0.9 V (stretch) | as above, 0.9 V input | at least 200 MHz | 18 / 182 / 525 MHz | ss_cold / tt / ff_hot | extracted |
+| Input capacitance while tracking | worst of 0.2 to 0.75 V | at most 150 fF | 130 fF | ss_cold | extracted |
+| Slave droop | one 8-bit conversion | at most 4 mV | 1.05 mV | ff_hot | extracted |
+| Calibrated 6-bit error | 0.2, 0.5 and 0.75 V after calibration at 0.3 and 0.7 V | at most 1 LSB | 0.50 / 0.25 / 0.75 LSB | tt / ss_cold / ff_hot | extracted |
+| 100 MHz sine, amplitude error | 0.4 Vpp at 0.45 V through 50 ohm, 8 phases, 6-bit | at most 12 % | 1.20 % | tt | extracted |
+| 100 MHz sine, fit residual | as above | at most 1.5 LSB rms | 0.35 LSB rms | tt | extracted |
+| Supply current | 8-bit conversion, 1.8 V, with the 10 uA `ibias` | at most 350 uA | 134 uA | tt | extracted |
+| Servo phase margin | follower servo loop | at least 60 degrees | 90.8 degrees | ff_hot (worst) | extracted |
+| Conversions that complete in range | 0.2, 0.475 and 0.75 V in both modes | 6 | 6 | every corner | extracted |
+| Slave settling margin | full-range step 5 ns before the strobe, to 1 mV | at least 0 ns | 88.8 ns | ff_hot (worst) | extracted |
+| Calibration path against `in` | master's held level at 0.5 V | at most 4.29 mV | 1.44 mV | ff_hot (worst) | extracted |
+| Slave window inside the converted range | 6-bit, worst of 30 mismatch samples | at least 0 mV | 172 mV | ss_cold (worst) | extracted |
+| Sampled noise at the slave (estimate) | .noise, see below | none | 355 / 400 / 465 uV rms | ss_cold / tt / ff_hot | extracted |
+| Model against transistors, 6-bit | calibrated codes of 0.2, 0.35, 0.5, 0.6 and 0.75 V | at most 1 LSB | 0.63 / 0 / 0.62 LSB | tt / ss_cold / ff_hot | model and extracted |
+| Model against transistors, 8-bit | calibrated codes of 0.2, 0.5 and 0.75 V, both ramp_half phases | at most 1 LSB | 0 LSB | tt | model and extracted |
+| Calibrated 8-bit error (stretch) | 0.2 to 0.75 V in 5 mV steps, with quantization | none | 1.10 / 0.94 / 1.18 LSB | tt / ss_cold / ff_hot | model |
+| 8-bit INL (stretch) | 0.25 mV steps, end-point line | at most 1 LSB | 0.71 / 0.68 / 0.70 LSB | tt / ss_cold / ff_hot | model |
+| Sequencer slack, 10 ns clock, 5 % derate | routed on sky130_fd_sc_hd | at least 0 ns | 0.403 / 0.147 ns | slow / fast Liberty | flow |
+| Sequencer DRC, antenna and unrouted nets | routed | 0 | 0 | | flow |
+
+The 8-bit model figures of `make model-sweep` are recorded in doc/model-sweep.md, with 0.05 mV steps. The sequencer's logic bench runs in Icarus around the model: 0 of its checks fail, and no output is unknown after reset.
+
+## Calibration
+
+The ramp's slope, the comparator's delay and the followers' shift move over process, supply and temperature, so you calibrate each mode on its own before you trust a reading. The comparator's delay and the leg ratio differ between the modes, so a calibration of one mode does not serve the other.
+
+1. Set `mode8` to the mode that you calibrate, and set `cal` high.
+2. Drive `vcal` to 0.3 V. Convert once with `ramp_half` low and once with it high, and average the two codes into c̄0.3.
+3. Drive `vcal` to 0.7 V and convert in the same two ways, averaging into c̄0.7.
+4. Set `cal` low and `ramp_half` low for measurements.
+5. Read a code c as V = 0.3 V + (c + 0.5 − (c̄0.3 + 0.25)) × 0.4 V / (c̄0.7 − c̄0.3). The calibrated LSB is 0.4 V / (c̄0.7 − c̄0.3).
+6. Repeat steps 1 to 5 for the other mode.
+
+The two codes of a level are taken half a clock apart, so their average sits 0.25 count below the ramp's crossing, while a single code sits 0.5 count below it on average. That is why the formula centres a single code with +0.5 and the calibration averages with +0.25. Where you average two codes of a measured level over both `ramp_half` phases, use c̄ + 0.25 in place of c + 0.5. `measure/calibration.py` implements the formula.
+
+Note that the vcal source must be able to recharge the 2 pF decoupling capacitor between conversions. The benches drive it through 1 kohm. The calibration path and `in` hold the same level within 1.44 mV at 0.5 V at every corner.
+
+## Offset before and after calibration
+
+The table gives the reading's error at three levels, from 8-bit conversions of the whole channel on transistors (extracted sampler chain) in the `model` bench of `make test`. Each figure comes from two codes of the level averaged over both `ramp_half` phases, because single codes quantize the offset to a whole LSB (4.3 mV in 8-bit mode, 17 mV in 6-bit mode). Before calibration, a code is read against the nominal ramp of 1.1 V full scale starting at 0 V, as (c̄ + 0.25) × 1.1 V / 256. After calibration, it is read with the procedure above.
+
+| Corner | Before, 0.2 V | Before, 0.5 V | Before, 0.75 V | After, 0.2 V | After, 0.5 V | After, 0.75 V | Calibrated LSB |
+|---|---|---|---|---|---|---|---|
+| tt | +61.0 mV | -4.8 mV | -55.0 mV | +2.7 mV | -2.7 mV | -1.4 mV | 5.41 mV |
+| ss_cold | +91.1 mV | +61.8 mV | +41.7 mV | +1.2 mV | -2.4 mV | -0.6 mV | 4.71 mV |
+| ff_hot | +37.4 mV | -67.1 mV | -145.2 mV | +4.0 mV | -4.8 mV | +1.2 mV | 6.40 mV |
+
+Before calibration the error changes sign across the range, because the follower pair's gain is only 0.76 to 0.81 and the ramp's slope moves by up to 14 % from nominal. The calibration removes both. What is left after it is within one calibrated LSB, and it is mostly the half-count resolution of two averaged codes. The calibrated LSB is larger than the nominal 4.3 mV for the same reason as the gain: the follower compresses the 0.4 V between the calibration levels into fewer counts.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the sampled noise is an estimate. The `noise` bench adds the master's and the slave's kT/C, the followers' noise integrated over the slave's bandwidth and the comparator's input noise from .noise runs, as uncorrelated terms. It gives 355 uV rms at ss_cold, 400 uV at tt and 465 uV at ff_hot at the slave, about 0.1 LSB in 8-bit mode, with the followers' current sources as the largest part.
+
+## Channel model
+
+model/channel.sv is a real-number SystemVerilog model of the analog chain, driven by the sequencer's RTL in Icarus. Each term of the chain is a named parameter: the master pedestal against level (offset, slope and curvature, and the calibration path's own offset and slope), the follower pair's shift, gain and curvature, the slave pedestal and droop, the ramp's start, slope and curvature in each mode, the comparator's offset, delay and the rise of the held level as the ramp nears it, the pins' delay, and the count with its synchroniser latency and saturation. The `model` bench takes every parameter from three short block runs at the corner it is given (the sampler chain, the comparator's offset, and the ramp and comparator against a level held on the slave), converts the same levels with the model and with the whole channel on transistors, and compares the calibrated codes.
+
+![8-bit transfer error from the model](plots/transfer8.png)
+
+The plot shows the calibrated 8-bit error over the input range at each corner from `make model-sweep`, averaged over the input span of each code, so that the sawtooth of single codes (up to half an LSB either way) is left out. What remains is the chain's bow against the chord through the calibration levels, about 0.6 LSB at mid-range, which the INL row measures.
+
+## Sequencer implementation
+
+`make flow` takes rtl/sequencer.sv through the stock OpenROAD flow on sky130_fd_sc_hd at a 10 ns clock, repairing at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty corners. It times the routed design one corner at a time with a 5 % derate. The sequencer synthesises to 172 cells and occupies 2354 um² at 39 % utilisation. The worst slack is 0.403 ns at the slow corner (a removal check from `rst_n`) and 0.147 ns at the fast corner (a hold check from `ramp_half`), with no DRC, antenna or unrouted-net violation.
