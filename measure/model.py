@@ -199,11 +199,8 @@ def converter_schedule(cycles):
     reset = [(0.0, "{vdd}")]
     track = [(0.0, "{vdd}")]
     for c in cycles:
-        end = c.start + c.length - 50e-9
-        reset += [(c.start + c.RELEASE, "{vdd}"), (c.start + c.RELEASE + EDGE, "0"),
-                  (end, "0"), (end + EDGE, "{vdd}")]
-        track += [(c.start + c.OPEN, "{vdd}"), (c.start + c.OPEN + EDGE, "0"),
-                  (end, "0"), (end + EDGE, "{vdd}")]
+        reset += [(c.release, "{vdd}"), (c.release + EDGE, "0"), (c.end, "0"), (c.end + EDGE, "{vdd}")]
+        track += [(c.open, "{vdd}"), (c.open + EDGE, "0"), (c.end, "0"), (c.end + EDGE, "{vdd}")]
     stop = cycles[-1].start + cycles[-1].length
     return [
         "* ramp releases against each level in each mode",

@@ -40,17 +40,32 @@ class ConverterCycle:
     start: float
     eight_bit: bool
     level: float
+    wait: float = 50e-9
 
-    OPEN = 40e-9
-    RELEASE = 50e-9
-
-    # Leave room for an 8-bit ramp 45 % slower than nominal, and for a 6-bit
-    # ramp with only two of its four legs, so that a leg fault is measured.
+    # The ramp runs for the whole count, as in a conversion, because a ramp
+    # stopped early or left at the rail starts the next one differently.
+    # Leave room for a 6-bit ramp with only two of its four legs, so that a
+    # leg fault is still measured.
+    COUNT = {False: 640e-9, True: 2560e-9}
     STRETCH = {False: 2.5, True: 1.45}
 
     @property
+    def release(self):
+        return self.start + self.wait
+
+    @property
+    def open(self):
+        return self.release - 10e-9
+
+    @property
+    def end(self):
+        running = max(self.COUNT[self.eight_bit],
+                      self.STRETCH[self.eight_bit] * self.level / NOMINAL_SLOPE[self.eight_bit])
+        return self.release + running + 20e-9
+
+    @property
     def length(self):
-        return 150e-9 + self.STRETCH[self.eight_bit] * self.level / NOMINAL_SLOPE[self.eight_bit]
+        return self.end - self.start + 50e-9
 
 
 def sampler_cycles(levels, first=200e-9):
@@ -61,14 +76,19 @@ def sampler_cycles(levels, first=200e-9):
     ]
 
 
-def converter_cycles(levels, first=200e-9):
-    """levels: (eight_bit, volts) pairs, each ramp from its own release."""
+def converter_cycles(levels, first=200e-9, mode_settle=1e-6):
+    """levels: (eight_bit, volts) pairs, each ramp from its own release.
+    After a change of mode the ramp waits mode_settle, because the legs that
+    switch bleed into the ramp for several hundred ns."""
     cycles = []
     start = first
+    mode = None
     for eight_bit, level in levels:
-        cycle = ConverterCycle(start, bool(eight_bit), float(level))
+        wait = ConverterCycle.wait + (mode_settle if bool(eight_bit) != mode else 0.0)
+        cycle = ConverterCycle(start, bool(eight_bit), float(level), wait)
         cycles.append(cycle)
         start += cycle.length
+        mode = bool(eight_bit)
     return cycles
 
 
@@ -169,7 +189,7 @@ def converter_parameters(table, cycles, offset, droop=(0.0, 0.0)):
         kicks = []
         for cycle in mode_cycles:
             # release and flip
-            window = (time >= cycle.start) & (time <= cycle.start + cycle.length)
+            window = (time >= cycle.start) & (time <= cycle.end)
             releases = crossings(time[window], table["ramp_pin"][window], half, rising=False)
             flips = crossings(time[window], table["flip"][window], half, rising=True)
             if releases.size != 1 or flips.size != 1:

@@ -7,7 +7,6 @@ import pytest
 
 from measure import model
 from measure.model_fit import (
-    ConverterCycle,
     SamplerCycle,
     comparator_offset,
     converter_cycles,
@@ -116,8 +115,8 @@ def converter_table(cycles, truth, offset, droop=(0.0, 0.0), vdd=1.8):
         kick = (truth[f"COMPARATOR_KICK_{suffix}"]
                 + truth[f"COMPARATOR_KICK_SLOPE_{suffix}"] * (cycle.level - 0.45))
         rate = droop[0] + droop[1] * (cycle.level - 0.45)
-        release = cycle.start + ConverterCycle.RELEASE
-        end = cycle.start + cycle.length - 50e-9
+        release = cycle.release
+        end = cycle.end
         edge = (time > release - 2e-9) & (time < end)
         ramp_pin[edge] = vdd * np.clip((release - time[edge]) / 1e-9 + 0.5, 0.0, 1.0)
         running = (time >= release) & (time < end)
