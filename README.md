@@ -34,10 +34,10 @@ The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and
 | Slave settling margin at the hot crossings | at least 0 ns | 18.8 ns | ff, 1.62 V, 125 C (worst) | extracted |
 | Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 1.44 mV | ff_hot (worst) | extracted |
 | Slave window margin to the converted range | at least 0 mV | 172 mV | ss_cold, worst of 30 mismatch samples | extracted |
-| Model against transistors, calibrated 6-bit codes | at most 1 LSB | 0.63, 0, 0.62 LSB | tt, ss_cold, ff_hot | model and extracted |
+| Model against transistors, calibrated 6-bit codes | at most 1 LSB | 0.63, 0, 0.75 LSB | tt, ss_cold, ff_hot | model and extracted |
 | Model against transistors, calibrated 8-bit codes | at most 1 LSB | 0 LSB | tt | model and extracted |
-| Calibrated 8-bit error (stretch, no limit) | none | 1.10, 0.94, 1.18 LSB | tt, ss_cold, ff_hot | model |
-| 8-bit INL (stretch) | at most 1 LSB | 0.71, 0.68, 0.70 LSB | tt, ss_cold, ff_hot | model |
+| Calibrated 8-bit error (stretch, no limit) | none | 1.10, 0.94, 1.25 LSB | tt, ss_cold, ff_hot | model |
+| 8-bit INL (stretch) | at most 1 LSB | 0.77, 0.74, 0.77 LSB | tt, ss_cold, ff_hot | model |
 | Sequencer bench around the model: failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL and model |
 | Sequencer slack at 10 ns with a 5 % derate | at least 0 ns | 0.403, 0.147 ns | slow, fast Liberty | stock flow |
 | Sequencer DRC, antenna and unrouted nets | 0 | 0 | routed | stock flow |
@@ -106,7 +106,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | ramp_legs | Ramp legs 3 and 4 take their enable from mode8_n, so only two legs charge the ramp in 6-bit mode | cal6_error, at every corner |
 | mux_gate_via | The via to the gate strap of the mux's calibration switch is left out of the layout | LVS of calmux |
 
-The ramp_legs fault is the one that moves a figure of the model. On a patched copy, `signoff sim` of the `model` bench at tt printed a 6-bit ramp slope (ramp_slope6_mv_per_ns) of 0.871 mV/ns against 1.741 mV/ns on the clean design, with the 8-bit slope unchanged.
+The ramp_legs fault is the one that moves a figure of the model. On a patched copy, `signoff sim` of the `model` bench at tt printed a 6-bit ramp slope (ramp_slope6_mv_per_ns) of 0.871 mV/ns against 1.714 mV/ns on the clean design at commit d42c3cc, and an 8-bit slope of 0.436 mV/ns on both.
 
 `make` compiles the sequencer for d_cosim into `build/cosim`, installs the measures and draws the layout into `build/layout` with `layout/sampler.tcl`. `make crossings` exits non-zero when a case misses its limit or budget, as it does now for the two budgets above. `.ci/run` installs the packages, builds and runs `make test`.
 
@@ -147,7 +147,7 @@ CPU time of one run of each bench at one corner, from `signoff sim signoff/jelsc
 | path | tt | 4.9 s |
 | window | tt | 5.2 s |
 | noise | tt | 3.5 s |
-| model | tt | 235 s |
+| model | tt | 197 s |
 | flow | none | 104 s |
 
-The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The model bench took 190 s at tt both at the default and at 1e-4, and 235 s at 1e-4 once its comparator run held the level on the slave. The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 222 s of its spec check on 8 cores. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. `make test` took 4 minutes 38 seconds.
+The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 240 s of its spec check on 8 cores, and 65 s for its three planted faults. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. `.ci/run` took 6 minutes 5 seconds on a fresh clone, install and build included.

@@ -84,10 +84,10 @@ Every figure in the table was simulated in ngspice by `make test` (`signoff run`
 | Calibration path against `in` | master's held level at 0.5 V | at most 4.29 mV | 1.44 mV | ff_hot (worst) | extracted |
 | Slave window inside the converted range | 6-bit, worst of 30 mismatch samples | at least 0 mV | 172 mV | ss_cold (worst) | extracted |
 | Sampled noise at the slave (estimate) | .noise, see below | none | 355 / 400 / 465 uV rms | ss_cold / tt / ff_hot | extracted |
-| Model against transistors, 6-bit | calibrated codes of 0.2, 0.35, 0.5, 0.6 and 0.75 V | at most 1 LSB | 0.63 / 0 / 0.62 LSB | tt / ss_cold / ff_hot | model and extracted |
+| Model against transistors, 6-bit | calibrated codes of 0.2, 0.35, 0.5, 0.6 and 0.75 V | at most 1 LSB | 0.63 / 0 / 0.75 LSB | tt / ss_cold / ff_hot | model and extracted |
 | Model against transistors, 8-bit | calibrated codes of 0.2, 0.5 and 0.75 V, both ramp_half phases | at most 1 LSB | 0 LSB | tt | model and extracted |
-| Calibrated 8-bit error (stretch) | 0.2 to 0.75 V in 5 mV steps, with quantization | none | 1.10 / 0.94 / 1.18 LSB | tt / ss_cold / ff_hot | model |
-| 8-bit INL (stretch) | 0.25 mV steps, end-point line | at most 1 LSB | 0.71 / 0.68 / 0.70 LSB | tt / ss_cold / ff_hot | model |
+| Calibrated 8-bit error (stretch) | 0.2 to 0.75 V in 5 mV steps, with quantization | none | 1.10 / 0.94 / 1.25 LSB | tt / ss_cold / ff_hot | model |
+| 8-bit INL (stretch) | 0.25 mV steps, end-point line | at most 1 LSB | 0.77 / 0.74 / 0.77 LSB | tt / ss_cold / ff_hot | model |
 | Sequencer slack, 10 ns clock, 5 % derate | routed on sky130_fd_sc_hd | at least 0 ns | 0.403 / 0.147 ns | slow / fast Liberty | flow |
 | Sequencer DRC, antenna and unrouted nets | routed | 0 | 0 | | flow |
 
@@ -130,7 +130,7 @@ model/channel.sv is a real-number SystemVerilog model of the analog chain, drive
 
 ![8-bit transfer error from the model](plots/transfer8.png)
 
-The plot shows the calibrated 8-bit error over the input range at each corner from `make model-sweep`, averaged over the input span of each code, so that the sawtooth of single codes (up to half an LSB either way) is left out. What remains is the chain's bow against the chord through the calibration levels, about 0.6 LSB at mid-range, which the INL row measures.
+The plot shows the calibrated 8-bit error over the input range at each corner from `make model-sweep`, averaged over the input span of each code, so that the sawtooth of single codes (up to half an LSB either way) is left out. What remains is the chain's bow against the chord through the calibration levels, 0.45 to 0.75 LSB at mid-range (`make model-sweep` at commit 6a8cb4c), which the INL row measures.
 
 ## Sequencer implementation
 
