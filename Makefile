@@ -36,7 +36,7 @@ pytest:
 # Sign off every configuration; only a last line of SIGNOFF PASS is signed off
 signoff: cosim layout
 	@echo "== signoff/pending: rows not met yet and parts not built yet"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 	@status=0; for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

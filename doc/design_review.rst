@@ -41,7 +41,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        threshold and the pfet follower's source loses its headroom.
      - high
      - Ramp full scale of 1.1 V nominal, a transmission gate for the slave,
-       a wide weak-inversion comparator pair with a low-Vdsat tail, the
+       a weak-inversion lvt comparator pair with a low-Vdsat tail, the
        window's top held to 0.70 V by the servo, and a pfet follower
        sized for |Vgs| under 0.72 V at ss_cold.
      - ``function`` and ``cal6`` at ss_cold; ``slave_window``;

@@ -88,29 +88,15 @@ XMSE9 mse_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 XMSE10 mse_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
 XMSEC i_servo ibias mse_m vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 um a unit, as on the diode
 
-* Reference branch sink
-XMRB1 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
-XMRB2 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
-XMRB3 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
-XMRB4 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
-XMRB5 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
-XMRB6 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
-XMRB7 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
-XMRB8 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
-XMRB9 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
-XMRB10 mrb_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
-XMRBC pref ibias mrb_m vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 um a unit, as on the diode
-
-* Reference source, cascoded the same way from pref
-XMPD1 pd_m pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA unit, lvt keeps pref near 0.8 V at ss_cold
-XMPD2 pd_m pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA unit, lvt keeps pref near 0.8 V at ss_cold
-XMPDC pref pref pd_m vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short lvt cascode leaves 0.2 V across the units
-XMPO1 po_m pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode units
-XMPO2 po_m pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode units
-XMPOC vref pref po_m vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the diode cascode
-
-* Reference resistor and bypass
-XRREF vref vss vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ 90 kohm at 5 uA, minimum width partly offsets the sheet corners
-XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF bypass, bottom plate on vss
+* Reference divider and bypass
+* vref is a quarter of vdd. A current from ibias into one resistor moved vref from 0.36 to
+* 0.57 V where the resistor's corner and its temperature drift add, while a ratio of four
+* equal units keeps only the supply's +-10 %, 0.405 to 0.495 V, which the follower's gain of
+* 0.8 shrinks to +-9 mV of window. The bypass and the servo's slow loop filter supply ripple.
+XRRT1 vdd rt_1 vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ upper leg, unit 1 of 3; 90 kohm units draw 5 uA at 1.8 V
+XRRT2 rt_1 rt_2 vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ upper leg, unit 2 of 3, equal to the lower unit
+XRRT3 rt_2 vref vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ upper leg, unit 3 of 3, equal to the lower unit
+XRRB vref vss vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ lower leg, one unit, so vref = vdd / 4
+XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF bypass with 67.5 kohm of divider gives a 2.4 MHz pole
 
 .ends bias

@@ -169,3 +169,27 @@ level, the rise of the held level as the ramp nears it is a term of its own,
 and the master pedestal and the calibration path have a curvature and a
 slope. The model's flip times are within 0.13 count of the transistors' at
 tt, and the agreement rows read 0 to 0.75 LSB at the three corners.
+
+## Reference vref off its budget at the crossing corners
+vref was 5 uA from `ibias` into a 90 kohm res_high_po. The resistor's corner
+and its temperature drift add where the passives are set against the
+transistors, and `make crossings` read 0.359 V at ss, 1.62 V, -40 C with
+resistors low and 0.566 V at ff, 1.98 V, 125 C with resistors high, outside
+the 0.36 to 0.54 V that the window's budget allows. vref is now a quarter of
+vdd from four equal res_high_po units, which keeps only the supply's spread:
+0.405 and 0.495 V at those crossings (`bias_tb`). The pfet mirror and the
+nfet sink that fed the old resistor are gone, 5 uA less at 1.8 V.
+
+## Comparator coupling over its share of the droop budget
+At 125 C the comparator put 1.13 mV (ss, 1.62 V) and 1.22 mV (ff, 1.62 V)
+onto the 1 pF slave over a 6-bit ramp, against its 1 mV share of the droop
+budget. The charge comes through the level device's gate as the tail
+follows the ramp and the device turns on, and 40 % of it after the flip.
+Three attempts at ff, 1.62 V, 125 C (`comparator_tb`): a 7 um pair in place
+of 10 um read 1.07 mV, and a 4 um pair 1.03 mV, because in moderate
+inversion the channel charge follows the current, not the width. A 10 uA
+tail in place of 20 uA, with the second stage's load halved to match, read
+0.70 mV with the 7 um pair (0.82 mV with the 10 um one). The comparator's
+delay at ff_hot grew from 13.5 to 18.3 ns in 6-bit mode and from 20.5 to
+27.5 ns in 8-bit mode (`model` bench), which calibration removes, and the
+rise of the held level as the ramp nears it fell from 0.45 to 0.29 mV.
