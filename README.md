@@ -55,7 +55,7 @@ The settling, path, window and crossing rows are the project's own. Each drawn b
 
 The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 18 MHz at the worst ss_cold sample, where the switches have almost no gate drive. The supply current includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 400 uV rms at tt, 355 uV at ss_cold and 465 uV at ff_hot, against a plan of about 0.4 mV, with the follower's current sources as the largest part. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `signoff run` prints it.
 
-Three longer runs are recorded in doc/ and are not part of CI. `make mc-master` runs 300 mismatch samples of the track bandwidth at ss_cold, 0.75 V and 1.62 V. All 300 meet 200 MHz, the worst is 566 MHz and the median 641 MHz (doc/mc-master.md). `make crossings` runs each block's shortest bench and the whole channel at five crossing corners (doc/crossings.md). Every row holds there, and two budgets of the plan are missed: the reference `vref` and the comparator's coupling onto the slave at 125 C. `make model-sweep` runs the model's 8-bit sweeps at every corner, in 0.05 mV steps, and writes doc/model-sweep.md and the transfer-error plot of the datasheet.
+Three longer runs are recorded in doc/ and are not part of CI. `make mc-master` runs 300 mismatch samples of the track bandwidth at ss_cold, 0.75 V and 1.62 V. All 300 meet 200 MHz, the worst is 566 MHz and the median 641 MHz (doc/mc-master.md). `make crossings` runs each block's shortest bench and the whole channel at five crossing corners (doc/crossings.md). At commit 97c1d1d every row and every budget of the plan holds there, none within its margin. The reference `vref` is a quarter of vdd and the comparator's tail is 10 uA, since a resistor's corner moved the old reference off its budget and the 20 uA tail coupled up to 1.22 mV onto the slave at 125 C (doc/failures.md). `make model-sweep` runs the model's 8-bit sweeps at every corner, in 0.05 mV steps, and writes doc/model-sweep.md and the transfer-error plot of the datasheet.
 
 ![Reconstructed 100 MHz sine at tt](doc/plots/sine.png)
 
@@ -108,7 +108,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 
 The ramp_legs fault is the one that moves a figure of the model. On a patched copy, `signoff sim` of the `model` bench at tt printed a 6-bit ramp slope (ramp_slope6_mv_per_ns) of 0.871 mV/ns against 1.714 mV/ns on the clean design at commit d42c3cc, and an 8-bit slope of 0.436 mV/ns on both.
 
-`make` compiles the sequencer for d_cosim into `build/cosim`, installs the measures and draws the layout into `build/layout` with `layout/sampler.tcl`. `make crossings` exits non-zero when a case misses its limit or budget, as it does now for the two budgets above. `.ci/run` installs the packages, builds and runs `make test`.
+`make` compiles the sequencer for d_cosim into `build/cosim`, installs the measures and draws the layout into `build/layout` with `layout/sampler.tcl`. `make crossings` exits non-zero when a case misses its limit or budget, or its bench fails. `.ci/run` installs the packages, builds and runs `make test`.
 
 | Folder | Contents |
 |---|---|

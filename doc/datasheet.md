@@ -19,7 +19,7 @@ jelscope is an equivalent-time waveform probe for SKY130. You place it beside a 
 |---|---|
 | calmux | Two nfet_01v8_lvt switches connect `in` (cal low) or `vcal` (cal high) to the master. `vcal` is decoupled by 2 pF inside the block. |
 | master_th | An nfet_01v8_lvt switch with a half-size dummy holds the input on 60 fF from the rising edge of `strobe` until the sequencer drops `hold_request`. |
-| buffer | A pfet_01v8_lvt follower with its body on its source shifts the level up, and an nfet_01v8_lvt follower shifts it back down. A replica pair at the 0.45 V reference sets the sink current through a slow servo, so the two shifts cancel at mid-range at every corner. |
+| buffer | A pfet_01v8_lvt follower with its body on its source shifts the level up, and an nfet_01v8_lvt follower shifts it back down. A replica pair at the reference `vref`, a quarter of vdd (0.45 V at 1.8 V), sets the sink current through a slow servo, so the two shifts cancel at mid-range at every corner. |
 | slave_th | A transmission gate onto 1 pF holds the copied level for the whole conversion. |
 | ramp | Cascoded pfet legs charge a 2 pF MIM capacitor from 0 V, one leg in 8-bit mode and four in 6-bit mode. |
 | comparator | A two-stage comparator with a pfet_01v8_lvt input pair flips when the ramp passes the slave's level. |
