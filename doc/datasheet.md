@@ -130,7 +130,7 @@ model/channel.sv is a real-number SystemVerilog model of the analog chain, drive
 
 ![8-bit transfer error from the model](plots/transfer8.png)
 
-The plot shows the calibrated 8-bit error over the input range at each corner from `make model-sweep`, averaged over the input span of each code, so that the sawtooth of single codes (up to half an LSB either way) is left out. What remains is the chain's bow against the chord through the calibration levels, 0.45 to 0.75 LSB at mid-range (`make model-sweep` at commit 6a8cb4c), which the INL row measures.
+The plot shows the calibrated 8-bit error over the input range at each corner from `make model-sweep`, averaged over the input span of each code, so that the sawtooth of single codes (up to half an LSB either way) is left out. What remains is the chain's bow against the chord through the calibration levels, 0.45 to 0.65 LSB at mid-range (`make model-sweep` at commit 62a3be1), which the INL row measures.
 
 ## Sequencer implementation
 
