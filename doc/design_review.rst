@@ -28,8 +28,9 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - A quarter-size replica pair at the 0.45 V reference sets the sink
        current of both nfet followers through a slow servo amplifier, so the
        shift is zero at mid-range at every corner. The slave window, held
-       pedestal included, is 0.26 to 0.69 V at tt, 0.26 to 0.70 V at ss_cold
-       and 0.27 to 0.67 V at ff_hot (schematic, ``buffer_tb``).
+       pedestal included, is 0.26 to 0.69 V at tt, 0.24 to 0.69 V at ss_cold
+       and 0.29 to 0.69 V at ff_hot (extracted chain, ``buffer_tb`` at
+       commit 686565e, with the reference at a quarter of vdd).
      - ``servo`` (phase margin at every corner), ``function`` and ``cal6``
        at every corner; ``slave_window`` under mismatch; ``make crossings``
        converts 0.2, 0.475 and 0.75 V at five crossing corners
@@ -76,7 +77,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - ``vcal`` is decoupled inside the calibration mux by 2 pF of
        cap_mim_m3_1.
      - ``path_check``: the master's held level at 0.5 V through ``vcal``
-       and through ``in`` differ by 0.27 to 1.29 mV over the corners
+       and through ``in`` differ by 0.19 to 1.29 mV over the corners
        against 4.29 mV (extracted chain, ``make test``).
    * - 6
      - At a 0.9 V input, 1.62 V and −40 C the mux and master switches have
@@ -96,13 +97,14 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - high
      - The nfet follower is wide, so it runs near threshold, where its Vgs
        falls with temperature and process almost as fast as the pfet's.
-       The servo then holds the sink at 21 uA at ff_hot, 30 uA at tt and
-       132 uA at ss_cold. After ``in`` falls from 0.75 to 0.2 V
+       The servo then holds the sink at 15 uA at ff_hot, 30 uA at tt and
+       195 uA at ss_cold. After ``in`` falls from 0.75 to 0.2 V
        5 ns before the strobe, the slave is within 1 mV of its final level
-       34 ns after the strobe at ff_hot, 18 ns at tt and 3.5 ns at ss_cold
-       (schematic, ``buffer_tb``). The crossing runs later found 94 ns at
-       ff, 1.62 V and 125 C, so the slave now opens 120 ns after the strobe
-       at the earliest (case 10). ``cal6`` holds ``in`` at the far end of
+       63 ns after the strobe at ff_hot, 20 ns at tt and 5 ns at ss_cold
+       (extracted chain, ``buffer_tb`` at commit 686565e). The crossing
+       runs of an earlier design, whose reference came from a resistor,
+       found 94 ns at ff, 1.62 V and 125 C, so the slave now opens 120 ns
+       after the strobe at the earliest (case 10). ``cal6`` holds ``in`` at the far end of
        the range until 5 ns before each test strobe.
      - ``slave_settling`` at every corner; ``cal6`` at every corner.
    * - 8
@@ -120,7 +122,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        the slow corner has the least gate drive on the switches.
      - medium
      - ``track_bw`` samples 30 fixed seeds at every corner.
-     - ``track_bw``: 566 MHz at the worst ss_cold sample (extracted
+     - ``track_bw``: 563 MHz at the worst ss_cold sample (extracted
        chain, ``make test``); ``make mc-master``, 300 samples.
    * - 10
      - Slave settling rested on a bench run by hand, and no row held it
@@ -131,10 +133,10 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        sequencer in d_cosim beside the sampler for the opening time. The
        slave settles onto the master's slowly drooping level, so the final
        level is a line fitted over the second half of the hold.
-     - ``slave_settling``: 88.8 ns of margin at ff_hot, where the slave
-       settles in 31.6 ns and opens 120.4 ns after the strobe, and
+     - ``slave_settling``: 73.7 ns of margin at ff_hot, where the slave
+       settles in 46.7 ns and opens 120.4 ns after the strobe, and
        ``slave_settling_hot`` in ``signoff/jelscope_crossings.toml``:
-       18.9 ns at ff, 1.62 V and 125 C (extracted chain, ``make test``).
+       56.3 ns at ff, 1.62 V and 125 C (extracted chain, ``make test``).
        The slave used to open 50 ns after the strobe, and the crossing runs
        showed that this was too short.
    * - 11
@@ -143,7 +145,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - medium
      - The ``path`` bench reads the master's held level at 0.5 V through
        ``in`` (50 ohm) and through ``vcal`` (1 kohm) in mV.
-     - ``path_check``, at most a quarter of the nominal 6-bit LSB: 0.27
+     - ``path_check``, at most a quarter of the nominal 6-bit LSB: 0.19
        to 1.29 mV over the corners (extracted chain, ``make test``).
    * - 12
      - The slave window was read off a bring-up bench at nominal devices,
@@ -154,7 +156,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        and comparator under 30 mismatch samples at every corner, and
        prints the margin to the ramp's start and to the highest level that
        flips within 60 counts of the release.
-     - ``slave_window``: 172 mV at the worst ss_cold sample (extracted
+     - ``slave_window``: 148 mV at the worst ss_cold sample (extracted
        chain, ``make test``).
    * - 13
      - ``input_cap`` and ``droop`` reported a passing figure from a run that

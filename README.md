@@ -21,23 +21,23 @@ The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Track bandwidth at 0.75 V, 1.62 V | at least 200 MHz | 566, 1009, 1331 MHz | ss_cold, tt, ff_hot, worst of 30 mismatch samples each | extracted |
+| Track bandwidth at 0.75 V, 1.62 V | at least 200 MHz | 563, 1006, 1329 MHz | ss_cold, tt, ff_hot, worst of 30 mismatch samples each | extracted |
 | Input capacitance, 0.2 to 0.75 V | at most 150 fF | 130 fF | ss_cold | extracted |
-| Slave droop over an 8-bit conversion | at most 4 mV | 1.05 mV | ff_hot | extracted |
-| Calibrated 6-bit error at 0.2, 0.5, 0.75 V | at most 1 LSB | 0.50, 0.25, 0.75 LSB | tt, ss_cold, ff_hot | extracted |
-| 100 MHz sine, amplitude error | at most 12 % | 1.20 % | tt | extracted |
-| 100 MHz sine, fit residual | at most 1.5 LSB rms | 0.35 LSB rms | tt | extracted |
-| Supply current, 8-bit conversion | at most 350 uA | 134 uA | tt | extracted |
-| Servo phase margin | at least 60 degrees | 90.8 degrees | ff_hot (worst) | extracted |
+| Slave droop over an 8-bit conversion | at most 4 mV | 0.56 mV | ff_hot | extracted |
+| Calibrated 6-bit error at 0.2, 0.5, 0.75 V | at most 1 LSB | 0.44, 0.56, 0.50 LSB | tt, ss_cold, ff_hot | extracted |
+| 100 MHz sine, amplitude error | at most 12 % | 0.83 % | tt | extracted |
+| 100 MHz sine, fit residual | at most 1.5 LSB rms | 0.08 LSB rms | tt | extracted |
+| Supply current, 8-bit conversion | at most 350 uA | 117 uA | tt | extracted |
+| Servo phase margin | at least 60 degrees | 90.6 degrees | ff_hot (worst) | extracted |
 | Good conversions of 0.2, 0.475, 0.75 V in both modes | 6 | 6 | tt, ss_cold, ff_hot | extracted |
-| Slave settling margin to its earliest opening | at least 0 ns | 88.8 ns | ff_hot (worst); settles in 31.6 ns, opens at 120.4 ns | extracted |
-| Slave settling margin at the hot crossings | at least 0 ns | 18.8 ns | ff, 1.62 V, 125 C (worst) | extracted |
-| Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 1.44 mV | ff_hot (worst) | extracted |
-| Slave window margin to the converted range | at least 0 mV | 172 mV | ss_cold, worst of 30 mismatch samples | extracted |
-| Model against transistors, calibrated 6-bit codes | at most 1 LSB | 0.63, 0, 0.75 LSB | tt, ss_cold, ff_hot | model and extracted |
+| Slave settling margin to its earliest opening | at least 0 ns | 73.7 ns | ff_hot (worst); settles in 46.7 ns, opens at 120.4 ns | extracted |
+| Slave settling margin at the hot crossings | at least 0 ns | 56.3 ns | ff, 1.62 V, 125 C (worst) | extracted |
+| Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 1.29 mV | ff_hot (worst) | extracted |
+| Slave window margin to the converted range | at least 0 mV | 148 mV | ss_cold, worst of 30 mismatch samples | extracted |
+| Model against transistors, calibrated 6-bit codes | at most 1 LSB | 0, 0.95, 0 LSB | tt, ss_cold, ff_hot | model and extracted |
 | Model against transistors, calibrated 8-bit codes | at most 1 LSB | 0 LSB | tt | model and extracted |
-| Calibrated 8-bit error (stretch, no limit) | none | 1.10, 0.94, 1.25 LSB | tt, ss_cold, ff_hot | model |
-| 8-bit INL (stretch) | at most 1 LSB | 0.77, 0.74, 0.77 LSB | tt, ss_cold, ff_hot | model |
+| Calibrated 8-bit error (stretch, no limit) | none | 0.91, 1.10, 0.98 LSB | tt, ss_cold, ff_hot | model |
+| 8-bit INL (stretch) | at most 1 LSB | 0.78, 0.79, 0.79 LSB | tt, ss_cold, ff_hot | model |
 | Sequencer bench around the model: failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL and model |
 | Sequencer slack at 10 ns with a 5 % derate | at least 0 ns | 0.403, 0.147 ns | slow, fast Liberty | stock flow |
 | Sequencer DRC, antenna and unrouted nets | 0 | 0 | routed | stock flow |
@@ -48,12 +48,12 @@ The settling, path, window and crossing rows are the project's own. Each drawn b
 |---|---|---|---|---|
 | calmux | Bandwidth from 50 ohm at 0.75 V, master as load | at least 600 MHz | 1021 MHz at ss_cold | 47.8 x 34.8 um |
 | master_th | Track bandwidth from 50 ohm at 0.75 V to the hold node | at least 600 MHz | 1387 MHz at ss_cold | 21.0 x 17.0 um |
-| buffer | Net shift at 0.45 V, 30 mismatch samples | -50 to 50 mV | -27.3 to 26.1 mV | 20.0 x 38.8 um |
-| slave_th | Droop over 2.56 us | at most 2.5 mV | 1.87 mV at ff_hot | 33.8 x 23.8 um |
+| buffer | Net shift at 0.45 V, 30 mismatch samples | -50 to 50 mV | -28.9 to 42.1 mV | 20.0 x 38.8 um |
+| slave_th | Droop over 2.56 us | at most 2.5 mV | 1.55 mV at ff_hot | 33.8 x 23.8 um |
 
 ![Drawn sampler chain: calmux, master_th, buffer and slave_th](doc/plots/layout.png)
 
-The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 18 MHz at the worst ss_cold sample, where the switches have almost no gate drive. The supply current includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 400 uV rms at tt, 355 uV at ss_cold and 465 uV at ff_hot, against a plan of about 0.4 mV, with the follower's current sources as the largest part. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `signoff run` prints it.
+The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 17.8 MHz at the worst ss_cold sample, where the switches have almost no gate drive. The supply current includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 392 uV rms at tt, 354 uV at ss_cold and 434 uV at ff_hot, against a plan of about 0.4 mV, with the follower's current sources as the largest part. Every row that is not met yet, and every part not built yet, would be listed in `signoff/pending` with its reason, and `make test` prints that list before sign-off; it is empty, because every binding row is met and every part is built. The 0.9 V bandwidth above is the one stretch row that `signoff run` prints as missed.
 
 Three longer runs are recorded in doc/ and are not part of CI. `make mc-master` runs 300 mismatch samples of the track bandwidth at ss_cold, 0.75 V and 1.62 V. All 300 meet 200 MHz, the worst is 566 MHz and the median 641 MHz (doc/mc-master.md). `make crossings` runs each block's shortest bench and the whole channel at five crossing corners (doc/crossings.md). At commit 97c1d1d every row and every budget of the plan holds there, none within its margin. The reference `vref` is a quarter of vdd and the comparator's tail is 10 uA, since a resistor's corner moved the old reference off its budget and the 20 uA tail coupled up to 1.22 mV onto the slave at 125 C (doc/failures.md). `make model-sweep` runs the model's 8-bit sweeps at every corner, in 0.05 mV steps, and writes doc/model-sweep.md and the transfer-error plot of the datasheet.
 
@@ -150,4 +150,4 @@ CPU time of one run of each bench at one corner, from `signoff sim signoff/jelsc
 | model | tt | 197 s |
 | flow | none | 104 s |
 
-The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 240 s of its spec check on 8 cores, and 65 s for its three planted faults. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. `.ci/run` took 6 minutes 5 seconds on a fresh clone, install and build included.
+The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 256 s of its spec check on 8 cores, and 62 s for its three planted faults, at commit 686565e. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. `.ci/run` took 6 minutes 12 seconds on a fresh clone at that commit, install and build included.

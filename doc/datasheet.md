@@ -70,24 +70,24 @@ Every figure in the table was simulated in ngspice by `make test` (`signoff run`
 
 | Parameter | Condition | Limit | Result | Corner | Source |
 |---|---|---|---|---|---|
-| Track bandwidth, -3 dB | 50 ohm source, 0.75 V, 1.62 V, worst of 30 mismatch samples | at least 200 MHz | 566 / 1009 / 1331 MHz | ss_cold / tt / ff_hot | extracted |
-| Track bandwidth at 0.9 V (stretch) | as above, 0.9 V input | at least 200 MHz | 18 / 182 / 525 MHz | ss_cold / tt / ff_hot | extracted |
+| Track bandwidth, -3 dB | 50 ohm source, 0.75 V, 1.62 V, worst of 30 mismatch samples | at least 200 MHz | 563 / 1006 / 1329 MHz | ss_cold / tt / ff_hot | extracted |
+| Track bandwidth at 0.9 V (stretch) | as above, 0.9 V input | at least 200 MHz | 18 / 181 / 523 MHz | ss_cold / tt / ff_hot | extracted |
 | Input capacitance while tracking | worst of 0.2 to 0.75 V | at most 150 fF | 130 fF | ss_cold | extracted |
-| Slave droop | one 8-bit conversion | at most 4 mV | 1.05 mV | ff_hot | extracted |
-| Calibrated 6-bit error | 0.2, 0.5 and 0.75 V after calibration at 0.3 and 0.7 V | at most 1 LSB | 0.50 / 0.25 / 0.75 LSB | tt / ss_cold / ff_hot | extracted |
-| 100 MHz sine, amplitude error | 0.4 Vpp at 0.45 V through 50 ohm, 8 phases, 6-bit | at most 12 % | 1.20 % | tt | extracted |
-| 100 MHz sine, fit residual | as above | at most 1.5 LSB rms | 0.35 LSB rms | tt | extracted |
-| Supply current | 8-bit conversion, 1.8 V, with the 10 uA `ibias` | at most 350 uA | 134 uA | tt | extracted |
-| Servo phase margin | follower servo loop | at least 60 degrees | 90.8 degrees | ff_hot (worst) | extracted |
+| Slave droop | one 8-bit conversion | at most 4 mV | 0.56 mV | ff_hot | extracted |
+| Calibrated 6-bit error | 0.2, 0.5 and 0.75 V after calibration at 0.3 and 0.7 V | at most 1 LSB | 0.44 / 0.56 / 0.50 LSB | tt / ss_cold / ff_hot | extracted |
+| 100 MHz sine, amplitude error | 0.4 Vpp at 0.45 V through 50 ohm, 8 phases, 6-bit | at most 12 % | 0.83 % | tt | extracted |
+| 100 MHz sine, fit residual | as above | at most 1.5 LSB rms | 0.08 LSB rms | tt | extracted |
+| Supply current | 8-bit conversion, 1.8 V, with the 10 uA `ibias` | at most 350 uA | 117 uA | tt | extracted |
+| Servo phase margin | follower servo loop | at least 60 degrees | 90.6 degrees | ff_hot (worst) | extracted |
 | Conversions that complete in range | 0.2, 0.475 and 0.75 V in both modes | 6 | 6 | every corner | extracted |
-| Slave settling margin | full-range step 5 ns before the strobe, to 1 mV | at least 0 ns | 88.8 ns | ff_hot (worst) | extracted |
-| Calibration path against `in` | master's held level at 0.5 V | at most 4.29 mV | 1.44 mV | ff_hot (worst) | extracted |
-| Slave window inside the converted range | 6-bit, worst of 30 mismatch samples | at least 0 mV | 172 mV | ss_cold (worst) | extracted |
-| Sampled noise at the slave (estimate) | .noise, see below | none | 355 / 400 / 465 uV rms | ss_cold / tt / ff_hot | extracted |
-| Model against transistors, 6-bit | calibrated codes of 0.2, 0.35, 0.5, 0.6 and 0.75 V | at most 1 LSB | 0.63 / 0 / 0.75 LSB | tt / ss_cold / ff_hot | model and extracted |
+| Slave settling margin | full-range step 5 ns before the strobe, to 1 mV | at least 0 ns | 73.7 ns | ff_hot (worst) | extracted |
+| Calibration path against `in` | master's held level at 0.5 V | at most 4.29 mV | 1.29 mV | ff_hot (worst) | extracted |
+| Slave window inside the converted range | 6-bit, worst of 30 mismatch samples | at least 0 mV | 148 mV | ss_cold (worst) | extracted |
+| Sampled noise at the slave (estimate) | .noise, see below | none | 354 / 392 / 434 uV rms | ss_cold / tt / ff_hot | extracted |
+| Model against transistors, 6-bit | calibrated codes of 0.2, 0.35, 0.5, 0.6 and 0.75 V | at most 1 LSB | 0 / 0.95 / 0 LSB | tt / ss_cold / ff_hot | model and extracted |
 | Model against transistors, 8-bit | calibrated codes of 0.2, 0.5 and 0.75 V, both ramp_half phases | at most 1 LSB | 0 LSB | tt | model and extracted |
-| Calibrated 8-bit error (stretch) | 0.2 to 0.75 V in 5 mV steps, with quantization | none | 1.10 / 0.94 / 1.25 LSB | tt / ss_cold / ff_hot | model |
-| 8-bit INL (stretch) | 0.25 mV steps, end-point line | at most 1 LSB | 0.77 / 0.74 / 0.77 LSB | tt / ss_cold / ff_hot | model |
+| Calibrated 8-bit error (stretch) | 0.2 to 0.75 V in 5 mV steps, with quantization | none | 0.91 / 1.10 / 0.98 LSB | tt / ss_cold / ff_hot | model |
+| 8-bit INL (stretch) | 0.25 mV steps, end-point line | at most 1 LSB | 0.78 / 0.79 / 0.79 LSB | tt / ss_cold / ff_hot | model |
 | Sequencer slack, 10 ns clock, 5 % derate | routed on sky130_fd_sc_hd | at least 0 ns | 0.403 / 0.147 ns | slow / fast Liberty | flow |
 | Sequencer DRC, antenna and unrouted nets | routed | 0 | 0 | | flow |
 
@@ -106,7 +106,7 @@ The ramp's slope, the comparator's delay and the followers' shift move over proc
 
 The two codes of a level are taken half a clock apart, so their average sits 0.25 count below the ramp's crossing, while a single code sits 0.5 count below it on average. That is why the formula centres a single code with +0.5 and the calibration averages with +0.25. Where you average two codes of a measured level over both `ramp_half` phases, use c̄ + 0.25 in place of c + 0.5. `measure/calibration.py` implements the formula.
 
-Note that the vcal source must be able to recharge the 2 pF decoupling capacitor between conversions. The benches drive it through 1 kohm. The calibration path and `in` hold the same level within 1.44 mV at 0.5 V at every corner.
+Note that the vcal source must be able to recharge the 2 pF decoupling capacitor between conversions. The benches drive it through 1 kohm. The calibration path and `in` hold the same level within 1.29 mV at 0.5 V at every corner.
 
 ## Offset before and after calibration
 
@@ -114,15 +114,15 @@ The table gives the reading's error at three levels, from 8-bit conversions of t
 
 | Corner | Before, 0.2 V | Before, 0.5 V | Before, 0.75 V | After, 0.2 V | After, 0.5 V | After, 0.75 V | Calibrated LSB |
 |---|---|---|---|---|---|---|---|
-| tt | +61.0 mV | -4.8 mV | -55.0 mV | +2.7 mV | -2.7 mV | -1.4 mV | 5.41 mV |
-| ss_cold | +91.1 mV | +61.8 mV | +41.7 mV | +1.2 mV | -2.4 mV | -0.6 mV | 4.71 mV |
-| ff_hot | +37.4 mV | -67.1 mV | -145.2 mV | +4.0 mV | -4.8 mV | +1.2 mV | 6.40 mV |
+| tt | +63.2 mV | -2.6 mV | -52.8 mV | +2.0 mV | -1.4 mV | +1.7 mV | 5.44 mV |
+| ss_cold | +80.4 mV | +48.9 mV | +31.0 mV | +3.5 mV | -2.4 mV | +1.8 mV | 4.71 mV |
+| ff_hot | +54.6 mV | -49.9 mV | -130.2 mV | +3.2 mV | -3.2 mV | +1.6 mV | 6.45 mV |
 
-Before calibration the error changes sign across the range, because the follower pair's gain is only 0.76 to 0.81 and the ramp's slope moves by up to 14 % from nominal. The calibration removes both. What is left after it is within one calibrated LSB, and it is mostly the half-count resolution of two averaged codes. The calibrated LSB is larger than the nominal 4.3 mV for the same reason as the gain: the follower compresses the 0.4 V between the calibration levels into fewer counts.
+Before calibration the error changes sign across the range, because the follower pair's gain is only 0.76 to 0.81 and the ramp's slope moves by up to 15 % from nominal. The calibration removes both. What is left after it is within one calibrated LSB, and it is mostly the half-count resolution of two averaged codes. The calibrated LSB is larger than the nominal 4.3 mV for the same reason as the gain: the follower compresses the 0.4 V between the calibration levels into fewer counts.
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the sampled noise is an estimate. The `noise` bench adds the master's and the slave's kT/C, the followers' noise integrated over the slave's bandwidth and the comparator's input noise from .noise runs, as uncorrelated terms. It gives 355 uV rms at ss_cold, 400 uV at tt and 465 uV at ff_hot at the slave, about 0.1 LSB in 8-bit mode, with the followers' current sources as the largest part.
+ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the sampled noise is an estimate. The `noise` bench adds the master's and the slave's kT/C, the followers' noise integrated over the slave's bandwidth and the comparator's input noise from .noise runs, as uncorrelated terms. It gives 354 uV rms at ss_cold, 392 uV at tt and 434 uV at ff_hot at the slave, about 0.1 LSB in 8-bit mode, with the followers' current sources as the largest part (288 to 304 uV) and the comparator's input noise next (150 to 249 uV).
 
 ## Channel model
 

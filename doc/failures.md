@@ -193,3 +193,11 @@ tail in place of 20 uA, with the second stage's load halved to match, read
 delay at ff_hot grew from 13.5 to 18.3 ns in 6-bit mode and from 20.5 to
 27.5 ns in 8-bit mode (`model` bench), which calibration removes, and the
 rise of the held level as the ramp nears it fell from 0.45 to 0.29 mV.
+
+## Noise bench named the old reference resistor
+The first run after the reference became a divider printed no sampled noise:
+the `noise` bench read the noise of the bias block's resistor by its device
+name, and that resistor was gone, so ngspice stopped with "2 noise parts
+missing" at every corner and `signoff run` printed the stretch row as not
+measured. The bench now adds the four divider units, which put 5 to 9 uV
+rms onto the slave.
