@@ -63,7 +63,7 @@ The plot shows the eight calibrated codes of the `sine` bench at tt over the fit
 
 ## Using the probe
 
-You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 80 clocks later in 6-bit mode and 272 in 8-bit mode, and the next strobe may come 5 clocks after `done`. The slave opens 11 clocks after the strobe is synchronised, because at ff, 1.62 V and 125 C a full-range fall needs about 95 ns to settle onto the slave.
+You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 80 clocks later in 6-bit mode and 272 in 8-bit mode, and the next strobe may come 5 clocks after `done`. The slave opens 11 clocks after the strobe is synchronised, because at the fast corner and 125 C a full-range fall settles onto the slave in up to 64 ns, 56 ns before the slave opens (doc/crossings.md), and the wait keeps margin for mismatch.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
