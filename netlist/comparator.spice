@@ -28,7 +28,7 @@ XMPL mirror level tail vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.0
 * The diode sits on the level side, so the drain under the held node barely moves. The two
 * small diodes hold first within about 0.2 V of balance before the crossing, so the delay
 * no longer depends on how far the tail has risen, that is on the level.
-XMLD mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for 0.42 V at ff_hot, so the pair stays saturated at a 0.2 V level
+XMLD mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for 0.41 V at ff_hot and 10 uA, so the pair stays saturated at a 0.2 V level
 XMLO first mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the diode
 XMKL mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a tenth of the diode keeps a first-stage gain near 10
 XMKR first first vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the clamp on mirror
