@@ -20,9 +20,9 @@ module sequencer (
     localparam logic [2:0] COUNT  = 3'd3;
     localparam logic [2:0] LATCH  = 3'd4;
 
-    // The slave opens 11 clocks after hold_request rises. At ff, 1.62 V and
-    // 125 C the servo holds the follower sink near 7.5 uA, and a full-range
-    // fall onto the 1 pF slave then takes 94 ns to settle to 1 mV.
+    // The slave opens 11 clocks after hold_request rises. A full-range fall
+    // onto the 1 pF slave settles to 1 mV in up to 64 ns at ff, 1.62 V and
+    // 125 C, where the servo cuts the follower sink; the rest is margin.
     localparam logic [7:0] SETTLE_LAST = 8'd9;
 
     logic       strobe_meta;

@@ -17,6 +17,7 @@ Xcomparator ramp level comparator_out i_comp vdd 0 comparator
 Cw_comparator_out comparator_out 0 10f
 
 .control
+save comparator_out vdd
 let failed = 0
 foreach level 0.15 0.45 0.8
   alter vlevel dc = $level
