@@ -63,12 +63,13 @@ Csequencer_track sequencer_track 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save strobe hold_request sequencer_track level
+save strobe hold_request sequencer_track xsampler.held level
 tran 0.1n 1.53u 0 0.5n
 let strobe = v(strobe)
 let hold = v(hold_request)
 let sequencer_track = v(sequencer_track)
+let held = v(xsampler.held)
 let slave = v(level)
-wrdata settle.txt strobe hold sequencer_track slave
+wrdata settle.txt strobe hold sequencer_track held slave
 .endc
 .end

@@ -3,9 +3,9 @@
 .param vin=0.2
 .option num_threads=1
 
-* Conversion steps as the sequencer times them: the slave opens 120 ns after
+* Conversion steps as the sequencer times them: the slave opens 140 ns after
 * the strobe and the ramp is released one clock later.
-.param strobe=100n track_end=220n release=230n
+.param strobe=100n track_end=240n release=250n
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -62,10 +62,10 @@ foreach level 0.2 0.75
   let start = -1
   let crossed = -1
   let flipped = -1
-  meas tran held find v(level) at=229n
-  meas tran start find v(ramp) at=230.5n
-  meas tran crossed when v(ramp)=$&held cross=1 td=230n
-  meas tran flipped when v(comparator_out)=$&half rise=1 td=230n
+  meas tran held find v(level) at=249n
+  meas tran start find v(ramp) at=250.5n
+  meas tran crossed when v(ramp)=$&held cross=1 td=250n
+  meas tran flipped when v(comparator_out)=$&half rise=1 td=250n
   if held < 0 | start < -0.1 | crossed < 0 | flipped < 0
     echo "window: measure failed at $level V"
     let failed = failed + 1
@@ -78,7 +78,7 @@ foreach level 0.2 0.75
     if slot = 0
       let range_low = start
     else
-      let last = 230e-9 + 60 * 10e-9 - (flipped - crossed)
+      let last = 250e-9 + 60 * 10e-9 - (flipped - crossed)
       meas tran range_high find v(ramp) at=$&last
     end
   end

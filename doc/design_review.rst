@@ -4,9 +4,11 @@ Design review
 The plan of the channel was reviewed before any circuit was designed, by
 working concrete cases through it by hand. A second reading of the plan
 added two more cases (7 and 8), and cases 9 to 14 came from a review of the
-first channel's benches and measures. Each case below held for the plan or
-the first channel, and the table gives the fix taken in this design and the
-run that covers it.
+first channel's benches and measures. Cases 15 to 17 came from a review of
+the signed-off channel against a gate-driver node, which samples on or just
+after fast edges while the node keeps moving. Each case below held for the
+plan or the first channel, and the table gives the fix taken in this design
+and the run that covers it.
 A run named as pending is listed in ``signoff/pending`` until it exists.
 
 .. list-table::
@@ -175,3 +177,54 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - Tests with unequal errors of both signs in both orders. A decision
        droop that cannot be measured is left out with a note.
      - pytest: codes 10 10 34 35 4 22 30 give 7.31 LSB at 0.75 V.
+   * - 15
+     - The drawn master switch held 0.87 fF between ``sample`` and
+       ``held``, the metal1 strips of the generator's device over its
+       source and drain contacts. A 0.55 V step on ``in`` 5 ns after the
+       strobe moved the slave by 4.9 mV at ff_hot, against 0.02 mV on the
+       schematic. Once the master tracked again during the count, a node
+       that kept switching also reached the slave through the 2.1 fF across
+       its transmission gate.
+     - high
+     - The switch is drawn with li1-only strips, contacts over the middle
+       half of its width, both ends of each strip fed and a vss strap over
+       the gate: 0.18 fF. The sequencer holds the master until ``done``.
+       A series pair grounded at its middle was rejected, because the
+       held-side switch leaks 12.8 nA at Vgs = 0 at ff_hot.
+     - ``feedthrough``: 0.93, 0.85 and 0.96 mV at tt, ss_cold and ff_hot,
+       against 2 mV (extracted chain, ``make test``).
+   * - 16
+     - The pfet follower slewed ``shift`` at 0.17 V/ns, 20 uA into about
+       118 fF that is mostly the nfet follower's gate, and the sources'
+       gate node ``i_pfol`` took about 10 ns to recover from each edge. A
+       strobe within a few ns of an edge found the follower off or still
+       settling, and its gate charge moved the hold node: the slave ended
+       17 mV high with a rising edge 1 ns before the strobe at ff_hot. The
+       settle and ``cal6`` steps end 5 ns before the strobe and never saw
+       it.
+     - high
+     - The pfet follower runs at 40 uA in eight units, the nfet follower
+       and its sinks are halved to two units, and 2 pF of lvt gate holds
+       ``i_pfol`` to vdd. The halved sink slews the slave more slowly at
+       the fast corners, so the slave opens 13 clocks after
+       ``hold_request``, not 11.
+     - ``acquisition``: 1.0, 1.5 and 1.5 ns at tt, ss_cold and ff_hot,
+       against 1.5 ns; the error with the strobe 1 ns after the edge is
+       +0.97, +2.02 and +1.88 mV (extracted chain, ``make test``).
+       ``supply_current`` rose from 117 to 128 uA at tt.
+   * - 17
+     - ``measure/settle.py`` fitted a free slope over the second half of
+       the hold and never checked that the slave made the step, so a stuck
+       slave, a slave slewing through the hold and a 3 mV tail of 150 ns
+       all passed. It hid a real tail: the main sinks' gate-drain
+       capacitance kicks ``vservo`` with each step of the follower, and the
+       1 MHz loop restores it in about 150 ns. The margin at ff_hot was
+       28.3 ns, not the 73.7 ns printed.
+     - high
+     - The drift is taken from the master's hold node, and the measure
+       fails unless the fall ends below 0.3 V and the rise above 0.65 V.
+       Halving the sinks halves the kick on ``vservo``.
+     - pytest: a stuck slave and a slewing slave fail, and a 3 mV, 150 ns
+       tail settles at 135.5 ns. ``slave_settling``: 50.7 ns of margin at
+       ff_hot, where the fall settles in 89.6 ns and the slave opens
+       140.4 ns after the strobe (extracted chain, ``make test``).

@@ -189,6 +189,17 @@ pin vdd metal1 1.0 14.75
 pin vss metal1 1.0 0.25
 finish calmux
 
+# Feed a switch strip end from one side, its contact moved out clear of the vss strap
+proc switch_feed {x y side x_bus} {
+    set strip [expr {$x + $side * 0.22}]
+    set contact [expr {$x + $side * 0.33}]
+    rect locali [expr {min($strip, $contact) - 0.085}] [expr {$y - 0.085}] \
+        [expr {max($strip, $contact) + 0.085}] [expr {$y + 0.085}]
+    rect viali [expr {$contact - 0.085}] [expr {$y - 0.085}] [expr {$contact + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {min($contact - $side * 0.115, $x_bus)}] [expr {$y - 0.145}] \
+        [expr {max($contact - $side * 0.115, $x_bus)}] [expr {$y + 0.145}]
+}
+
 # Master track-and-hold
 load master_th -force
 set ntop 6.985
@@ -218,14 +229,47 @@ wire metal2 4.42 $yn 4.42 $yp
 # Dummy gate driver
 inverter 3 6.4 $ntop $pbottom 1 2 $vdd_rail
 
-# Sampling switch and its dummy on the hold node
-nfet XMSW sky130_fd_pr__nfet_01v8_lvt 8.6 $ntop 5 0.15
-nfet XMDUM sky130_fd_pr__nfet_01v8_lvt 10.8 $ntop 2.5 0.15
+# Sampling switch, li1 strips only over its contacts
+# The contacts cover half the width, since each percent of cover adds about
+# 3 aF between sample and held. The generator centres the ring on the top gate
+# contact as well, so the cell origin sits 0.155 um above the diffusion centre.
+set switch_x 8.6
+set switch_y [expr {$ntop - 2.5}]
+set cover 50
+device XMSW sky130_fd_pr__nfet_01v8_lvt $switch_x [expr {$switch_y + 0.155}] w 5 l 0.15 \
+    botc 0 viasrc 0 viadrn 0 diffcov $cover viagb 100
+
+# Find the strip ends
+# The generator spreads the contacts over cover % of the width less its two
+# 0.06 um surrounds, and li1 reaches 0.08 um beyond the end contacts.
+set half_strip [expr {4.88 * $cover / 200.0 + 0.08}]
+set top_feed [expr {$switch_y + $half_strip - 0.085}]
+set bottom_feed [expr {$switch_y - $half_strip + 0.085}]
+
+# Tie the ring below, clear of the feeds, and run vss up the gate
+# The vss strap over the gate keeps the feeds of sample and held from facing
+# each other across the switch.
+rect metal1 [expr {$switch_x - 0.2}] 0.25 [expr {$switch_x + 0.2}] [expr {$switch_y - 2.86}]
+rect metal1 [expr {$switch_x - 0.07}] [expr {$switch_y - 2.9}] [expr {$switch_x + 0.07}] [expr {$top_feed + 0.3}]
+
+# Feed both ends of each strip, sample from the left and held from the right
+set sample_x [expr {$switch_x - 1.05}]
+set held_x [expr {$switch_x + 0.95}]
 set y [expr {$ntop - 1.25}]
-foreach x {8.38 8.82 10.58 11.02} {
+foreach y_feed [list $top_feed $bottom_feed] {
+    switch_feed $switch_x $y_feed -1 $sample_x
+    switch_feed $switch_x $y_feed 1 $held_x
+}
+wire metal1 $sample_x $bottom_feed $sample_x $top_feed
+wire metal1 $held_x $bottom_feed $held_x [expr {max($top_feed, $y)}]
+via1 $sample_x $switch_y
+
+# Dummy on the hold node
+nfet XMDUM sky130_fd_pr__nfet_01v8_lvt 10.8 $ntop 2.5 0.15
+foreach x [list $held_x 10.58 11.02] {
     via1 $x $y
 }
-wire metal2 8.82 $y 12.0 $y
+wire metal2 $held_x $y 12.0 $y
 
 # Route strobe, hold_request, gate and dummy_gate
 wire metal1 0.3 9.3 2.0 9.3
@@ -245,7 +289,7 @@ plate_tap 12.0 $y 14.3
 plate_ground 17.1 [expr {$y - 2.95}]
 
 # Label the ports
-pin sample metal2 8.38 [expr {$y + 0.155}]
+pin sample metal2 $sample_x $switch_y
 pin held metal2 11.5 $y
 pin strobe metal1 0.5 9.3
 pin hold_request metal2 0.5 8.6
@@ -302,15 +346,27 @@ finish slave_th
 
 # Buffer
 
-# Make a one-finger device cell, centred on its gate, and return its name
-proc buffer_device {device w l} {
+# Make a device cell, centred on its diffusion, and return its name
+proc buffer_device {device w l {nf 1}} {
     box 0 0 0 0
-    magic::gencell sky130::$device buffer_scratch w $w l $l nf 1 guard 0
+    magic::gencell sky130::$device buffer_scratch w $w l $l nf $nf guard 0
     set name [instance list celldef buffer_scratch]
     select cell buffer_scratch
     delete
     select clear
     return $name
+}
+
+# Centre units of the given diffusion widths along a row, a gap apart
+proc buffer_row {left gap roles widths} {
+    set xs {}
+    set edge $left
+    foreach role $roles {
+        set width [dict get $widths $role]
+        lappend xs [expr {$edge + $width / 2.0}]
+        set edge [expr {$edge + $width + $gap}]
+    }
+    return $xs
 }
 
 # Place a device cell with its origin at x y
@@ -384,162 +440,232 @@ proc draw_buffer {} {
 
     # Device cells
     set source [buffer_device sky130_fd_pr__pfet_01v8 10 1]
+    set source_pair [buffer_device sky130_fd_pr__pfet_01v8 10 1 2]
     set pfollow [buffer_device sky130_fd_pr__pfet_01v8_lvt 1.25 0.35]
+    set pfollow_pair [buffer_device sky130_fd_pr__pfet_01v8_lvt 1.25 0.35 2]
     set nfollow [buffer_device sky130_fd_pr__nfet_01v8_lvt 21 0.15]
     set sink [buffer_device sky130_fd_pr__nfet_01v8_lvt 10 0.5]
+    set bypass [buffer_device sky130_fd_pr__pfet_01v8_lvt 10 4]
 
     # Row centres, right edge and metal3 risers
-    set row1 33.33
-    set row2 24.9
+    set row1 33.15
+    set row2 25.0
     set row3 11.5
-    set right 20.0
-    set x_shift 3.2
-    set x_vdd 6.555
-    set x_vss 9.83
-    set x_shiftr 12.535
+    set right 31.22
+    set x_shift 2.8
+    set x_vss 6.62
+    set x_shiftr 13.6
 
-    # pfet sources, diodes and replica source in one vdd well
-    set xs {}
-    for {set k 0} {$k < 9} {incr k} {lappend xs [expr {1.81 + 2.0 * $k}]}
-    set vdd_y [expr {$row1 - 2.0}]
-    set shift_y [expr {$row1 + 2.0}]
+    # pfet sources, diodes and replica sources in one vdd well
+    # The main and replica units are pairs that share their drain, which halves
+    # the drain diffusion on shift. The diodes and dummies are single units.
+    # shift runs below the row, so that its track crosses none of the i_pfol gates.
+    set vdd_y [expr {$row1 + 2.0}]
     set shiftr_y $row1
+    set shift_y [expr {$row1 - 5.9}]
     set pad [expr {$row1 + 5.32}]
-    rect nwell 0.2 [expr {$row1 - 5.73}] 19.42 [expr {$row1 + 5.73}]
-    foreach tap {0.55 19.07} {
-        buffer_tap nsubdiff nsubdiffcont $tap [expr {$row1 - 5.55}] [expr {$row1 + 5.55}]
-        buffer_via1 $tap $vdd_y v
+    set roles {d s p s r s p s d}
+    set xs [buffer_row 1.02 0.42 $roles {d 1.58 p 1.58 s 2.87 r 2.87}]
+    set tap [expr {[lindex $xs end] + 1.26}]
+    rect nwell 0.2 [expr {$row1 - 5.73}] [expr {$tap + 0.35}] [expr {$row1 + 5.73}]
+    foreach x [list 0.55 $tap] {
+        buffer_tap nsubdiff nsubdiffcont $x [expr {$row1 - 5.55}] [expr {$row1 + 5.55}]
+        buffer_via1 $x $vdd_y v
     }
-    # Place the units, with each diode's drain strip joined to the gate bar
-    foreach x $xs role {d s s p r p s s d} {
-        buffer_place $source $x $row1
-        buffer_via1 [expr {$x - 0.645}] $vdd_y v
-        set drain [expr {$x + 0.645}]
+
+    # Place the units, with each diode's drain strip joined to both gate bars
+    # Side gives a diode's drain strip, right (1) or left (-1). The strap to the
+    # lower bar also ties the two gate bars in metal.
+    set fingers {}
+    foreach x $xs role $roles side {0 0 1 0 0 0 -1 0 0} {
         switch $role {
-            d {buffer_via1 $drain $vdd_y v}
-            s {buffer_via1 $drain $shift_y v}
-            r {buffer_via1 $drain $shiftr_y v}
-            p {rect metal1 [expr {$x + 0.48}] [expr {$row1 + 4.9}] [expr {$x + 0.76}] [expr {$pad + 0.115}]}
+            d {
+                buffer_place $source $x $row1
+                buffer_via1 [expr {$x - 0.645}] $vdd_y v
+                buffer_via1 [expr {$x + 0.645}] $vdd_y v
+            }
+            p {
+                buffer_place $source $x $row1
+                lappend fingers $x
+                buffer_via1 [expr {$x - 0.645 * $side}] $vdd_y v
+                set inner [expr {$x + 0.48 * $side}]
+                set outer [expr {$x + 0.76 * $side}]
+                foreach edge {1 -1} {
+                    set y1 [expr {$row1 + 4.9 * $edge}]
+                    set y2 [expr {$row1 + 5.435 * $edge}]
+                    rect metal1 [expr {min($inner, $outer)}] [expr {min($y1, $y2)}] \
+                        [expr {max($inner, $outer)}] [expr {max($y1, $y2)}]
+                }
+            }
+            default {
+                buffer_place $source_pair $x $row1
+                lappend fingers [expr {$x - 0.645}] [expr {$x + 0.645}]
+                buffer_via1 [expr {$x - 1.29}] $vdd_y v
+                buffer_via1 [expr {$x + 1.29}] $vdd_y v
+                if {$role eq "s"} {
+                    buffer_via1 $x [expr {$row1 - 4.75}] v
+                    rect metal2 [expr {$x - 0.1}] $shift_y [expr {$x + 0.1}] [expr {$row1 - 4.75}]
+                } else {
+                    buffer_via1 $x $shiftr_y v
+                }
+            }
         }
     }
     buffer_dummy [lindex $xs 0] 0.55 0.48 $row1 5.32
-    buffer_dummy [lindex $xs end] 19.07 0.48 $row1 5.32
-    buffer_bars [lrange $xs 1 end-1] 0.48 $row1 5.32
-    buffer_track 0.16 19.07 $vdd_y
-    buffer_track $x_shift [expr {[lindex $xs 7] + 0.645}] $shift_y
-    buffer_track [expr {[lindex $xs 4] + 0.645}] $x_shiftr $shiftr_y
-    buffer_via1 [lindex $xs 1] $pad h
-    buffer_track 0.16 [lindex $xs 1] $pad
+    buffer_dummy [lindex $xs end] $tap 0.48 $row1 5.32
+    buffer_bars $fingers 0.48 $row1 5.32
+    buffer_track 0.16 30.87 $vdd_y
+    buffer_track $x_shift [lindex $xs end-1] $shift_y
+    buffer_track [lindex $xs 4] $x_shiftr $shiftr_y
+    buffer_via1 [lindex $fingers 0] $pad h
+    buffer_track 0.16 [lindex $fingers 0] $pad
     buffer_port i_pfol 6 metal2 0 [expr {$pad - 0.15}] 0.3 [expr {$pad + 0.15}]
     buffer_port vdd 7 metal2 0 [expr {$vdd_y - 0.15}] 0.3 [expr {$vdd_y + 0.15}]
 
     # pfet followers, main and replica wells drawn alike, each tied to its source
+    # Each pair shares its drain on vss, and its outer strips are the source. The
+    # taps stop at the gate bars so that each well is no taller than its units'
+    # own n-well, because the main well's capacitance to the substrate loads shift.
     set vss_y [expr {$row2 + 0.25}]
     set well_y [expr {$row2 - 0.25}]
     set pad [expr {$row2 + 0.945}]
     set gates {}
-    foreach left {0.2 10.6} count {6 3} {
-        set xs {}
-        for {set k 0} {$k < $count} {incr k} {lappend xs [expr {$left + 1.285 + 1.3 * $k}]}
+    set drains {}
+    foreach left {0.2 13.16} roles {{d f f f f d} {d f d}} {
+        set xs [buffer_row [expr {$left + 0.82}] 0.37 $roles {d 0.93 f 1.57}]
         set taps [list [expr {$left + 0.35}] [expr {[lindex $xs end] + 0.935}]]
-        rect nwell $left [expr {$row2 - 1.38}] [expr {[lindex $taps 1] + 0.35}] [expr {$row2 + 1.38}]
-        foreach tap $taps {
-            buffer_tap nsubdiff nsubdiffcont $tap [expr {$row2 - 1.2}] [expr {$row2 + 1.2}]
-            buffer_via1 $tap $well_y v
+        rect nwell $left [expr {$row2 - 1.125}] [expr {[lindex $taps 1] + 0.35}] [expr {$row2 + 1.125}]
+        foreach x $taps {
+            buffer_tap nsubdiff nsubdiffcont $x [expr {$row2 - 0.945}] [expr {$row2 + 0.945}]
+            buffer_via1 $x $well_y v
         }
-        foreach x $xs {
-            buffer_place $pfollow $x $row2
-            buffer_via1 [expr {$x - 0.32}] $well_y v
-        }
-        foreach x [lrange $xs 1 end-1] {
-            buffer_via1 [expr {$x + 0.32}] $vss_y v
+        set fingers {}
+        foreach x $xs role $roles {
+            if {$role eq "d"} {
+                buffer_place $pfollow $x $row2
+                buffer_via1 [expr {$x - 0.32}] $well_y v
+                buffer_via1 [expr {$x + 0.32}] $well_y v
+            } else {
+                buffer_place $pfollow_pair $x $row2
+                lappend fingers [expr {$x - 0.32}] [expr {$x + 0.32}]
+                buffer_via1 [expr {$x - 0.64}] $well_y v
+                buffer_via1 [expr {$x + 0.64}] $well_y v
+                buffer_via1 $x $vss_y v
+                lappend drains $x
+            }
         }
         foreach x [list [lindex $xs 0] [lindex $xs end]] tap $taps {
-            buffer_via1 [expr {$x + 0.32}] $well_y v
             buffer_dummy $x $tap 0.155 $row2 0.945
         }
-        buffer_bars [lrange $xs 1 end-1] 0.155 $row2 0.945
+        buffer_bars $fingers 0.155 $row2 0.945
         buffer_track [lindex $taps 0] [lindex $taps 1] $well_y
-        lappend gates [lrange $xs 1 end-1]
+        lappend gates $fingers
     }
     set main [lindex $gates 0]
     set replica [lindex $gates 1]
-    # The replica's bottom pad is lengthened, because alone it is under the metal1 minimum area.
-    rect metal1 [expr {$replica - 0.155}] [expr {$row2 - 1.3}] [expr {$replica + 0.155}] [expr {$row2 - 0.83}]
-    buffer_track [expr {[lindex $main 0] + 0.32}] [expr {$replica + 0.32}] $vss_y
+    buffer_track [lindex $drains 0] [lindex $drains end] $vss_y
 
     # Keep the input short, because it loads the master's hold capacitor
     buffer_via1 [lindex $main 0] $pad h
     buffer_track 0.16 [lindex $main 0] $pad
     buffer_port in 1 metal2 0 [expr {$pad - 0.15}] 0.3 [expr {$pad + 0.15}]
-    buffer_via1 $replica $pad h
-    buffer_track $replica [expr {$right - 0.16}] $pad
+    buffer_via1 [lindex $replica end] $pad h
+    buffer_track [lindex $replica end] [expr {$right - 0.16}] $pad
     buffer_port vref 3 metal2 [expr {$right - 0.3}] [expr {$pad - 0.15}] $right [expr {$pad + 0.15}]
 
     # Tracks and taps of the nfet rows
     set vdd_y [expr {$row3 + 7.5}]
     set out_y [expr {$row3 + 1.5}]
-    set replica_y $row3
+    set replica_y [expr {$row3 - 0.75}]
     set vss_y [expr {$row3 - 1.5}]
-    foreach tap {0.55 8.82 19.54} height {11.0 11.0 5.5} {
+    foreach tap {0.55 6.62 14.44} height {11.0 11.0 5.5} {
         buffer_tap psubdiff psubdiffcont $tap [expr {$row3 - $height}] [expr {$row3 + $height}]
         buffer_via1 $tap $vss_y v
     }
 
-    # nfet followers interdigitated with the replica, dummies at the ends
+    # nfet followers with the replica between them, dummies at the ends
+    # Side gives the drain's strip, right (1) or left (-1).
     set xs {}
-    for {set k 0} {$k < 7} {incr k} {lappend xs [expr {1.385 + 1.1 * $k}]}
-    foreach x $xs role {d f f r f f d} {
+    for {set k 0} {$k < 5} {incr k} {lappend xs [expr {1.385 + 1.1 * $k}]}
+    foreach x $xs role {d f r f d} side {1 1 -1 -1 1} {
         buffer_place $nfollow $x $row3
         switch $role {
             d {set nets [list $vss_y $vss_y]}
             f {set nets [list $out_y $vdd_y]}
             r {set nets [list $replica_y $vdd_y]}
         }
-        buffer_via1 [expr {$x - 0.22}] [lindex $nets 0] v
-        buffer_via1 [expr {$x + 0.22}] [lindex $nets 1] v
+        buffer_via1 [expr {$x - 0.22 * $side}] [lindex $nets 0] v
+        buffer_via1 [expr {$x + 0.22 * $side}] [lindex $nets 1] v
     }
     buffer_dummy [lindex $xs 0] 0.55 0.145 $row3 10.775
-    buffer_dummy [lindex $xs end] 8.82 0.145 $row3 10.775
+    buffer_dummy [lindex $xs end] 6.62 0.145 $row3 10.775
     set pad [expr {$row3 + 10.775}]
-    foreach pair {{1 2} {4 5}} {
-        set units [list [lindex $xs [lindex $pair 0]] [lindex $xs [lindex $pair 1]]]
-        buffer_bars $units 0.145 $row3 10.775
-        foreach x $units {buffer_via1 $x $pad h}
+
+    # Lengthen the lone gate pads to the metal1 minimum area
+    foreach x [lrange $xs 1 end-1] {
+        rect metal1 [expr {$x - 0.145}] [expr {$row3 - 11.2}] [expr {$x + 0.145}] [expr {2 * $row3 - $pad + 0.115}]
     }
-    buffer_track [lindex $xs 1] [lindex $xs 5] $pad
-    buffer_track [expr {[lindex $xs 1] + 0.22}] [expr {[lindex $xs 5] + 0.22}] $vdd_y
+    foreach x [list [lindex $xs 1] [lindex $xs 3]] {
+        rect metal1 [expr {$x - 0.145}] [expr {$pad - 0.115}] [expr {$x + 0.145}] [expr {$pad + 0.4}]
+        buffer_via1 $x $pad h
+    }
+    buffer_track [lindex $xs 1] [lindex $xs 3] $pad
+    buffer_track [expr {[lindex $xs 1] + 0.22}] 15.55 $vdd_y
     buffer_track [expr {[lindex $xs 1] - 0.22}] [expr {$right - 0.16}] $out_y
-    buffer_track [expr {[lindex $xs 3] - 0.22}] [expr {$right - 0.16}] $replica_y
+    buffer_track [expr {[lindex $xs 2] + 0.22}] [expr {$right - 0.16}] $replica_y
 
     # Take the replica's gate up over the main gate track
-    set x [lindex $xs 3]
+    set x [lindex $xs 2]
     set shiftr_bar [expr {$row3 + 11.45}]
     rect metal1 [expr {$x - 0.145}] [expr {$pad - 0.115}] [expr {$x + 0.145}] [expr {$shiftr_bar + 0.16}]
-    rect metal1 [expr {$x - 0.145}] [expr {$row3 - 11.2}] [expr {$x + 0.145}] [expr {2 * $row3 - $pad + 0.115}]
     buffer_via1 $x $shiftr_bar v
     buffer_track $x $x_shiftr $shiftr_bar
 
-    # Sinks interdigitated the same way
+    # Sinks with the replica between them the same way
     set xs {}
-    for {set k 0} {$k < 7} {incr k} {lappend xs [expr {9.83 + 1.45 * $k}]}
-    foreach x $xs role {d s s r s s d} {
+    for {set k 0} {$k < 5} {incr k} {lappend xs [expr {7.63 + 1.45 * $k}]}
+    foreach x $xs role {d s r s d} side {1 1 -1 -1 1} {
         buffer_place $sink $x $row3
         switch $role {
             d {set nets [list $vss_y $vss_y]}
-            s {set nets [list $out_y $vss_y]}
-            r {set nets [list $replica_y $vss_y]}
+            s {set nets [list $vss_y $out_y]}
+            r {set nets [list $vss_y $replica_y]}
         }
-        buffer_via1 [expr {$x - 0.395}] [lindex $nets 0] v
-        buffer_via1 [expr {$x + 0.395}] [lindex $nets 1] v
+        buffer_via1 [expr {$x - 0.395 * $side}] [lindex $nets 0] v
+        buffer_via1 [expr {$x + 0.395 * $side}] [lindex $nets 1] v
     }
-    buffer_dummy [lindex $xs 0] 8.82 0.23 $row3 5.275
-    buffer_dummy [lindex $xs end] 19.54 0.23 $row3 5.275
+    buffer_dummy [lindex $xs 0] 6.62 0.23 $row3 5.275
+    buffer_dummy [lindex $xs end] 14.44 0.23 $row3 5.275
     buffer_bars [lrange $xs 1 end-1] 0.23 $row3 5.275
     set pad [expr {$row3 + 5.275}]
-    buffer_via1 [lindex $xs 5] $pad h
-    buffer_track [lindex $xs 5] [expr {$right - 0.16}] $pad
-    buffer_track 0.16 19.54 $vss_y
+    buffer_via1 [lindex $xs 3] $pad h
+    buffer_track [lindex $xs 3] [expr {$right - 0.16}] $pad
+    buffer_track 0.16 14.44 $vss_y
+
+    # Gate capacitors in their own vdd well, three columns of two
+    # Each row's strips and taps are joined by a metal1 bar across the gates,
+    # placed clear of the port tracks that cross the block.
+    set xs {18.31 23.21 28.11}
+    set ys [list [expr {$row3 - 5.6}] [expr {$row3 + 5.6}]]
+    rect nwell 15.2 [expr {$row3 - 11.1}] $right [expr {$row3 + 11.1}]
+    foreach tap {15.55 30.87} {
+        buffer_tap nsubdiff nsubdiffcont $tap [expr {$row3 - 10.9}] [expr {$row3 + 10.9}]
+    }
+    buffer_via1 15.55 $vdd_y v
+    foreach y $ys bar [list [expr {$row3 - 3.4}] [expr {$row3 + 3.4}]] {
+        foreach x $xs {buffer_place $bypass $x $y}
+        buffer_bars $xs 1.98 $y 5.32
+        rect metal1 15.55 [expr {$bar - 0.15}] 30.87 [expr {$bar + 0.15}]
+    }
+    rect metal1 [expr {[lindex $xs 0] - 1.98}] [expr {[lindex $ys 0] + 5.205}] \
+        [expr {[lindex $xs end] + 1.98}] [expr {[lindex $ys 1] - 5.205}]
+
+    # Join the capacitors to the source row, i_pfol to its lower gate bar and vdd to its track
+    set x_bypass 22.3
+    rect metal1 [expr {$x_bypass - 0.15}] [expr {[lindex $ys 1] + 5.205}] \
+        [expr {$x_bypass + 0.15}] [expr {$row1 - 5.205}]
+    rect metal1 30.755 [expr {$row3 + 10.5}] 30.985 [expr {$row1 + 2.0}]
+    buffer_via1 30.87 [expr {$row1 + 2.0}] v
 
     # Label the ports of the nfet rows
     buffer_port out 2 metal2 [expr {$right - 0.3}] [expr {$out_y - 0.15}] $right [expr {$out_y + 0.15}]
@@ -549,10 +675,9 @@ proc draw_buffer {} {
 
     # Risers between the rows
     foreach {x y1 y2} [list \
-            $x_shift [expr {$row3 + 10.775}] [expr {$row1 + 2.0}] \
-            $x_vdd $vdd_y [expr {$row1 - 2.0}] \
-            $x_vss $vss_y [expr {$row2 + 0.25}] \
-            $x_shiftr $shiftr_bar $row1] {
+            $x_shift [expr {$row3 + 10.775}] $shift_y \
+            $x_vss [expr {$row3 + 10.6}] [expr {$row2 + 0.25}] \
+            $x_shiftr $shiftr_bar $shiftr_y] {
         buffer_riser $x $y1 $y2
         buffer_via2 $x $y1
         buffer_via2 $x $y2
@@ -560,9 +685,11 @@ proc draw_buffer {} {
     buffer_via2 $x_shift [expr {$row2 - 0.25}]
     buffer_via2 $x_shiftr [expr {$row2 - 0.25}]
 
-    # Write the layout
-    select top cell
-    gds write buffer.gds
+    # Drop vss from its riser onto the middle tap
+    buffer_via1 $x_vss [expr {$row3 + 9.9}] v
+    rect metal2 [expr {$x_vss - 0.16}] [expr {$row3 + 9.77}] [expr {$x_vss + 0.16}] [expr {$row3 + 10.6}]
+
+    finish buffer
 }
 
 draw_buffer

@@ -23,14 +23,14 @@ class SamplerCycle:
     # times from the cycle's start, as the sequencer spaces them
     STROBE = 150e-9
     HOLD = 170e-9
-    OPEN = 280e-9
-    HOLD_END = 290e-9
+    OPEN = 300e-9
+    HOLD_END = 800e-9
     TRACK = 800e-9
     LENGTH = 900e-9
 
     # sample points
-    BEFORE_OPEN = 279e-9
-    AFTER_OPEN = 290e-9
+    BEFORE_OPEN = 299e-9
+    AFTER_OPEN = 310e-9
     DROOP_END = 790e-9
 
 

@@ -15,57 +15,69 @@ DEFAULT_FILE = "settle.txt"
 STEPS = ("fall", "rise")
 BAND = 1e-3
 
+# A slave that ends the fall above FALL_TOP or the rise below RISE_BOTTOM
+# never made the step, however still it stands.
+FALL_TOP = 0.3
+RISE_BOTTOM = 0.65
+
 # The final level is read this long before the master lets go.
 FINAL_MARGIN = 5e-9
 
-Step = namedtuple("Step", "strobe final_time final drift settle opening")
+Step = namedtuple("Step", "strobe final_time final drift slave_drift settle opening")
 
 
-def final_line(time, slave, strobe, final_time):
-    """Level and slope of the slave over the second half of the hold.
-    The master's own droop makes the tracking slave drift slowly at the hot
-    corner, so the slave settles onto this line, not onto one level."""
+def late_slope(time, signal, name, strobe, final_time):
+    """Slope of a straight line fitted to signal over the second half of the hold."""
     middle = (strobe + final_time) / 2
     inside = (time >= middle) & (time <= final_time)
     if np.count_nonzero(inside) < 3:
         raise MeasureError(
-            f"fewer than 3 points from {middle * 1e9:.1f} to {final_time * 1e9:.1f} ns"
+            f"fewer than 3 points of {name} from {middle * 1e9:.1f} to {final_time * 1e9:.1f} ns"
         )
-    slope, offset = np.polyfit(time[inside] - final_time, slave[inside], 1)
-    return float(offset), float(slope)
+    slope, _ = np.polyfit(time[inside] - final_time, signal[inside], 1)
+    return float(slope)
 
 
-def settle_time(time, slave, strobe, final_time):
-    """Final level, drift and time from strobe until slave stays within BAND of
-    the final line."""
-    final, drift = final_line(time, slave, strobe, final_time)
+def check_step(name, final, final_time):
+    if name == "fall" and final >= FALL_TOP:
+        side = f"not below {FALL_TOP} V"
+    elif name == "rise" and final <= RISE_BOTTOM:
+        side = f"not above {RISE_BOTTOM} V"
+    else:
+        return
+    raise MeasureError(
+        f"slave ends the {name} step at {final:.4f} V at {final_time * 1e9:.1f} ns, {side}, "
+        "so it never made the step"
+    )
+
+
+def settle_time(time, slave, strobe, final_time, final, drift):
+    """Time from strobe until slave stays within BAND of the line through
+    final at final_time with slope drift."""
     inside = (time > strobe) & (time < final_time)
     points = np.concatenate([[strobe], time[inside], [final_time]])
     error = np.interp(points, time, slave) - final - drift * (points - final_time)
     outside = np.flatnonzero(np.abs(error) > BAND)
     if outside.size == 0:
-        return final, drift, 0.0
+        return 0.0
 
-    # interpolate the last exit from the band
+    # interpolate the last exit from the band; the line passes through the
+    # last point, so a later point always exists
     index = outside[-1]
-    if index + 1 >= points.size:
-        raise MeasureError(
-            f"slave is more than 1 mV off its final line at {final_time * 1e9:.1f} ns, "
-            "so it has no final level"
-        )
     before, after = error[index], error[index + 1]
     edge = BAND if before > 0 else -BAND
     fraction = (edge - before) / (after - before)
     leaves = points[index] + fraction * (points[index + 1] - points[index])
-    return final, drift, float(leaves - strobe)
+    return float(leaves - strobe)
 
 
-def settling(time, strobe, hold, sequencer_track, slave):
+def settling(time, strobe, hold, sequencer_track, held, slave):
     """One Step for each strobe of the bench."""
     time = np.asarray(time, dtype=float)
     strobe = np.asarray(strobe, dtype=float)
     hold = np.asarray(hold, dtype=float)
     sequencer_track = np.asarray(sequencer_track, dtype=float)
+    held = np.asarray(held, dtype=float)
     slave = np.asarray(slave, dtype=float)
 
     # find the strobes, the master releases and the slave openings
@@ -82,7 +94,7 @@ def settling(time, strobe, hold, sequencer_track, slave):
     )
 
     steps = []
-    for index, rise in enumerate(rises):
+    for index, (name, rise) in enumerate(zip(STEPS, rises)):
         following = rises[index + 1] if index + 1 < rises.size else np.inf
         release = releases[(releases > rise) & (releases < following)]
         if release.size == 0:
@@ -94,15 +106,23 @@ def settling(time, strobe, hold, sequencer_track, slave):
         if opening.size == 0:
             raise MeasureError(f"the sequencer never opens the slave after the strobe at {rise * 1e9:.1f} ns")
 
-        # settle to the level read just before the release
+        # read the final level just before the release
         final_time = float(release[0]) - FINAL_MARGIN
-        final, drift, settle = settle_time(time, slave, float(rise), final_time)
+        final = float(np.interp(final_time, time, slave))
+        check_step(name, final, final_time)
+
+        # The slave tracks the master's droop, so it settles onto a line with
+        # the slope of held. The slave's own slope would fit away a slow tail.
+        drift = late_slope(time, held, "held", float(rise), final_time)
+        slave_drift = late_slope(time, slave, "slave", float(rise), final_time)
+        settle = settle_time(time, slave, float(rise), final_time, final, drift)
         if settle > (final_time - rise) / 2:
             raise MeasureError(
                 f"slave still moves {settle * 1e9:.1f} ns after the strobe at {rise * 1e9:.1f} ns, "
                 "past half of the hold, so it has no final level"
             )
-        steps.append(Step(float(rise), final_time, final, drift, settle, float(opening[0] - rise)))
+        steps.append(Step(float(rise), final_time, final, drift, slave_drift, settle,
+                          float(opening[0] - rise)))
     return steps
 
 
@@ -115,17 +135,19 @@ def _figures(argv):
 
     with cli.reading(path):
         table = read_table(
-            path, required=("time", "strobe", "hold", "sequencer_track", "slave"), min_rows=2
+            path, required=("time", "strobe", "hold", "sequencer_track", "held", "slave"), min_rows=2
         )
         steps = settling(
-            table["time"], table["strobe"], table["hold"], table["sequencer_track"], table["slave"]
+            table["time"], table["strobe"], table["hold"], table["sequencer_track"],
+            table["held"], table["slave"],
         )
 
     # report each step
     for name, step in zip(STEPS, steps):
         cli.progress(
             f"settle: {name} step, strobe at {step.strobe * 1e9:.2f} ns: within 1 mV of "
-            f"{step.final:.4f} V (drifting {step.drift * 1e-3:.2f} mV/us) after "
+            f"{step.final:.4f} V drifting with held at {step.drift * 1e-3:.2f} mV/us "
+            f"(slave's own fit {step.slave_drift * 1e-3:.2f} mV/us) after "
             f"{step.settle * 1e9:.2f} ns, slave opens after {step.opening * 1e9:.2f} ns"
         )
 

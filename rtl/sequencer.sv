@@ -20,10 +20,10 @@ module sequencer (
     localparam logic [2:0] COUNT  = 3'd3;
     localparam logic [2:0] LATCH  = 3'd4;
 
-    // The slave opens 11 clocks after hold_request rises. A full-range fall
-    // onto the 1 pF slave settles to 1 mV in up to 64 ns at ff, 1.62 V and
-    // 125 C, where the servo cuts the follower sink; the rest is margin.
-    localparam logic [7:0] SETTLE_LAST = 8'd9;
+    // The slave opens 13 clocks after hold_request rises. A full-range fall
+    // onto the 1 pF slave is slowest at ff, 1.62 V and 125 C, where the
+    // servo holds the follower sink lowest.
+    localparam logic [7:0] SETTLE_LAST = 8'd11;
 
     logic       strobe_meta;
     logic       strobe_sync;
@@ -165,6 +165,9 @@ module sequencer (
     end
 
     // Register every output that drives an analog block
+    // The master holds until done, so the follower output stays still while
+    // the slave holds. A probed node that keeps switching would otherwise
+    // reach the slave through the 2 fF across its transmission gate.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             hold_request    <= 1'b0;
@@ -172,7 +175,8 @@ module sequencer (
             ramp_reset_rise <= 1'b1;
             done            <= 1'b0;
         end else begin
-            hold_request    <= start || state_next == SETTLE || state_next == OPEN;
+            hold_request    <= start || state_next == SETTLE || state_next == OPEN
+                               || state_next == COUNT;
             slave_track     <= !(state_next == OPEN || state_next == COUNT);
             ramp_reset_rise <= !(state_next == COUNT);
             done            <= (state_next == LATCH);

@@ -241,21 +241,21 @@ module sequencer_tb;
 
         // Check the steps against the conversion table
         release_delay = half ? 1.5 * CLOCK_PERIOD : CLOCK_PERIOD;
-        check(near(slave_fall_time - hold_rise_time, 11.0 * CLOCK_PERIOD),
-              "slave opened after a settle other than 11 clocks");
-        check(near(hold_fall_time - slave_fall_time, CLOCK_PERIOD),
-              "hold_request did not drop one clock after the slave opened");
+        check(near(slave_fall_time - hold_rise_time, 13.0 * CLOCK_PERIOD),
+              "slave opened after a settle other than 13 clocks");
+        check(near(hold_fall_time, done_rise_time),
+              "hold_request did not drop with done");
         check(near(ramp_fall_time - slave_fall_time, release_delay),
               $sformatf("ramp released %0.2f ns after the slave opened",
                         ramp_fall_time - slave_fall_time));
-        check(near(done_rise_time - hold_fall_time, counts * CLOCK_PERIOD),
-              $sformatf("count lasted %0.2f ns", done_rise_time - hold_fall_time));
+        check(near(done_rise_time - slave_fall_time, (counts + 1) * CLOCK_PERIOD),
+              $sformatf("count lasted %0.2f ns", done_rise_time - slave_fall_time - CLOCK_PERIOD));
         check(near(slave_rise_time, done_rise_time) && near(ramp_rise_time, done_rise_time),
               "slave_track or ramp_reset did not return with done");
         check(ramp_releases - releases_before == 1,
               $sformatf("ramp_reset fell %0d times in one conversion",
                         ramp_releases - releases_before));
-        check(done_rise_time - strobe_rise_time <= (counts + 15) * CLOCK_PERIOD + TOLERANCE,
+        check(done_rise_time - strobe_rise_time <= (counts + 17) * CLOCK_PERIOD + TOLERANCE,
               "conversion longer than its clock budget");
         if (!eight_bit)
             check(code[7:6] == 2'b00, "code[7:6] set in 6-bit mode");
@@ -386,10 +386,11 @@ module sequencer_tb;
 
         $display("sequencer_tb: ramp released half a clock later");
         convert(0.45, 1'b0, 1'b0, 40.0, 5.0, result);
-        check(near(ramp_fall_time, hold_fall_time), "ramp not released on the rising edge");
+        check(near(ramp_fall_time - slave_fall_time, CLOCK_PERIOD),
+              "ramp not released on the rising edge");
         repeat (5) @(posedge clk);
         convert(0.45, 1'b0, 1'b1, 40.0, 5.0, result_half);
-        check(near(ramp_fall_time - hold_fall_time, CLOCK_PERIOD / 2.0),
+        check(near(ramp_fall_time - slave_fall_time, 1.5 * CLOCK_PERIOD),
               "ramp not released on the falling edge");
         check(result == expected_code(0.45, 1'b0, 1'b0)
               && result_half == expected_code(0.45, 1'b0, 1'b1),

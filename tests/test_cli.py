@@ -17,6 +17,8 @@ MODULES = {
     "sine": "conversions.txt",
     "droop": "droop.txt",
     "function": "conversions.txt",
+    "settle": "settle.txt",
+    "acquisition": "acquisition.txt",
 }
 
 

@@ -55,12 +55,12 @@ The master holds on the rising edge of `strobe` itself, so the sampling instant 
 | Idle | open-ended | track | track | reset at 0 V |
 | Strobe rises | 0 | hold | track | reset |
 | hold_request rises on the second clock edge | 1 to 2 | hold | track | reset |
-| The slave settles | 11 | hold | track | reset |
-| The slave opens, hold_request falls one clock later | 1 | track | hold | reset |
-| Count until the synchronised comparator output is high | 64 or 256 | track | hold | rising |
-| Latch the code and pulse done | 1 | track | track | reset |
+| The slave settles | 13 | hold | track | reset |
+| The slave opens | 1 | hold | hold | reset |
+| Count until the synchronised comparator output is high | 64 or 256 | hold | hold | rising |
+| Latch the code, pulse done, hold_request falls | 1 | track | track | reset |
 
-`done` rises 80 clocks after the strobe in 6-bit mode and 272 clocks after it in 8-bit mode. The code counts the rising clock edges from the ramp's release until the synchronised comparator output is seen high, so it carries a fixed latency of two counts plus the comparator's delay, which calibration removes. It saturates at 63 or 255 and never wraps. Hold `mode8` and `ramp_half` steady from the strobe to `done`, because the ramp reads `mode8` directly. After you change `mode8`, let 1 us pass before the next strobe. The ramp legs that switch bleed into the ramp for several hundred ns, and in the model's block run at tt (`make model-sweep` at commit 4fb2d73) the first 8-bit ramp released 50 ns after the change rose 5 % faster over its first 300 ns than the ones after it. The next strobe may rise 5 clocks after `done`, which gives the master time to reacquire.
+`done` rises 82 clocks after the strobe in 6-bit mode and 274 clocks after it in 8-bit mode. The code counts the rising clock edges from the ramp's release until the synchronised comparator output is seen high, so it carries a fixed latency of two counts plus the comparator's delay, which calibration removes. It saturates at 63 or 255 and never wraps. Hold `mode8` and `ramp_half` steady from the strobe to `done`, because the ramp reads `mode8` directly. After you change `mode8`, let 1 us pass before the next strobe. The ramp legs that switch bleed into the ramp for several hundred ns, and in the model's block run at tt (`make model-sweep` at commit 4fb2d73) the first 8-bit ramp released 50 ns after the change rose 5 % faster over its first 300 ns than the ones after it. The master holds until `done`, so the follower output stays still while the slave holds, even when the probed node keeps switching. The next strobe may rise 5 clocks after `done`, which gives the master and the follower time to reacquire (see Dynamic accuracy).
 
 The slave waits 11 clocks because the servo cuts the nfet follower's sink at the fast corner and 125 C, where a full-range fall is slowest to settle onto the slave. At ff, 1.62 V and 125 C the sink is 11.7 uA and the fall settles to 1 mV in 64 ns (`make crossings` at commit 97c1d1d), and at ff_hot in 46.7 ns (`settle` bench of `make test`). The rest of the wait is margin for mismatch, which those runs leave out. An earlier design, whose reference came from a resistor, needed 94 ns there, and set the wait.
 

@@ -201,3 +201,62 @@ name, and that resistor was gone, so ngspice stopped with "2 noise parts
 missing" at every corner and `signoff run` printed the stretch row as not
 measured. The bench now adds the four divider units, which put 5 to 9 uV
 rms onto the slave.
+
+## Hold-mode feedthrough of the drawn master
+The master switch drawn by the kit's generator held 0.87 fF between `sample`
+and `held`, almost all of it the metal1 strips over its source and drain
+contacts. A step of 0.55 V on `in` while the master held moved the slave by
+4.9 mV at ff_hot. A series pair with its middle node grounded in hold was
+the first plan, but the held-side switch then sits at Vgs = 0 and leaks
+12.8 nA at ff_hot (against 8 pA at Vgs = -0.2 V, lone-device run at
+ff, 125 C), which would droop the hold node by about 20 mV before the slave
+opens, and a pair of twice the width to keep Ron would take the input
+capacitance past 150 fF. The switch is now drawn with li1-only strips,
+contacts over the middle half of its width and both ends of each strip fed,
+with a vss strap over the gate between them: 0.18 fF, and 0.98 mV at the
+slave at ff_hot (`feedthrough`). The strips add about 110 ohm to the
+1.2 kohm switch by hand estimate, which the capacitance-only extraction does
+not see.
+
+## Slave coupled to a probed node that keeps switching
+With the master tracking again during the count, a node that keeps
+switching swings the follower output, and the 2.1 fF across the slave's
+transmission gate carries about 1.1 mV onto the slave for every 0.55 V
+(estimate from the extracted coupling). The sequencer now keeps
+`hold_request` high until `done`, so the follower output stays still while
+the slave holds.
+
+## pfet follower cut off at the strobe after an edge
+The follower's 20 uA slewed `shift` at 0.17 V/ns into about 118 fF, most of
+it the 84 um nfet follower's gate, whose output cannot follow while it
+drives the 1 pF slave. A strobe shortly after an edge found the follower
+off or still settling, and its gate charge moved the hold node as it
+settled: +17 mV at 1 ns and -0.7 to -1.1 mV out to 50 ns at ff_hot
+(`acquisition`, first run). Attempts, each at ff_hot and ss_cold on the
+extracted chain with the buffer's devices changed (scratch runs of the
+`acquisition` edges at 0.5 to 50 ns):
+- Twice and three times the follower current, units and sources together:
+  3.5 and 1.8 mV at 1.5 ns after a rising edge, and still 2.3 mV after a
+  falling one, because the source's gate node `i_pfol` settles in about
+  10 ns after every edge.
+- A 1.8 pF bypass on `i_pfol` with twice the current: 2.2 mV at 1.5 ns,
+  ringing to -1.3 mV at 3 ns.
+- A 2 kohm or 4 kohm resistor ahead of the slave, so that the follower
+  output could follow `shift`: no better at ff_hot.
+- Three nfet follower units in place of four, with twice the current and
+  the bypass: 1.33 mV at 1.5 ns at ss_cold.
+The mend that works is twice the pfet current (8 units), half the nfet
+follower (2 units of 21 um with 2 sinks) and 2 pF of lvt gate from `i_pfol`
+to vdd. The sink current halves with the follower, so the slave falls more
+slowly at the fast corners, and the sequencer waits 13 clocks before it
+opens the slave, not 11.
+
+## Servo tail after a full-range step
+The settling measure fitted a free slope over the second half of the hold,
+which hid a tail of about 1.3 mV at 50 ns: the main sinks' gate-drain
+capacitance kicks `vservo` with each step of the follower, and the 1 MHz
+loop takes about 150 ns to restore it. The measure now takes the drift from
+the master's hold node, and the honest margin at ff_hot was 28.3 ns, not
+73.7 ns. Halving the sinks halves the kick. A compensation capacitor of a
+ninth of the size removed the tail in scratch runs, but the faster loop
+gave more error 3 to 10 ns after an edge, so the capacitor is unchanged.
