@@ -79,7 +79,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - ``vcal`` is decoupled inside the calibration mux by 2 pF of
        cap_mim_m3_1.
      - ``path_check``: the master's held level at 0.5 V through ``vcal``
-       and through ``in`` differ by 0.19 to 1.29 mV over the corners
+       and through ``in`` differ by 0.16 to 1.59 mV over the corners
        against 4.29 mV (extracted chain, ``make test``).
    * - 6
      - At a 0.9 V input, 1.62 V and −40 C the mux and master switches have
@@ -105,9 +105,12 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        63 ns after the strobe at ff_hot, 20 ns at tt and 5 ns at ss_cold
        (extracted chain, ``buffer_tb`` at commit 686565e). The crossing
        runs of an earlier design, whose reference came from a resistor,
-       found 94 ns at ff, 1.62 V and 125 C, so the slave now opens 120 ns
-       after the strobe at the earliest (case 10). ``cal6`` holds ``in`` at the far end of
-       the range until 5 ns before each test strobe.
+       found 94 ns at ff, 1.62 V and 125 C, so the slave opened 120 ns
+       after the strobe at the earliest (case 10). Since case 16 the
+       follower and its sinks are half as wide, so the sink is half as
+       large at each corner, and the slave opens 140 ns after the strobe.
+       ``cal6`` holds ``in`` at the far end of the range until 5 ns before
+       each test strobe.
      - ``slave_settling`` at every corner; ``cal6`` at every corner.
    * - 8
      - A strobe that stays high past done starts a second conversion of a
@@ -124,7 +127,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        the slow corner has the least gate drive on the switches.
      - medium
      - ``track_bw`` samples 30 fixed seeds at every corner.
-     - ``track_bw``: 563 MHz at the worst ss_cold sample (extracted
+     - ``track_bw``: 565 MHz at the worst ss_cold sample (extracted
        chain, ``make test``); ``make mc-master``, 300 samples.
    * - 10
      - Slave settling rested on a bench run by hand, and no row held it
@@ -133,12 +136,12 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - The ``settle`` bench steps ``in`` across the whole range 5 ns before
        a strobe that rises 0.2 ns before a clock edge, and runs the
        sequencer in d_cosim beside the sampler for the opening time. The
-       slave settles onto the master's slowly drooping level, so the final
-       level is a line fitted over the second half of the hold.
-     - ``slave_settling``: 73.7 ns of margin at ff_hot, where the slave
-       settles in 46.7 ns and opens 120.4 ns after the strobe, and
+       slave settles onto the master's slowly drooping level, whose slope
+       the measure takes from the master's hold node (case 17).
+     - ``slave_settling``: 50.7 ns of margin at ff_hot, where the slave
+       settles in 89.6 ns and opens 140.4 ns after the strobe, and
        ``slave_settling_hot`` in ``signoff/jelscope_crossings.toml``:
-       56.3 ns at ff, 1.62 V and 125 C (extracted chain, ``make test``).
+       16.8 ns at ff, 1.62 V and 125 C (extracted chain, ``make test``).
        The slave used to open 50 ns after the strobe, and the crossing runs
        showed that this was too short.
    * - 11
@@ -147,8 +150,8 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - medium
      - The ``path`` bench reads the master's held level at 0.5 V through
        ``in`` (50 ohm) and through ``vcal`` (1 kohm) in mV.
-     - ``path_check``, at most a quarter of the nominal 6-bit LSB: 0.19
-       to 1.29 mV over the corners (extracted chain, ``make test``).
+     - ``path_check``, at most a quarter of the nominal 6-bit LSB: 0.16
+       to 1.59 mV over the corners (extracted chain, ``make test``).
    * - 12
      - The slave window was read off a bring-up bench at nominal devices,
        so no row held the servo offset and the replica-to-main mismatch
@@ -158,7 +161,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        and comparator under 30 mismatch samples at every corner, and
        prints the margin to the ramp's start and to the highest level that
        flips within 60 counts of the release.
-     - ``slave_window``: 148 mV at the worst ss_cold sample (extracted
+     - ``slave_window``: 162 mV at the worst ss_cold sample (extracted
        chain, ``make test``).
    * - 13
      - ``input_cap`` and ``droop`` reported a passing figure from a run that

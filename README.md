@@ -1,6 +1,6 @@
 # jelscope
 
-jelscope is an on-chip waveform probe for SKY130. It is placed beside a gate-driver or sensor node of a mixed-signal chip, loads that node with at most 130 fF, and returns its waveform as codes through a digital port. An equivalent-time sampler takes one sample of the repetitive node per conversion, and a single-slope converter turns the sample into a count of the 100 MHz clock. Sliding the strobe across successive periods rebuilds a 100 MHz waveform from a 50 ohm node over a 0.2 to 0.75 V range at 1.62 to 1.98 V.
+jelscope is an on-chip waveform probe for SKY130. It is placed beside a gate-driver or sensor node of a mixed-signal chip, loads that node with at most 133 fF, and returns its waveform as codes through a digital port. An equivalent-time sampler takes one sample of the repetitive node per conversion, and a single-slope converter turns the sample into a count of the 100 MHz clock. Sliding the strobe across successive periods rebuilds a 100 MHz waveform from a 50 ohm node over a 0.2 to 0.75 V range at 1.62 to 1.98 V.
 
 The sampler is a master-follower-slave chain. The master track-and-hold samples on the rising edge of `strobe`. A pfet_01v8_lvt source follower, its body tied to its source, shifts the held level up by one |Vgs|, and an nfet_01v8_lvt follower shifts it back down onto the 1 pF slave. A quarter-size replica of the follower pair, held at a 0.45 V reference, sets the sink current of both nfet followers through a slow servo amplifier, so the two shifts cancel at mid-range at every corner. The slave then holds the level for the whole conversion while the master is free to track again.
 
@@ -21,41 +21,49 @@ The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Track bandwidth at 0.75 V, 1.62 V | at least 200 MHz | 563, 1006, 1329 MHz | ss_cold, tt, ff_hot, worst of 30 mismatch samples each | extracted |
-| Input capacitance, 0.2 to 0.75 V | at most 150 fF | 130 fF | ss_cold | extracted |
-| Slave droop over an 8-bit conversion | at most 4 mV | 0.56 mV | ff_hot | extracted |
-| Calibrated 6-bit error at 0.2, 0.5, 0.75 V | at most 1 LSB | 0.44, 0.56, 0.50 LSB | tt, ss_cold, ff_hot | extracted |
+| Track bandwidth at 0.75 V, 1.62 V | at least 200 MHz | 565, 986, 1273 MHz | ss_cold, tt, ff_hot, worst of 30 mismatch samples each | extracted |
+| Input capacitance, 0.2 to 0.75 V | at most 150 fF | 132 fF | ss_cold | extracted |
+| Slave droop over an 8-bit conversion | at most 4 mV | 0.54 mV | ff_hot | extracted |
+| Calibrated 6-bit error at 0.2, 0.5, 0.75 V | at most 1 LSB | 0.44, 0.63, 0.50 LSB | tt, ss_cold, ff_hot | extracted |
 | 100 MHz sine, amplitude error | at most 12 % | 0.83 % | tt | extracted |
 | 100 MHz sine, fit residual | at most 1.5 LSB rms | 0.08 LSB rms | tt | extracted |
-| Supply current, 8-bit conversion | at most 350 uA | 117 uA | tt | extracted |
-| Servo phase margin | at least 60 degrees | 90.6 degrees | ff_hot (worst) | extracted |
+| Supply current, 8-bit conversion | at most 350 uA | 128 uA | tt | extracted |
+| Servo phase margin | at least 60 degrees | 90.5 degrees | ff_hot (worst) | extracted |
 | Good conversions of 0.2, 0.475, 0.75 V in both modes | 6 | 6 | tt, ss_cold, ff_hot | extracted |
-| Slave settling margin to its earliest opening | at least 0 ns | 73.7 ns | ff_hot (worst); settles in 46.7 ns, opens at 120.4 ns | extracted |
-| Slave settling margin at the hot crossings | at least 0 ns | 56.3 ns | ff, 1.62 V, 125 C (worst) | extracted |
-| Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 1.29 mV | ff_hot (worst) | extracted |
-| Slave window margin to the converted range | at least 0 mV | 148 mV | ss_cold, worst of 30 mismatch samples | extracted |
-| Model against transistors, calibrated 6-bit codes | at most 1 LSB | 0, 0.95, 0 LSB | tt, ss_cold, ff_hot | model and extracted |
+| Slave settling margin to its earliest opening | at least 0 ns | 50.7 ns | ff_hot (worst); settles in 89.6 ns, opens at 140.4 ns | extracted |
+| Slave settling margin at the hot crossings | at least 0 ns | 16.8 ns | ff, 1.62 V, 125 C (worst); settles in 123.6 ns | extracted |
+| Acquisition time after a 0.55 V, 1 ns edge, to within 1 mV | at most 1.5 ns | 1.0, 1.5, 1.5 ns | tt, ss_cold, ff_hot | extracted |
+| Hold-mode feedthrough of a 0.55 V step on `in` | at most 2 mV | 0.93, 0.85, 0.96 mV | tt, ss_cold, ff_hot | extracted |
+| Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 1.59 mV | ff_hot (worst) | extracted |
+| Slave window margin to the converted range | at least 0 mV | 162 mV | ss_cold, worst of 30 mismatch samples | extracted |
+| Model against transistors, calibrated 6-bit codes | at most 1 LSB | 0, 1.0, 0 LSB | tt, ss_cold, ff_hot | model and extracted |
 | Model against transistors, calibrated 8-bit codes | at most 1 LSB | 0 LSB | tt | model and extracted |
-| Calibrated 8-bit error (stretch, no limit) | none | 0.91, 1.10, 0.98 LSB | tt, ss_cold, ff_hot | model |
-| 8-bit INL (stretch) | at most 1 LSB | 0.78, 0.79, 0.79 LSB | tt, ss_cold, ff_hot | model |
+| Calibrated 8-bit error (stretch, no limit) | none | 1.08, 0.99, 1.16 LSB | tt, ss_cold, ff_hot | model |
+| 8-bit INL (stretch) | at most 1 LSB | 0.76, 0.80, 0.84 LSB | tt, ss_cold, ff_hot | model |
 | Sequencer bench around the model: failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL and model |
-| Sequencer slack at 10 ns with a 5 % derate | at least 0 ns | 0.403, 0.147 ns | slow, fast Liberty | stock flow |
+| Sequencer slack at 10 ns with a 5 % derate | at least 0 ns | 0.430, 0.143 ns | slow, fast Liberty | stock flow |
 | Sequencer DRC, antenna and unrouted nets | 0 | 0 | routed | stock flow |
 
-The settling, path, window and crossing rows are the project's own. Each drawn block also has a configuration of kind analog with DRC, LVS, extraction and one row on that block alone.
+The settling, acquisition, feedthrough, path, window and crossing rows are the project's own. Each drawn block also has a configuration of kind analog with DRC, LVS, extraction and one row on that block alone.
 
 | Block | Row | Limit | Result | Size |
 |---|---|---|---|---|
 | calmux | Bandwidth from 50 ohm at 0.75 V, master as load | at least 600 MHz | 1021 MHz at ss_cold | 47.8 x 34.8 um |
-| master_th | Track bandwidth from 50 ohm at 0.75 V to the hold node | at least 600 MHz | 1387 MHz at ss_cold | 21.0 x 17.0 um |
-| buffer | Net shift at 0.45 V, 30 mismatch samples | -50 to 50 mV | -28.9 to 42.1 mV | 20.0 x 38.8 um |
+| master_th | Track bandwidth from 50 ohm at 0.75 V to the hold node | at least 600 MHz | 1363 MHz at ss_cold | 21.0 x 17.0 um |
+| buffer | Net shift at 0.45 V, 30 mismatch samples | -50 to 50 mV | -29.6 to 32.5 mV | 31.2 x 38.6 um |
 | slave_th | Droop over 2.56 us | at most 2.5 mV | 1.55 mV at ff_hot | 33.8 x 23.8 um |
 
 ![Drawn sampler chain: calmux, master_th, buffer and slave_th](doc/plots/layout.png)
 
-The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 17.8 MHz at the worst ss_cold sample, where the switches have almost no gate drive. The supply current includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 392 uV rms at tt, 354 uV at ss_cold and 434 uV at ff_hot, against a plan of about 0.4 mV, with the follower's current sources as the largest part. Every row that is not met yet, and every part not built yet, would be listed in `signoff/pending` with its reason, and `make test` prints that list before sign-off; it is empty, because every binding row is met and every part is built. The 0.9 V bandwidth above is the one stretch row that `signoff run` prints as missed.
+The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 17.8 MHz at the worst ss_cold sample, where the switches have almost no gate drive. The supply current includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 317 uV rms at tt, 274 uV at ss_cold and 373 uV at ff_hot, against a plan of about 0.4 mV, with the follower's current sources as the largest part. Every row that is not met yet, and every part not built yet, would be listed in `signoff/pending` with its reason, and `make test` prints that list before sign-off; it is empty, because every binding row is met and every part is built. The 0.9 V bandwidth above is the one stretch row that `signoff run` prints as missed.
 
-Three longer runs are recorded in doc/ and are not part of CI. `make mc-master` runs 300 mismatch samples of the track bandwidth at ss_cold, 0.75 V and 1.62 V. All 300 meet 200 MHz, the worst is 566 MHz and the median 641 MHz (doc/mc-master.md). `make crossings` runs each block's shortest bench and the whole channel at five crossing corners (doc/crossings.md). At commit 97c1d1d every row and every budget of the plan holds there, none within its margin. The reference `vref` is a quarter of vdd and the comparator's tail is 10 uA, since a resistor's corner moved the old reference off its budget and the 20 uA tail coupled up to 1.22 mV onto the slave at 125 C (doc/failures.md). `make model-sweep` runs the model's 8-bit sweeps at every corner, in 0.05 mV steps, and writes doc/model-sweep.md and the transfer-error plot of the datasheet.
+### Edges and feedthrough
+
+A gate-driver node is sampled on or just after fast edges and keeps moving while the master holds, so three rows of the project's own hold the channel to edges at every corner. `acquisition` strobes at 0.5 to 3 ns, 5, 10, 20 and 50 ns after the end of a 0.55 V edge of 1 ns, rising and falling, and reports the shortest delay from which the slave stays within 1 mV of its level for a DC input. `feedthrough` steps `in` across the range 5 ns after the strobe and reports the largest change of the slave until the end of an 8-bit count. `slave_settling` now takes the drift from the master's hold node, so a slow tail is no longer fitted away.
+
+Three changes meet them. The master switch is drawn with li1-only source and drain strips, which takes the coupling across it from 0.87 to 0.18 fF. The pfet follower runs at 40 uA in eight units, with half the nfet follower and 2 pF of gate on its source's bias node, so it is on and settled when a strobe comes 1.5 ns after an edge. The sequencer keeps the master holding until `done` and waits 13 clocks before it opens the slave. doc/failures.md keeps the attempts that did not work. The rows of the specification lost margin to these changes at commit 67a78c0 against commit 4388cde, all from `make test`. The supply current rose from 117 to 128 uA, the input capacitance from 130 to 132 fF, the worst calibrated 6-bit error from 0.56 to 0.63 LSB (ss_cold) and the 6-bit model agreement at ss_cold from 0.95 to 1.0 LSB, which is exactly its limit. The path check moved from 1.29 to 1.59 mV. The acquisition row is met at its limit at ss_cold and ff_hot, and the slave's settling margin at ff, 1.62 V and 125 C fell from 56.3 ns (read by the old measure) to 16.8 ns.
+
+Three longer runs are recorded in doc/ and are not part of CI. They were made on the design before these changes and have not been made again, so their figures predate the redrawn master, the new follower and the longer slave wait. `make mc-master` runs 300 mismatch samples of the track bandwidth at ss_cold, 0.75 V and 1.62 V. All 300 meet 200 MHz, the worst is 566 MHz and the median 641 MHz (doc/mc-master.md). `make crossings` runs each block's shortest bench and the whole channel at five crossing corners (doc/crossings.md). At commit 97c1d1d every row and every budget of the plan holds there, none within its margin. The reference `vref` is a quarter of vdd and the comparator's tail is 10 uA, since a resistor's corner moved the old reference off its budget and the 20 uA tail coupled up to 1.22 mV onto the slave at 125 C (doc/failures.md). `make model-sweep` runs the model's 8-bit sweeps at every corner, in 0.05 mV steps, and writes doc/model-sweep.md and the transfer-error plot of the datasheet.
 
 ![Reconstructed 100 MHz sine at tt](doc/plots/sine.png)
 
@@ -63,7 +71,7 @@ The plot shows the eight calibrated codes of the `sine` bench at tt over the fit
 
 ## Using the probe
 
-You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 80 clocks later in 6-bit mode and 272 in 8-bit mode, and the next strobe may come 5 clocks after `done`. The slave opens 11 clocks after the strobe is synchronised, because at the fast corner and 125 C a full-range fall settles onto the slave in up to 64 ns, 56 ns before the slave opens (doc/crossings.md), and the wait keeps margin for mismatch.
+You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 82 clocks later in 6-bit mode and 274 in 8-bit mode, and the next strobe may come 5 clocks after `done`. The master holds until `done`. The slave opens 13 clocks after the strobe is synchronised, because at ff, 1.62 V and 125 C a full-range fall settles onto the slave in 123.6 ns, 16.8 ns before its earliest opening (`signoff/jelscope_crossings.toml`), and at ff_hot in 89.6 ns. A strobe may come 1.5 ns after the end of an edge on the probed node.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
@@ -144,10 +152,12 @@ CPU time of one run of each bench at one corner, from `signoff sim signoff/jelsc
 | ramp_tb | tt | 3.0 s |
 | comparator_tb | tt | 24 s |
 | settle | tt | 6.6 s |
+| acquisition | ff_hot | 82 s |
+| feedthrough | tt | 31 s |
 | path | tt | 4.9 s |
 | window | tt | 5.2 s |
 | noise | tt | 3.5 s |
 | model | tt | 197 s |
 | flow | none | 104 s |
 
-The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 256 s of its spec check on 8 cores, and 62 s for its three planted faults, at commit 686565e. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. `.ci/run` took 6 minutes 12 seconds on a fresh clone at that commit, install and build included.
+The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The acquisition and feedthrough times are wall times with the drawn blocks extracted, at 1e-4. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 402 s of its spec check on 8 cores, and 106 s for its three planted faults, at commit 67a78c0. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. `.ci/run` took 6 minutes 12 seconds on a fresh clone at that commit, install and build included.

@@ -62,7 +62,7 @@ The master holds on the rising edge of `strobe` itself, so the sampling instant 
 
 `done` rises 82 clocks after the strobe in 6-bit mode and 274 clocks after it in 8-bit mode. The code counts the rising clock edges from the ramp's release until the synchronised comparator output is seen high, so it carries a fixed latency of two counts plus the comparator's delay, which calibration removes. It saturates at 63 or 255 and never wraps. Hold `mode8` and `ramp_half` steady from the strobe to `done`, because the ramp reads `mode8` directly. After you change `mode8`, let 1 us pass before the next strobe. The ramp legs that switch bleed into the ramp for several hundred ns, and in the model's block run at tt (`make model-sweep` at commit 4fb2d73) the first 8-bit ramp released 50 ns after the change rose 5 % faster over its first 300 ns than the ones after it. The master holds until `done`, so the follower output stays still while the slave holds, even when the probed node keeps switching. The next strobe may rise 5 clocks after `done`, which gives the master and the follower time to reacquire (see Dynamic accuracy).
 
-The slave waits 11 clocks because the servo cuts the nfet follower's sink at the fast corner and 125 C, where a full-range fall is slowest to settle onto the slave. At ff, 1.62 V and 125 C the sink is 11.7 uA and the fall settles to 1 mV in 64 ns (`make crossings` at commit 97c1d1d), and at ff_hot in 46.7 ns (`settle` bench of `make test`). The rest of the wait is margin for mismatch, which those runs leave out. An earlier design, whose reference came from a resistor, needed 94 ns there, and set the wait.
+The slave waits 13 clocks because the servo holds the nfet follower's sink lowest at the fast corner and 125 C, where a full-range fall is slowest to settle onto the slave. At ff, 1.62 V and 125 C the fall settles to 1 mV in 123.6 ns, 16.8 ns before the slave opens (`signoff/jelscope_crossings.toml` in `make test`), and at ff_hot in 89.6 ns (`settle` bench of `make test`). Both figures take the drift from the master's hold node. Mismatch is not in those runs.
 
 ## Electrical characteristics
 
@@ -70,28 +70,44 @@ Every figure in the table was simulated in ngspice by `make test` (`signoff run`
 
 | Parameter | Condition | Limit | Result | Corner | Source |
 |---|---|---|---|---|---|
-| Track bandwidth, -3 dB | 50 ohm source, 0.75 V, 1.62 V, worst of 30 mismatch samples | at least 200 MHz | 563 / 1006 / 1329 MHz | ss_cold / tt / ff_hot | extracted |
-| Track bandwidth at 0.9 V (stretch) | as above, 0.9 V input | at least 200 MHz | 18 / 181 / 523 MHz | ss_cold / tt / ff_hot | extracted |
-| Input capacitance while tracking | worst of 0.2 to 0.75 V | at most 150 fF | 130 fF | ss_cold | extracted |
-| Slave droop | one 8-bit conversion | at most 4 mV | 0.56 mV | ff_hot | extracted |
-| Calibrated 6-bit error | 0.2, 0.5 and 0.75 V after calibration at 0.3 and 0.7 V | at most 1 LSB | 0.44 / 0.56 / 0.50 LSB | tt / ss_cold / ff_hot | extracted |
+| Track bandwidth, -3 dB | 50 ohm source, 0.75 V, 1.62 V, worst of 30 mismatch samples | at least 200 MHz | 565 / 986 / 1273 MHz | ss_cold / tt / ff_hot | extracted |
+| Track bandwidth at 0.9 V (stretch) | as above, 0.9 V input | at least 200 MHz | 17 / 182 / 527 MHz | ss_cold / tt / ff_hot | extracted |
+| Input capacitance while tracking | worst of 0.2 to 0.75 V | at most 150 fF | 132 fF | ss_cold | extracted |
+| Slave droop | one 8-bit conversion | at most 4 mV | 0.54 mV | ff_hot | extracted |
+| Calibrated 6-bit error | 0.2, 0.5 and 0.75 V after calibration at 0.3 and 0.7 V | at most 1 LSB | 0.44 / 0.63 / 0.50 LSB | tt / ss_cold / ff_hot | extracted |
 | 100 MHz sine, amplitude error | 0.4 Vpp at 0.45 V through 50 ohm, 8 phases, 6-bit | at most 12 % | 0.83 % | tt | extracted |
 | 100 MHz sine, fit residual | as above | at most 1.5 LSB rms | 0.08 LSB rms | tt | extracted |
-| Supply current | 8-bit conversion, 1.8 V, with the 10 uA `ibias` | at most 350 uA | 117 uA | tt | extracted |
-| Servo phase margin | follower servo loop | at least 60 degrees | 90.6 degrees | ff_hot (worst) | extracted |
+| Supply current | 8-bit conversion, 1.8 V, with the 10 uA `ibias` | at most 350 uA | 128 uA | tt | extracted |
+| Servo phase margin | follower servo loop | at least 60 degrees | 90.5 degrees | ff_hot (worst) | extracted |
 | Conversions that complete in range | 0.2, 0.475 and 0.75 V in both modes | 6 | 6 | every corner | extracted |
-| Slave settling margin | full-range step 5 ns before the strobe, to 1 mV | at least 0 ns | 73.7 ns | ff_hot (worst) | extracted |
-| Calibration path against `in` | master's held level at 0.5 V | at most 4.29 mV | 1.29 mV | ff_hot (worst) | extracted |
-| Slave window inside the converted range | 6-bit, worst of 30 mismatch samples | at least 0 mV | 148 mV | ss_cold (worst) | extracted |
-| Sampled noise at the slave (estimate) | .noise, see below | none | 354 / 392 / 434 uV rms | ss_cold / tt / ff_hot | extracted |
-| Model against transistors, 6-bit | calibrated codes of 0.2, 0.35, 0.5, 0.6 and 0.75 V | at most 1 LSB | 0 / 0.95 / 0 LSB | tt / ss_cold / ff_hot | model and extracted |
+| Slave settling margin | full-range step 5 ns before the strobe, to 1 mV | at least 0 ns | 50.7 ns | ff_hot (worst) | extracted |
+| Acquisition time | 0.55 V edge of 1 ns, rising and falling, to within 1 mV | at most 1.5 ns | 1.0 / 1.5 / 1.5 ns | tt / ss_cold / ff_hot | extracted |
+| Hold-mode feedthrough | 0.55 V step on `in` 5 ns after the strobe, slave until the end of an 8-bit count | at most 2 mV | 0.93 / 0.85 / 0.96 mV | tt / ss_cold / ff_hot | extracted |
+| Calibration path against `in` | master's held level at 0.5 V | at most 4.29 mV | 1.59 mV | ff_hot (worst) | extracted |
+| Slave window inside the converted range | 6-bit, worst of 30 mismatch samples | at least 0 mV | 162 mV | ss_cold (worst) | extracted |
+| Sampled noise at the slave (estimate) | .noise, see below | none | 274 / 317 / 373 uV rms | ss_cold / tt / ff_hot | extracted |
+| Model against transistors, 6-bit | calibrated codes of 0.2, 0.35, 0.5, 0.6 and 0.75 V | at most 1 LSB | 0 / 1.0 / 0 LSB | tt / ss_cold / ff_hot | model and extracted |
 | Model against transistors, 8-bit | calibrated codes of 0.2, 0.5 and 0.75 V, both ramp_half phases | at most 1 LSB | 0 LSB | tt | model and extracted |
-| Calibrated 8-bit error (stretch) | 0.2 to 0.75 V in 5 mV steps, with quantization | none | 0.91 / 1.10 / 0.98 LSB | tt / ss_cold / ff_hot | model |
-| 8-bit INL (stretch) | 0.25 mV steps, end-point line | at most 1 LSB | 0.78 / 0.79 / 0.79 LSB | tt / ss_cold / ff_hot | model |
-| Sequencer slack, 10 ns clock, 5 % derate | routed on sky130_fd_sc_hd | at least 0 ns | 0.403 / 0.147 ns | slow / fast Liberty | flow |
+| Calibrated 8-bit error (stretch) | 0.2 to 0.75 V in 5 mV steps, with quantization | none | 1.08 / 0.99 / 1.16 LSB | tt / ss_cold / ff_hot | model |
+| 8-bit INL (stretch) | 0.25 mV steps, end-point line | at most 1 LSB | 0.76 / 0.80 / 0.84 LSB | tt / ss_cold / ff_hot | model |
+| Sequencer slack, 10 ns clock, 5 % derate | routed on sky130_fd_sc_hd | at least 0 ns | 0.430 / 0.143 ns | slow / fast Liberty | flow |
 | Sequencer DRC, antenna and unrouted nets | routed | 0 | 0 | | flow |
 
 The 8-bit model figures of `make model-sweep` are recorded in doc/model-sweep.md, with 0.05 mV steps. The sequencer's logic bench runs in Icarus around the model: 0 of its checks fail, and no output is unknown after reset.
+
+## Dynamic accuracy
+
+The probe is placed on nodes that switch fast, so you will often strobe on or just after an edge, and the node keeps moving while the master holds. The figures below were simulated by `make test` on the extracted sampler chain, with the sequencer's pins driven through 50 ohm.
+
+| Parameter | Condition | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Acquisition time | end of a 0.55 V edge of 1 ns to the strobe, slave within 1 mV of its DC level for every later strobe | at most 1.5 ns | 1.0 ns | 1.5 ns | 1.5 ns |
+| Error with the strobe 1 ns after the edge | worse of rising and falling | none | +0.97 mV | +2.02 mV | +1.88 mV |
+| Hold-mode feedthrough | 0.55 V step on `in` 5 ns after the strobe, either way | at most 2 mV | 0.93 mV | 0.85 mV | 0.96 mV |
+
+Leave at least 1.5 ns between the end of an edge and the strobe if you need the level to within 1 mV. Closer to the edge, the pfet follower is still settling when the master opens, and its gate charge moves the held level by a few mV.
+
+Feedthrough is the coupling across the open master switch, which is drawn with li1-only strips to keep it to 0.18 fF. The master holds until `done`, so the probed node may switch during a conversion without moving the follower output under the slave. The coupling appears at the slave as soon as it is sampled, and nothing adds to it during the count.
 
 ## Calibration
 
@@ -122,7 +138,7 @@ Before calibration the error changes sign across the range, because the follower
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the sampled noise is an estimate. The `noise` bench adds the master's and the slave's kT/C, the followers' noise integrated over the slave's bandwidth and the comparator's input noise from .noise runs, as uncorrelated terms. It gives 354 uV rms at ss_cold, 392 uV at tt and 434 uV at ff_hot at the slave, about 0.1 LSB in 8-bit mode, with the followers' current sources as the largest part (288 to 304 uV) and the comparator's input noise next (150 to 249 uV).
+ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the sampled noise is an estimate. The `noise` bench adds the master's and the slave's kT/C, the followers' noise integrated over the slave's bandwidth and the comparator's input noise from .noise runs, as uncorrelated terms. It gives 274 uV rms at ss_cold, 317 uV at tt and 373 uV at ff_hot at the slave (`noise` bench of `make test`), about 0.07 LSB in 8-bit mode, with the comparator's input noise (150 to 249 uV) and the followers (184 to 211 uV) as the largest parts.
 
 ## Channel model
 
@@ -134,4 +150,4 @@ The plot shows the calibrated 8-bit error over the input range at each corner fr
 
 ## Sequencer implementation
 
-`make flow` takes rtl/sequencer.sv through the stock OpenROAD flow on sky130_fd_sc_hd at a 10 ns clock, repairing at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty corners. It times the routed design one corner at a time with a 5 % derate. The sequencer synthesises to 172 cells and occupies 2354 um² at 39 % utilisation. The worst slack is 0.403 ns at the slow corner (a removal check from `rst_n`) and 0.147 ns at the fast corner (a hold check from `ramp_half`), with no DRC, antenna or unrouted-net violation.
+`make flow` takes rtl/sequencer.sv through the stock OpenROAD flow on sky130_fd_sc_hd at a 10 ns clock, repairing at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty corners. It times the routed design one corner at a time with a 5 % derate. In the `flow` bench of `make test` the worst slack is 0.430 ns at the slow corner and 0.143 ns at the fast corner, both hold checks, with no DRC, antenna or unrouted-net violation.
