@@ -3,12 +3,11 @@
 import math
 import sys
 from collections import namedtuple
-from pathlib import Path
 
 import numpy as np
 
 from . import cli
-from .table import MeasureError
+from .table import MeasureError, read_table
 
 DEFAULT_FILE = "acquisition.txt"
 COLUMNS = ("delay_ns", "direction", "slave")
@@ -27,64 +26,11 @@ DELAY_TOLERANCE_NS = 1e-6
 Direction = namedtuple("Direction", "name dc delays errors acquisition worst error_1ns")
 
 
-def _number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        return None
-    return value if math.isfinite(value) else None
-
-
 def read_runs(path):
-    """Columns of an acquisition file, keyed by name."""
-    path = Path(path)
-
-    # read the text
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise MeasureError("file not found", path) from None
-    except UnicodeDecodeError:
-        raise MeasureError("not a text file", path) from None
-    except OSError as error:
-        raise MeasureError(f"cannot read ({error.strerror})", path) from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        raise MeasureError("file is empty", path)
-
-    # check the header
-    names = lines[0][1]
-    if all(_number(name) is not None for name in names):
-        raise MeasureError("no header line of column names (was wr_vecnames set?)", path)
-    for name in COLUMNS:
-        if names.count(name) != 1:
-            found = "no" if name not in names else "more than one"
-            raise MeasureError(f"{found} column '{name}' (header has: {' '.join(names)})", path)
-
-    # Parse the rows here rather than with read_table. The delay starts again
-    # at -1 for the second direction, and read_table refuses a scale that runs
-    # backwards.
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise MeasureError(
-                f"line {number} has {len(fields)} fields, the header has {len(names)} "
-                "(the run stopped partway?)", path
-            )
-        values = [_number(field) for field in fields]
-        if None in values:
-            column = values.index(None)
-            raise MeasureError(
-                f"line {number}: {names[column]} is '{fields[column]}', not a finite number", path
-            )
-        rows.append(values)
-    if not rows:
-        raise MeasureError("no data rows", path)
-
-    data = np.array(rows, dtype=float)
-    return {name: data[:, names.index(name)].copy() for name in COLUMNS}
+    """Columns of an acquisition file, keyed by name. The delay starts again
+    at -1 for the second direction."""
+    table = read_table(path, required=COLUMNS, increasing=False)
+    return {name: table[name] for name in COLUMNS}
 
 
 def check_rows(delay, direction, slave):

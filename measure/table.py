@@ -28,9 +28,11 @@ def _parse_number(text):
     return value if math.isfinite(value) else None
 
 
-def read_table(path, required=(), min_rows=1):
+def read_table(path, required=(), min_rows=1, increasing=True):
     """Read a file written by ngspice's wrdata with wr_singlescale and
-    wr_vecnames set. Returns numpy arrays keyed by column name."""
+    wr_vecnames set. Returns numpy arrays keyed by column name. With
+    increasing false the first column may start again, as in a table of
+    runs."""
     path = Path(path)
 
     # read the text
@@ -83,7 +85,7 @@ def read_table(path, required=(), min_rows=1):
 
     # reject a scale that runs backwards
     scale = data[:, 0]
-    if np.any(np.diff(scale) < 0):
+    if increasing and np.any(np.diff(scale) < 0):
         step = int(np.argmax(np.diff(scale) < 0))
         raise MeasureError(
             f"{names[0]} decreases after data row {step + 1} ({scale[step]:g} to {scale[step + 1]:g})",

@@ -196,12 +196,12 @@ def test_missing_column(tmp_path, capsys, column):
 
 @pytest.mark.parametrize("text, message", [
     ("", "file is empty"),
-    (" delay_ns direction slave\n", "no data rows"),
-    (" delay_ns direction slave slave\n -1 1 0.69 0.69\n", "more than one column 'slave'"),
+    (" delay_ns direction slave\n", "0 data rows, at least 1 needed"),
+    (" delay_ns direction slave slave\n -1 1 0.69 0.69\n", "column 'slave' appears more than once"),
     (" -1 1 0.69\n 0.5 1 0.70\n", "no header line"),
     (" delay_ns direction slave\n -1 1 0.69\n 0.5 1\n", "line 3 has 2 fields, the header has 3"),
-    (" delay_ns direction slave\n -1 1 0.69\n 0.5 1 0.7x\n", "line 3: slave is '0.7x', not a finite"),
-    (" delay_ns direction slave\n -1 1 nan\n 0.5 1 0.70\n", "line 2: slave is 'nan', not a finite"),
+    (" delay_ns direction slave\n -1 1 0.69\n 0.5 1 0.7x\n", "line 3: '0.7x' is not a finite number"),
+    (" delay_ns direction slave\n -1 1 nan\n 0.5 1 0.70\n", "line 2: 'nan' is not a finite number"),
 ])
 def test_unreadable_file(tmp_path, capsys, text, message):
     path = tmp_path / "acquisition.txt"

@@ -213,8 +213,8 @@ ff, 125 C), which would droop the hold node by about 20 mV before the slave
 opens, and a pair of twice the width to keep Ron would take the input
 capacitance past 150 fF. The switch is now drawn with li1-only strips,
 contacts over the middle half of its width and both ends of each strip fed,
-with a vss strap over the gate between them: 0.18 fF, and 0.98 mV at the
-slave at ff_hot (`feedthrough`). The strips add about 110 ohm to the
+with a vss strap over the gate between them: 0.18 fF, and 0.96 mV at the
+slave at ff_hot (`feedthrough` in `make test`). The strips add about 110 ohm to the
 1.2 kohm switch by hand estimate, which the capacitance-only extraction does
 not see.
 
@@ -232,13 +232,14 @@ it the 84 um nfet follower's gate, whose output cannot follow while it
 drives the 1 pF slave. A strobe shortly after an edge found the follower
 off or still settling, and its gate charge moved the hold node as it
 settled: +17 mV at 1 ns and -0.7 to -1.1 mV out to 50 ns at ff_hot
-(`acquisition`, first run). Attempts, each at ff_hot and ss_cold on the
-extracted chain with the buffer's devices changed (scratch runs of the
-`acquisition` edges at 0.5 to 50 ns):
+(`acquisition`, first run). Attempts, each run at ff_hot and ss_cold in
+scratch decks of the `acquisition` edges at 0.5 to 50 ns, with the old
+buffer's extracted netlist and its devices changed:
 - Twice and three times the follower current, units and sources together:
-  3.5 and 1.8 mV at 1.5 ns after a rising edge, and still 2.3 mV after a
-  falling one, because the source's gate node `i_pfol` settles in about
-  10 ns after every edge.
+  3.5 and 1.8 mV at 1.5 ns after a rising edge, and still 2.3 and 2.5 mV
+  after a falling one at ff_hot. The nfet follower's gate and the sources'
+  gate node `i_pfol`, which settles in about 10 ns after every edge, still
+  held `shift` back.
 - A 1.8 pF bypass on `i_pfol` with twice the current: 2.2 mV at 1.5 ns,
   ringing to -1.3 mV at 3 ns.
 - A 2 kohm or 4 kohm resistor ahead of the slave, so that the follower
