@@ -195,7 +195,9 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        A series pair grounded at its middle was rejected, because the
        held-side switch leaks 12.8 nA at Vgs = 0 at ff_hot.
      - ``feedthrough``: 0.93, 0.85 and 0.96 mV at tt, ss_cold and ff_hot,
-       against 2 mV (extracted chain, ``make test``).
+       against 2 mV (extracted chain, ``make test``). The planted fault
+       ``master_switch_strips`` draws the switch as the generator does by
+       default and must fail the row.
    * - 16
      - The pfet follower slewed ``shift`` at 0.17 V/ns, 20 uA into about
        118 fF that is mostly the nfet follower's gate, and the sources'

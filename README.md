@@ -113,6 +113,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | servo_compensation | The servo's compensation capacitor is drawn 3.6 um a side instead of 36 um | servo_stability |
 | ramp_legs | Ramp legs 3 and 4 take their enable from mode8_n, so only two legs charge the ramp in 6-bit mode | cal6_error, at every corner |
 | mux_gate_via | The via to the gate strap of the mux's calibration switch is left out of the layout | LVS of calmux |
+| master_switch_strips | The master's sampling switch is drawn as the generator draws it by default, with metal1 strips over its contacts and no vss strap between them | feedthrough, at every corner |
 
 The ramp_legs fault is the one that moves a figure of the model. On a patched copy, `signoff sim` of the `model` bench at tt printed a 6-bit ramp slope (ramp_slope6_mv_per_ns) of 0.871 mV/ns against 1.714 mV/ns on the clean design at commit d42c3cc, and an 8-bit slope of 0.436 mV/ns on both.
 
