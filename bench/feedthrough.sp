@@ -83,6 +83,13 @@ if failed > 0
   quit 1
 end
 
+* refuse a slave that does not follow the input
+let apart = samples[2 * points] - samples[0]
+if apart < 0.3
+  echo "feedthrough: the slave holds $&apart V apart for 0.75 and 0.2 V inputs, so it does not follow the input"
+  quit 1
+end
+
 * slave change against the run without the step
 let rise = samples[points, 2 * points - 1] - samples[0, points - 1]
 let fall = samples[3 * points, 4 * points - 1] - samples[2 * points, 3 * points - 1]

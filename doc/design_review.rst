@@ -212,7 +212,10 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        and its sinks are halved to two units, and 2 pF of lvt gate holds
        ``i_pfol`` to vdd. The halved sink slews the slave more slowly at
        the fast corners, so the slave opens 13 clocks after
-       ``hold_request``, not 11.
+       ``hold_request``, not 11. ``shift`` still slews at only 0.42 to
+       0.44 V/ns during a rising edge at the three corners (scratch run of
+       the drawn buffer's extraction), short of the 0.7 V/ns first
+       budgeted, but it settles within 1.5 ns of the edge's end.
      - ``acquisition``: 1.0, 1.5 and 1.5 ns at tt, ss_cold and ff_hot,
        against 1.5 ns; the error with the strobe 1 ns after the edge is
        +0.97, +2.02 and +1.88 mV (extracted chain, ``make test``).

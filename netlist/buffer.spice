@@ -7,7 +7,7 @@ XMPD1 i_pfol i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20
 XMPD2 i_pfol i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second unit: the diode takes the 10 uA from bias
 
 * main pfet follower source, 40 uA
-XMPS1 shift i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 40 uA slews shift at 0.7 V/ns after a 1 ns edge, so the follower is on when the strobe comes; Vdsat under 0.1 V keeps 0.15 V of headroom at 0.75 V input, ss_cold
+XMPS1 shift i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 40 uA: shift settles within 1.5 ns of a 1 ns edge, though it slews at only 0.43 V/ns; Vdsat under 0.1 V keeps 0.15 V of headroom at 0.75 V input, ss_cold
 XMPS2 shift i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMPS3 shift i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMPS4 shift i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
@@ -38,7 +38,7 @@ XMNS2 out vservo vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd
 * Each edge on shift kicks i_pfol through the sources' gate-drain overlap, and the
 * diode alone takes about 10 ns to restore it, so the follower current is off when
 * the strobe comes. The gate capacitance to vdd shrinks the kick.
-XMCB1 vdd i_pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one of six gate units, 2 pF in all; lvt, so the channel is inverted at the diode's Vgs at every corner
+XMCB1 vdd i_pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one of six gate units, 2 pF in all; the diode holds the gate 0.95 to 1.22 V below vdd, so the channel is inverted at every corner
 XMCB2 vdd i_pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMCB3 vdd i_pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMCB4 vdd i_pfol vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit

@@ -105,7 +105,7 @@ The probe is placed on nodes that switch fast, so you will often strobe on or ju
 | Error with the strobe 1 ns after the edge | worse of rising and falling | none | +0.97 mV | +2.02 mV | +1.88 mV |
 | Hold-mode feedthrough | 0.55 V step on `in` 5 ns after the strobe, either way | at most 2 mV | 0.93 mV | 0.85 mV | 0.96 mV |
 
-Leave at least 1.5 ns between the end of an edge and the strobe if you need the level to within 1 mV. Closer to the edge, the pfet follower is still settling when the master opens, and its gate charge moves the held level by a few mV.
+Leave at least 1.5 ns between the end of an edge and the strobe if you need the level to within 1 mV. Closer to the edge, the pfet follower is still settling when the master switch opens, and its gate charge moves the held level by a few mV.
 
 Feedthrough is the coupling across the open master switch, which is drawn with li1-only strips to keep it to 0.18 fF. The master holds until `done`, so the probed node may switch during a conversion without moving the follower output under the slave. The coupling appears at the slave as soon as it is sampled, and nothing adds to it during the count.
 
