@@ -100,9 +100,9 @@ let master_v = onoise_total
 * integrate the noise at the tracking slave, its input held quiet
 noise v(level_hold) vheld_hold $band
 let hold_total_v = onoise_total
-* the four res_high_po units of the reference divider, body and head each
-let resistor_body = sqrt(onoise_total_r.xbias_hold.xrrt1.rbody^2 + onoise_total_r.xbias_hold.xrrt2.rbody^2 + onoise_total_r.xbias_hold.xrrt3.rbody^2 + onoise_total_r.xbias_hold.xrrb.rbody^2)
-let resistor_head = sqrt(onoise_total_r.xbias_hold.xrrt1.rhead^2 + onoise_total_r.xbias_hold.xrrt2.rhead^2 + onoise_total_r.xbias_hold.xrrt3.rhead^2 + onoise_total_r.xbias_hold.xrrb.rhead^2)
+* the five res_high_po units of the reference divider and its filter, body and head each
+let resistor_body = sqrt(onoise_total_r.xbias_hold.xrrt1.rbody^2 + onoise_total_r.xbias_hold.xrrt2.rbody^2 + onoise_total_r.xbias_hold.xrrt3.rbody^2 + onoise_total_r.xbias_hold.xrrb.rbody^2 + onoise_total_r.xbias_hold.xrvf.rbody^2)
+let resistor_head = sqrt(onoise_total_r.xbias_hold.xrrt1.rhead^2 + onoise_total_r.xbias_hold.xrrt2.rhead^2 + onoise_total_r.xbias_hold.xrrt3.rhead^2 + onoise_total_r.xbias_hold.xrrb.rhead^2 + onoise_total_r.xbias_hold.xrvf.rhead^2)
 
 * integrate the slave's own noise
 noise v(level_quiet) vquiet $band

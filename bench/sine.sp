@@ -12,6 +12,7 @@
 
 * supplies, bias and reset
 Vdd vdd 0 {vdd}
+Vddd vddd 0 {vdd}
 Ibias vdd ibias 10u
 Vreset reset_source 0 PWL(0 0 50n 0 50.1n {vdd})
 Rreset reset_source rst_n 50
@@ -54,7 +55,7 @@ Vmode mode_source 0 0
 Rmode mode_source mode8 50
 
 Xjelscope in vcal cal strobe clk rst_n mode8 ramp_half ibias
-+ code7 code6 code5 code4 code3 code2 code1 code0 done_pin vdd 0 jelscope
++ code7 code6 code5 code4 code3 code2 code1 code0 done_pin vdd vddd 0 jelscope
 
 .control
 set wr_singlescale

@@ -6,7 +6,9 @@ working concrete cases through it by hand. A second reading of the plan
 added two more cases (7 and 8), and cases 9 to 14 came from a review of the
 first channel's benches and measures. Cases 15 to 17 came from a review of
 the signed-off channel against a gate-driver node, which samples on or just
-after fast edges while the node keeps moving. Each case below held for the
+after fast edges while the node keeps moving. Cases 18 and 19 came from the
+same review, for a supply that bounces with the node and for power-up. Each
+case below held for the
 plan or the first channel, and the table gives the fix taken in this design
 and the run that covers it.
 A run named as pending is listed in ``signoff/pending`` until it exists.
@@ -236,3 +238,35 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        tail settles at 135.5 ns. ``slave_settling``: 50.7 ns of margin at
        ff_hot, where the fall settles in 89.6 ns and the slave opens
        140.4 ns after the strobe (extracted chain, ``make test``).
+   * - 18
+     - The hold followed the supply. During the hold the master's dummy was
+       on with its gate at vdd, both nfet followers' drains sat on vdd, and
+       vref was a quarter of vdd behind a 66 ns filter, so a 50 mV vdd step
+       between the strobe and the slave's opening moved the slave by 4.5 to
+       5 mV at ff_hot, faster than the 1 MHz servo could answer.
+     - medium
+     - The dummy's driver runs from a 0.2 pF reservoir that tracks vdd while
+       the switch is on and is cut off with it, so the dummy takes back the
+       charge of the supply level that the switch was sampled at, also for a
+       step on the strobe itself. vref reaches the buffer through a 1 us
+       filter. A 0.36 pF MIM capacitor from vdd to ``vservo`` raises the
+       sinks' gates with a step by the share that the followers' drains
+       need. The drain cascode of the plan was dropped, because it carries
+       the slave's charging current and broke the acquisition row at ff_hot
+       (doc/failures.md).
+     - ``supply_step``: 1.68 and 1.67 mV at tt and ff_hot against 2 mV;
+       3.77 mV at ss_cold with a 0.75 V input and a dip 10 ns before the
+       slave opens, which stands in ``signoff/pending`` (extracted chain,
+       ``make test``).
+   * - 19
+     - No bench showed the channel waking from power-up. The servo starts
+       from an empty compensation capacitor, and a bench that begins at an
+       operating point hides how long it takes.
+     - medium
+     - A transient from every node at 0 V: vdd ramps in 1 us with ``ibias``
+       applied, and the datasheet gives the power-up sequence and the time
+       of the first valid conversion. The sequencer's pins have their own
+       supply ``vddd``.
+     - ``wake_up``: the servo within 1 mV of its final level, and the first
+       conversion 20 us after the ramp against one at rest
+       (``wake_up_code``), at every corner (extracted chain, ``make test``).

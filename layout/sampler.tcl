@@ -59,10 +59,10 @@ proc device {name type x y args} {
 # Each device keeps both gate contacts, so the unused one gets more metal1 to
 # meet the minimum area.
 proc mos {name type x y w l rail tied_source} {
-    # Take the generator's offsets for l = 0.15 or 0.35 um
-    set ring [expr {$l > 0.2 ? 0.89 : 0.79}]
-    set strip [expr {$l > 0.2 ? 0.32 : 0.22}]
-    set gate [expr {$l > 0.2 ? 0.155 : 0.145}]
+    # Take the generator's offsets for this l
+    set ring [expr {$l / 2.0 + 0.715}]
+    set strip [expr {$l / 2.0 + 0.145}]
+    set gate [expr {max($l / 2.0 - 0.02, 0.145)}]
     set contact [expr {[string match *pfet* $type] ? 0.205 : 0.16}]
     device $name $type $x $y w $w l $l viagl 100
     rect metal1 [expr {$x - $ring - 0.115}] $y [expr {$x - $ring + 0.115}] $rail
@@ -94,9 +94,9 @@ proc strap {x y1 y2 {half 0.145}} {
 }
 
 # Draw an inverter, input strap on x and output on metal2 at x + 0.22
-proc inverter {index x top bottom wn wp rail} {
+proc inverter {index x top bottom wn wp rail {tied_source 1}} {
     set yn [nfet XMN$index sky130_fd_pr__nfet_01v8 $x $top $wn 0.15 1]
-    set yp [pfet XMP$index sky130_fd_pr__pfet_01v8 $x $bottom $wp 0.15 $rail 1]
+    set yp [pfet XMP$index sky130_fd_pr__pfet_01v8 $x $bottom $wp 0.15 $rail $tied_source]
     strap $x [expr {$top + 0.16}] [expr {$bottom - 0.205}]
     via1 [expr {$x + 0.22}] $yn
     via1 [expr {$x + 0.22}] $yp
@@ -205,8 +205,8 @@ load master_th -force
 set ntop 6.985
 set pbottom 11.1
 set vdd_rail 16.75
-rect metal1 0 0 21.0 0.5
-rect metal1 0 16.5 8.0 17.0
+rect metal1 0 0 32.8 0.5
+rect metal1 0 16.5 32.8 17.0
 rect nwell 0.945 10.005 7.455 16.195
 
 # NOR hold gate, gate on metal2 at the drains
@@ -226,8 +226,8 @@ wire metal2 2.22 $yn 4.42 $yn
 wire metal2 2.22 $yp 3.98 $yp
 wire metal2 4.42 $yn 4.42 $yp
 
-# Dummy gate driver
-inverter 3 6.4 $ntop $pbottom 1 2 $vdd_rail
+# Dummy gate driver, pfet source left for the reservoir
+inverter 3 6.4 $ntop $pbottom 1 2 $vdd_rail 0
 
 # Sampling switch, li1 strips only over its contacts
 # The contacts cover half the width, since each percent of cover adds about
@@ -287,6 +287,48 @@ strap 10.8 [expr {$ntop + 0.16}] 8.6
 device XCH sky130_fd_pr__cap_mim_m3_1 17.1 $y w 5.5 l 5.5
 plate_tap 12.0 $y 14.3
 plate_ground 17.1 [expr {$y - 2.95}]
+
+# Reservoir inverter and capacitor right of the hold capacitor
+set inverter_x 22.0
+set capacitor_x 26.7
+inverter 4 $inverter_x $ntop $pbottom 1 2 $vdd_rail
+set y_capacitor [nfet XMCR sky130_fd_pr__nfet_01v8 $capacitor_x $ntop 5 5 1]
+
+# Tie the capacitor's drain to its source across the gate
+rect metal1 [expr {$capacitor_x - 2.76}] [expr {$y_capacitor - 0.2}] \
+    [expr {$capacitor_x + 2.76}] [expr {$y_capacitor + 0.2}]
+
+# Reservoir switch beside the inverter
+# It is drawn as four 5 um units, which LVS merges into the 20 um device of
+# the schematic. The units start 0.5 um below the pfet row to keep their top
+# gate contacts off the vdd rail.
+set units {24.4 26.8 29.2 31.6}
+set last_unit [lindex $units end]
+set reservoir_gate_y [expr {$pbottom - 0.88}]
+set supply_y 15.0
+rect nwell [expr {$inverter_x - 1.055}] 9.505 [expr {$last_unit + 1.155}] 16.695
+foreach index {1 2 3 4} x $units {
+    pfet XMRS$index sky130_fd_pr__pfet_01v8 $x [expr {$pbottom - 0.5}] 5 0.35 $vdd_rail 1
+    via1 $x $reservoir_gate_y
+    via1 [expr {$x + 0.32}] $supply_y
+}
+wire metal2 [expr {$inverter_x + 0.22}] $reservoir_gate_y $last_unit $reservoir_gate_y
+
+# Route gate and dummy_supply along the top
+# Both run over 6 um above the hold capacitor, since Magic still puts about
+# 17 aF between held and a wire 3 um above it.
+set gate_y 15.6
+strap 8.6 9.3 $gate_y
+wire metal1 8.6 $gate_y 20.6 $gate_y
+wire metal1 20.6 $gate_y 20.6 9.3
+wire metal1 20.6 9.3 $inverter_x 9.3
+via1 6.18 [expr {$pbottom + 1.0}]
+wire metal2 6.18 [expr {$pbottom + 1.0}] 6.18 $supply_y
+wire metal2 6.18 $supply_y [expr {$last_unit + 0.32}] $supply_y
+
+# Drop dummy_supply onto the capacitor between the first two units
+via1 25.32 $supply_y
+strap 25.32 [expr {$ntop + 0.16}] $supply_y
 
 # Label the ports
 pin sample metal2 $sample_x $switch_y

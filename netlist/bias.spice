@@ -88,15 +88,19 @@ XMSE9 mse_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 XMSE10 mse_m ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 units give 5 uA
 XMSEC i_servo ibias mse_m vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 um a unit, as on the diode
 
-* Reference divider and bypass
+* Reference divider and filter
 * vref is a quarter of vdd. A current from ibias into one resistor moved vref from 0.36 to
 * 0.57 V where the resistor's corner and its temperature drift add, while a ratio of four
 * equal units keeps only the supply's +-10 %, 0.405 to 0.495 V, which the follower's gain of
-* 0.8 shrinks to +-9 mV of window. The bypass and the servo's slow loop filter supply ripple.
+* 0.8 shrinks to +-9 mV of window.
+* The divider reaches vref through a 1 us filter, because a supply step during the hold
+* would otherwise move the replica's input by a quarter of the step within 100 ns, faster
+* than the servo can follow, and shift the slave by about 1 mV per 50 mV at ff_hot.
 XRRT1 vdd rt_1 vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ upper leg, unit 1 of 3; 90 kohm units draw 5 uA at 1.8 V
 XRRT2 rt_1 rt_2 vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ upper leg, unit 2 of 3, equal to the lower unit
-XRRT3 rt_2 vref vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ upper leg, unit 3 of 3, equal to the lower unit
-XRRB vref vss vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ lower leg, one unit, so vref = vdd / 4
-XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF bypass with 67.5 kohm of divider gives a 2.4 MHz pole
+XRRT3 rt_2 divider vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ upper leg, unit 3 of 3, equal to the lower unit
+XRRB divider vss vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ lower leg, one unit, so the tap sits at vdd / 4
+XRVF divider vref vss sky130_fd_pr__res_high_po w=0.35 l=980 $ 1 Mohm carries only gate current, so vref keeps the tap's level
+XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF with the 1 Mohm sets the 1 us filter; vref settles to 0.1 mV within 10 us of power-up
 
 .ends bias

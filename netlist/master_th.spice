@@ -8,9 +8,20 @@ XMNB gate hold_request vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 XMPA norm strobe vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair reopens the switch within 0.2 ns
 XMPB gate hold_request norm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the upper device
 
+* dummy supply held from the strobe
+* The dummy's gate would follow vdd through the hold and carry a supply step onto
+* the hold node through its channel, about 2.7 mV per 50 mV at ff_hot. Its driver
+* therefore runs from a small reservoir that tracks vdd while the switch is on and
+* is cut off on the same edge that opens the switch, so the dummy takes back the
+* charge of the supply level that the switch was sampled at.
+XMN4 reservoir_gate gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter of the switch gate
+XMP4 reservoir_gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the reservoir switch off within 0.3 ns of the strobe
+XMRS dummy_supply reservoir_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.5 kohm, so the reservoir follows a 1 ns supply edge; L=0.35 leaks under 0.1 nA at ff_hot with its gate at vdd
+XMCR vss dummy_supply vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.2 pF gate, thirty times the dummy's gate charge, so the reservoir sags 3 % on each strobe
+
 * dummy gate driver
 XMN3 dummy_gate gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter after the NOR turns the dummy on just after the switch opens
-XMP3 dummy_gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
+XMP3 dummy_gate gate dummy_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, fed from the reservoir
 
 * sampling switch and half-size dummy
 XMSW held gate sample vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.2 kohm at 0.75 V, ss_cold, 1.62 V: other half of the bandwidth budget

@@ -16,4 +16,12 @@ XMLO vservo mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 p
 
 * compensation
 XCC vservo vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF dominant pole puts the loop near 1 MHz with 90 degrees of margin
+
+* supply feedforward
+* A supply step moves both nfet followers' drains, which shifts the slave by about 3 mV
+* per 50 mV at ff_hot before the 1 MHz loop can answer. This capacitor raises the sinks'
+* gates with the supply by just enough to hold the followers' outputs. A cascode on the
+* drains would do the same but carries the slave's charging current, which broke the
+* acquisition row at ff_hot. Both capacitors are MIM, so their ratio holds over corners.
+XCFF vservo vdd sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4 $ 0.36 pF against the 2.6 pF compensation, the share that the followers need
 .ends servo

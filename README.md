@@ -21,25 +21,28 @@ The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Track bandwidth at 0.75 V, 1.62 V | at least 200 MHz | 565, 986, 1273 MHz | ss_cold, tt, ff_hot, worst of 30 mismatch samples each | extracted |
+| Track bandwidth at 0.75 V, 1.62 V | at least 200 MHz | 586, 1003, 1284 MHz | ss_cold, tt, ff_hot, worst of 30 mismatch samples each | extracted |
 | Input capacitance, 0.2 to 0.75 V | at most 150 fF | 132 fF | ss_cold | extracted |
 | Slave droop over an 8-bit conversion | at most 4 mV | 0.54 mV | ff_hot | extracted |
-| Calibrated 6-bit error at 0.2, 0.5, 0.75 V | at most 1 LSB | 0.44, 0.63, 0.50 LSB | tt, ss_cold, ff_hot | extracted |
+| Calibrated 6-bit error at 0.2, 0.5, 0.75 V | at most 1 LSB | 0.63, 0.63, 0.25 LSB | tt, ss_cold, ff_hot | extracted |
 | 100 MHz sine, amplitude error | at most 12 % | 0.83 % | tt | extracted |
 | 100 MHz sine, fit residual | at most 1.5 LSB rms | 0.08 LSB rms | tt | extracted |
 | Supply current, 8-bit conversion | at most 350 uA | 128 uA | tt | extracted |
-| Servo phase margin | at least 60 degrees | 90.5 degrees | ff_hot (worst) | extracted |
+| Servo phase margin | at least 60 degrees | 90.7 degrees | ff_hot (worst) | extracted |
 | Good conversions of 0.2, 0.475, 0.75 V in both modes | 6 | 6 | tt, ss_cold, ff_hot | extracted |
-| Slave settling margin to its earliest opening | at least 0 ns | 50.7 ns | ff_hot (worst); settles in 89.6 ns, opens at 140.4 ns | extracted |
+| Slave settling margin to its earliest opening | at least 0 ns | 52.0 ns | ff_hot (worst) | extracted |
 | Slave settling margin at the hot crossings | at least 0 ns | 16.8 ns | ff, 1.62 V, 125 C (worst); settles in 123.6 ns | extracted |
 | Acquisition time after a 0.55 V, 1 ns edge, to within 1 mV | at most 1.5 ns | 1.0, 1.5, 1.5 ns | tt, ss_cold, ff_hot | extracted |
 | Hold-mode feedthrough of a 0.55 V step on `in` | at most 2 mV | 0.93, 0.85, 0.96 mV | tt, ss_cold, ff_hot | extracted |
-| Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 1.59 mV | ff_hot (worst) | extracted |
+| Slave change for a 50 mV vdd step during the hold | at most 2 mV | 1.68, 3.77 (not met), 1.67 mV | tt, ss_cold, ff_hot | extracted |
+| Wake-up: servo within 1 mV after a 1 us vdd ramp from 0 V | at most 20 us | 5.9, 7.3, 5.1 us | tt, ss_cold, ff_hot | extracted |
+| First conversion 20 us after the ramp against one at rest | at most 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | extracted |
+| Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 1.82 mV | ff_hot (worst) | extracted |
 | Slave window margin to the converted range | at least 0 mV | 162 mV | ss_cold, worst of 30 mismatch samples | extracted |
-| Model against transistors, calibrated 6-bit codes | at most 1 LSB | 0, 1.0, 0 LSB | tt, ss_cold, ff_hot | model and extracted |
+| Model against transistors, calibrated 6-bit codes | at most 1 LSB | 0.58, 0, 0.64 LSB | tt, ss_cold, ff_hot | model and extracted |
 | Model against transistors, calibrated 8-bit codes | at most 1 LSB | 0 LSB | tt | model and extracted |
-| Calibrated 8-bit error (stretch, no limit) | none | 1.08, 0.99, 1.16 LSB | tt, ss_cold, ff_hot | model |
-| 8-bit INL (stretch) | at most 1 LSB | 0.76, 0.80, 0.84 LSB | tt, ss_cold, ff_hot | model |
+| Calibrated 8-bit error (stretch, no limit) | none | 1.03, 0.81, 1.13 LSB | tt, ss_cold, ff_hot | model |
+| 8-bit INL (stretch) | at most 1 LSB | 0.80, 0.76, 0.82 LSB | tt, ss_cold, ff_hot | model |
 | Sequencer bench around the model: failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL and model |
 | Sequencer slack at 10 ns with a 5 % derate | at least 0 ns | 0.430, 0.143 ns | slow, fast Liberty | stock flow |
 | Sequencer DRC, antenna and unrouted nets | 0 | 0 | routed | stock flow |
@@ -49,13 +52,13 @@ The settling, acquisition, feedthrough, path, window and crossing rows are the p
 | Block | Row | Limit | Result | Size |
 |---|---|---|---|---|
 | calmux | Bandwidth from 50 ohm at 0.75 V, master as load | at least 600 MHz | 1021 MHz at ss_cold | 47.8 x 34.8 um |
-| master_th | Track bandwidth from 50 ohm at 0.75 V to the hold node | at least 600 MHz | 1363 MHz at ss_cold | 21.0 x 17.0 um |
+| master_th | Track bandwidth from 50 ohm at 0.75 V to the hold node | at least 600 MHz | 1363 MHz at ss_cold | 32.8 x 17.0 um |
 | buffer | Net shift at 0.45 V, 30 mismatch samples | -50 to 50 mV | -29.6 to 32.5 mV | 31.2 x 38.6 um |
 | slave_th | Droop over 2.56 us | at most 2.5 mV | 1.55 mV at ff_hot | 33.8 x 23.8 um |
 
 ![Drawn sampler chain: calmux, master_th, buffer and slave_th](doc/plots/layout.png)
 
-The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 17.8 MHz at the worst ss_cold sample, where the switches have almost no gate drive. The supply current includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 317 uV rms at tt, 274 uV at ss_cold and 373 uV at ff_hot, against a plan of about 0.4 mV, with the follower's current sources as the largest part. Every row that is not met yet, and every part not built yet, would be listed in `signoff/pending` with its reason, and `make test` prints that list before sign-off; it is empty, because every binding row is met and every part is built. The 0.9 V bandwidth above is the one stretch row that `signoff run` prints as missed.
+The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 18.7 MHz at the worst ss_cold sample, where the switches have almost no gate drive. The supply current is the current into vdd. It includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim with its pins on vddd. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 316 uV rms at tt, 274 uV at ss_cold and 371 uV at ff_hot, against a plan of about 0.4 mV, with the follower's current sources as the largest part. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `make test` prints that list before sign-off. It holds one row, the supply step at ss_cold (see below), so `signoff run signoff/jelscope.toml` ends SIGNOFF OPEN and the channel is not signed off. Every binding row of the specification is met. The 0.9 V bandwidth above is the one stretch row that `signoff run` prints as missed.
 
 ### Edges and feedthrough
 
@@ -63,7 +66,15 @@ A gate-driver node is sampled on or just after fast edges and keeps moving while
 
 Three changes meet them. The master switch is drawn with li1-only source and drain strips, which takes the coupling across it from 0.87 to 0.18 fF. The pfet follower runs at 40 uA in eight units, with half the nfet follower and 2 pF of gate on its source's bias node, so it is on and settled when a strobe comes 1.5 ns after an edge. The sequencer keeps the master holding until `done` and waits 13 clocks before it opens the slave. doc/failures.md keeps the attempts that did not work. The rows of the specification lost margin to these changes at commit 67a78c0 against commit 4388cde, all from `make test`. The supply current rose from 117 to 128 uA, the input capacitance from 130 to 132 fF, the worst calibrated 6-bit error from 0.56 to 0.63 LSB (ss_cold) and the 6-bit model agreement at ss_cold from 0.95 to 1.0 LSB, which is exactly its limit. The path check moved from 1.29 to 1.59 mV. The acquisition row is met at its limit at ss_cold and ff_hot, and the slave's settling margin at ff, 1.62 V and 125 C fell from 56.3 ns (read by the old measure) to 16.8 ns.
 
-Three longer runs are recorded in doc/ and are not part of CI. They were made on the design before these changes and have not been made again, so their figures predate the redrawn master, the new follower and the longer slave wait. `make mc-master` runs 300 mismatch samples of the track bandwidth at ss_cold, 0.75 V and 1.62 V. All 300 meet 200 MHz, the worst is 566 MHz and the median 641 MHz (doc/mc-master.md). `make crossings` runs each block's shortest bench and the whole channel at five crossing corners (doc/crossings.md). At commit 97c1d1d every row and every budget of the plan holds there, none within its margin. The reference `vref` is a quarter of vdd and the comparator's tail is 10 uA, since a resistor's corner moved the old reference off its budget and the 20 uA tail coupled up to 1.22 mV onto the slave at 125 C (doc/failures.md). `make model-sweep` runs the model's 8-bit sweeps at every corner, in 0.05 mV steps, and writes doc/model-sweep.md and the transfer-error plot of the datasheet.
+### Supply bounce and wake-up
+
+The supply of a gate driver bounces with the node that the probe watches, and the probe is powered up in the field before a diagnostic read. `supply_step` steps vdd by 50 mV, up and down, in 1 ns, centred on the strobe and 20 ns, 100 ns and 130 ns after it, with the bias on the same supply and the sequencer's pins on vddd, and reports the largest change of the slave against a run without the step. `wake_up` ramps vdd from 0 V in 1 us with `ibias` applied, in a transient where every node starts at 0 V, reports when the servo output comes within 1 mV of its final level, and compares the code of a conversion started at 20 us with one at rest.
+
+Three changes answer the supply step. The master's dummy switch runs from a 0.2 pF reservoir that follows vdd while the switch is on and is cut off with it, so the dummy takes back the charge of the supply level at which the switch opened. The reference reaches the buffer through a 1 Mohm, 1 pF filter. A 0.36 pF capacitor from vdd to the sinks' gates raises the follower current with a step by the share that the followers' drains need. A cascode on the follower drains, as first planned, carries the slave's charging current and broke the acquisition row at ff_hot, and a wider pfet current source with a 6 pF bypass broke it once drawn (doc/failures.md). The row is met at tt and ff_hot. At ss_cold a 50 mV dip 10 ns before the slave opens, at a 0.75 V input, moves the slave by 3.77 mV: the dip takes vdd to 1.57 V and leaves the pfet follower's current source 0.15 V, where its current follows vdd. That row stands in `signoff/pending` with its three attempts. The sequencer's pins now have their own supply `vddd`. In `netlist/channel.spice` each of the sequencer's outputs passes the two inverters of a buffer cell on vddd, and the sequencer's stock flow is unchanged, its block's power pins tied to vddd at the top.
+
+The rows of the specification and the previous rows lost margin to these changes at the commit that carries this file against commit 7f43326, all from `make test`. The path check moved from 1.59 to 1.82 mV and the calibrated 6-bit error at tt from 0.44 to 0.63 LSB, while the worst calibrated error stays 0.63 LSB. The supply current stays at 128 uA. The track bandwidth, the settling margin and the 6-bit model agreement gained margin, and the acquisition and feedthrough figures did not move.
+
+Three longer runs are recorded in doc/ and are not part of CI. They were made on the design before the edge and supply changes and have not been made again, so their figures predate the redrawn master, the new follower, the longer slave wait, the reservoir and the supply feedforward. `make mc-master` runs 300 mismatch samples of the track bandwidth at ss_cold, 0.75 V and 1.62 V. All 300 meet 200 MHz, the worst is 566 MHz and the median 641 MHz (doc/mc-master.md). `make crossings` runs each block's shortest bench and the whole channel at five crossing corners (doc/crossings.md). At commit 97c1d1d every row and every budget of the plan holds there, none within its margin. The reference `vref` is a quarter of vdd and the comparator's tail is 10 uA, since a resistor's corner moved the old reference off its budget and the 20 uA tail coupled up to 1.22 mV onto the slave at 125 C (doc/failures.md). `make model-sweep` runs the model's 8-bit sweeps at every corner, in 0.05 mV steps, and writes doc/model-sweep.md and the transfer-error plot of the datasheet.
 
 ![Reconstructed 100 MHz sine at tt](doc/plots/sine.png)
 
@@ -71,22 +82,23 @@ The plot shows the eight calibrated codes of the `sine` bench at tt over the fit
 
 ## Using the probe
 
-You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 82 clocks later in 6-bit mode and 274 in 8-bit mode, and the next strobe may come 5 clocks after `done`. The master holds until `done`. The slave opens 13 clocks after the strobe is synchronised, because at ff, 1.62 V and 125 C a full-range fall settles onto the slave in 123.6 ns, 16.8 ns before its earliest opening (`signoff/jelscope_crossings.toml`), and at ff_hot in 89.6 ns. A strobe may come 1.5 ns after the end of an edge on the probed node.
+You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 82 clocks later in 6-bit mode and 274 in 8-bit mode, and the next strobe may come 5 clocks after `done`. The master holds until `done`. The slave opens 13 clocks after the strobe is synchronised, because at ff, 1.62 V and 125 C a full-range fall settles onto the slave in 123.6 ns, 16.8 ns before its earliest opening (`signoff/jelscope_crossings.toml`), and at ff_hot in 89.6 ns. A strobe may come 1.5 ns after the end of an edge on the probed node. After power-up, hold `rst_n` low until vdd is up and start the first conversion 20 us or more after vdd starts to rise; doc/datasheet.md gives the sequence.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V | One supply for the whole channel |
+| vdd, vss | supply | 1.62 to 1.98 V | Supply of the analog channel, bias and ramp included |
+| vddd | supply | 1.62 to 1.98 V | Supply of the sequencer and its pins |
 | in | analog input | 0.2 to 0.75 V | Probed node |
 | vcal | analog input | 0.2 to 0.75 V | DC calibration level, decoupled by 2 pF inside the mux |
-| cal | digital input | vdd | 1 selects vcal |
+| cal | digital input | vddd | 1 selects vcal |
 | ibias | current input | 10 uA | Forced into the bias diode |
-| clk | digital input | 100 MHz | Counting clock |
-| strobe | digital input | vdd | Rising edge is the sampling instant |
-| mode8 | digital input | vdd | 1 gives 8-bit mode (256 counts), 0 gives 6-bit mode (64 counts) |
-| ramp_half | digital input | vdd | 1 releases the ramp on the falling clock edge, for calibration |
-| rst_n | digital input | vdd | Asynchronous reset of the sequencer |
-| code[7:0] | digital output | vdd | Count latched at the comparator flip; 6-bit mode uses code[5:0] |
-| done | digital output | vdd | One-clock pulse when code is valid |
+| clk | digital input | vddd, 100 MHz | Counting clock |
+| strobe | digital input | vddd | Rising edge is the sampling instant |
+| mode8 | digital input | vddd | 1 gives 8-bit mode (256 counts), 0 gives 6-bit mode (64 counts) |
+| ramp_half | digital input | vddd | 1 releases the ramp on the falling clock edge, for calibration |
+| rst_n | digital input | vddd | Asynchronous reset of the sequencer |
+| code[7:0] | digital output | vddd | Count latched at the comparator flip; 6-bit mode uses code[5:0] |
+| done | digital output | vddd | One-clock pulse when code is valid |
 
 Calibrate each mode on its own. With `cal` high, convert `vcal` at 0.3 V and at 0.7 V, each once with `ramp_half` low and once high, and average the two codes of each level (c̄0.3, c̄0.7). A code c then reads as V = 0.3 V + (c + 0.5 − (c̄0.3 + 0.25)) × 0.4 V / (c̄0.7 − c̄0.3). `measure/calibration.py` implements it, and doc/datasheet.md gives the procedure step by step.
 
@@ -155,10 +167,12 @@ CPU time of one run of each bench at one corner, from `signoff sim signoff/jelsc
 | settle | tt | 6.6 s |
 | acquisition | ff_hot | 82 s |
 | feedthrough | tt | 31 s |
+| supply_step | tt | 35 s |
+| wake_up | tt | 161 s |
 | path | tt | 4.9 s |
 | window | tt | 5.2 s |
 | noise | tt | 3.5 s |
 | model | tt | 197 s |
 | flow | none | 104 s |
 
-The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The acquisition and feedthrough times are wall times with the drawn blocks extracted, at 1e-4. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 275 s of its spec check on 8 cores and 73 s for its four planted faults in `.ci/run` on a fresh clone at commit e310da7. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. That `.ci/run` took 6 minutes 49 seconds, install and build included.
+The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The acquisition, feedthrough, supply_step and wake_up times are wall times with the drawn blocks extracted, at 1e-4. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 275 s of its spec check on 8 cores and 73 s for its four planted faults in `.ci/run` on a fresh clone at commit e310da7. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. That `.ci/run` took 6 minutes 49 seconds, install and build included.

@@ -18,12 +18,12 @@ jelscope is an equivalent-time waveform probe for SKY130. You place it beside a 
 | Block | Function |
 |---|---|
 | calmux | Two nfet_01v8_lvt switches connect `in` (cal low) or `vcal` (cal high) to the master. `vcal` is decoupled by 2 pF inside the block. |
-| master_th | An nfet_01v8_lvt switch with a half-size dummy holds the input on 60 fF from the rising edge of `strobe` until the sequencer drops `hold_request`. |
+| master_th | An nfet_01v8_lvt switch with a half-size dummy holds the input on 60 fF from the rising edge of `strobe` until the sequencer drops `hold_request`. The dummy's driver runs from a reservoir that is cut off with the switch, so a supply step during the hold does not reach the held level through it. |
 | buffer | A pfet_01v8_lvt follower with its body on its source shifts the level up, and an nfet_01v8_lvt follower shifts it back down. A replica pair at the reference `vref`, a quarter of vdd (0.45 V at 1.8 V), sets the sink current through a slow servo, so the two shifts cancel at mid-range at every corner. |
 | slave_th | A transmission gate onto 1 pF holds the copied level for the whole conversion. |
 | ramp | Cascoded pfet legs charge a 2 pF MIM capacitor from 0 V, one leg in 8-bit mode and four in 6-bit mode. |
 | comparator | A two-stage comparator with a pfet_01v8_lvt input pair flips when the ramp passes the slave's level. |
-| sequencer | Synthesisable SystemVerilog synchronises `strobe` and the comparator output, times the conversion and counts. |
+| sequencer | Synthesisable SystemVerilog synchronises `strobe` and the comparator output, times the conversion and counts. It and its pins run on their own supply, vddd. |
 
 The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic from the PDK's device generators. The ramp, comparator, bias and servo are schematics.
 
@@ -33,18 +33,19 @@ The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic fro
 
 | Pin | Direction | Level | Description |
 |---|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V | One supply for the whole channel |
+| vdd, vss | supply | 1.62 to 1.98 V | Supply of the analog channel, bias and ramp included |
+| vddd | supply | 1.62 to 1.98 V | Supply of the sequencer and its pins |
 | in | analog input | 0.2 to 0.75 V | Probed node |
 | vcal | analog input | 0.2 to 0.75 V | DC calibration level, decoupled by 2 pF inside the mux |
-| cal | digital input | vdd | 1 selects vcal |
+| cal | digital input | vddd | 1 selects vcal |
 | ibias | current input | 10 uA | Forced into the bias diode |
-| clk | digital input | 100 MHz | Counting clock |
-| strobe | digital input | vdd | Rising edge is the sampling instant; high for at least 40 ns |
-| mode8 | digital input | vdd | 1 gives 8-bit mode (256 counts), 0 gives 6-bit mode (64 counts) |
-| ramp_half | digital input | vdd | 1 releases the ramp on the falling clock edge, for calibration |
-| rst_n | digital input | vdd | Asynchronous reset of the sequencer |
-| code[7:0] | digital output | vdd | Count latched at the comparator flip; 6-bit mode uses code[5:0] |
-| done | digital output | vdd | One-clock pulse when code is valid |
+| clk | digital input | vddd, 100 MHz | Counting clock |
+| strobe | digital input | vddd | Rising edge is the sampling instant; high for at least 40 ns |
+| mode8 | digital input | vddd | 1 gives 8-bit mode (256 counts), 0 gives 6-bit mode (64 counts) |
+| ramp_half | digital input | vddd | 1 releases the ramp on the falling clock edge, for calibration |
+| rst_n | digital input | vddd | Asynchronous reset of the sequencer |
+| code[7:0] | digital output | vddd | Count latched at the comparator flip; 6-bit mode uses code[5:0] |
+| done | digital output | vddd | One-clock pulse when code is valid |
 
 ## Conversion timing
 
@@ -64,32 +65,43 @@ The master holds on the rising edge of `strobe` itself, so the sampling instant 
 
 The slave waits 13 clocks because the servo holds the nfet follower's sink lowest at the fast corner and 125 C, where a full-range fall is slowest to settle onto the slave. At ff, 1.62 V and 125 C the fall settles to 1 mV in 123.6 ns, 16.8 ns before the slave opens (`signoff/jelscope_crossings.toml` in `make test`), and at ff_hot in 89.6 ns (`settle` bench of `make test`). Both figures take the drift from the master's hold node. Mismatch is not in those runs.
 
+## Power-up
+
+The servo starts from an empty compensation capacitor and the reference from an empty filter, so the channel needs a few microseconds after power-up before its conversions are valid. Power it up in this order:
+
+1. Bring up vddd and hold `rst_n` low.
+2. Apply `ibias` and ramp vdd. The channel was simulated with vdd rising from 0 V in 1 us.
+3. Release `rst_n` once vdd is up. The sequencer then tracks and waits for a strobe.
+4. Start the first conversion 20 us or more after vdd starts to rise.
+
+In the `wake_up` bench of `make test`, a transient in which every node starts at 0 V, the servo output was within 1 mV of its final level 5.9, 7.3 and 5.1 us after the ramp began at tt, ss_cold and ff_hot, and an 8-bit conversion of 0.45 V started at 20 us gave the same code as one at rest 10 us later at every corner.
+
 ## Electrical characteristics
 
 Every figure in the table was simulated in ngspice by `make test` (`signoff run` on each configuration in signoff/) on the commit that carries this file, at a relative tolerance of 1e-4. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the ramp, comparator, bias and servo are schematics and the wires between blocks keep their estimated loads. "Model" means the real-number model of model/channel.sv, whose parameters come from block runs of the same netlists at the same corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low).
 
 | Parameter | Condition | Limit | Result | Corner | Source |
 |---|---|---|---|---|---|
-| Track bandwidth, -3 dB | 50 ohm source, 0.75 V, 1.62 V, worst of 30 mismatch samples | at least 200 MHz | 565 / 986 / 1273 MHz | ss_cold / tt / ff_hot | extracted |
-| Track bandwidth at 0.9 V (stretch) | as above, 0.9 V input | at least 200 MHz | 17 / 182 / 527 MHz | ss_cold / tt / ff_hot | extracted |
+| Track bandwidth, -3 dB | 50 ohm source, 0.75 V, 1.62 V, worst of 30 mismatch samples | at least 200 MHz | 586 / 1003 / 1284 MHz | ss_cold / tt / ff_hot | extracted |
+| Track bandwidth at 0.9 V (stretch) | as above, 0.9 V input | at least 200 MHz | 19 / 191 / 538 MHz | ss_cold / tt / ff_hot | extracted |
 | Input capacitance while tracking | worst of 0.2 to 0.75 V | at most 150 fF | 132 fF | ss_cold | extracted |
 | Slave droop | one 8-bit conversion | at most 4 mV | 0.54 mV | ff_hot | extracted |
-| Calibrated 6-bit error | 0.2, 0.5 and 0.75 V after calibration at 0.3 and 0.7 V | at most 1 LSB | 0.44 / 0.63 / 0.50 LSB | tt / ss_cold / ff_hot | extracted |
+| Calibrated 6-bit error | 0.2, 0.5 and 0.75 V after calibration at 0.3 and 0.7 V | at most 1 LSB | 0.63 / 0.63 / 0.25 LSB | tt / ss_cold / ff_hot | extracted |
 | 100 MHz sine, amplitude error | 0.4 Vpp at 0.45 V through 50 ohm, 8 phases, 6-bit | at most 12 % | 0.83 % | tt | extracted |
 | 100 MHz sine, fit residual | as above | at most 1.5 LSB rms | 0.08 LSB rms | tt | extracted |
-| Supply current | 8-bit conversion, 1.8 V, with the 10 uA `ibias` | at most 350 uA | 128 uA | tt | extracted |
-| Servo phase margin | follower servo loop | at least 60 degrees | 90.5 degrees | ff_hot (worst) | extracted |
+| Supply current | into vdd over an 8-bit conversion, 1.8 V, with the 10 uA `ibias`; the sequencer runs on vddd | at most 350 uA | 128 uA | tt | extracted |
+| Servo phase margin | follower servo loop | at least 60 degrees | 90.7 degrees | ff_hot (worst) | extracted |
 | Conversions that complete in range | 0.2, 0.475 and 0.75 V in both modes | 6 | 6 | every corner | extracted |
-| Slave settling margin | full-range step 5 ns before the strobe, to 1 mV | at least 0 ns | 50.7 ns | ff_hot (worst) | extracted |
+| Slave settling margin | full-range step 5 ns before the strobe, to 1 mV | at least 0 ns | 52.0 ns | ff_hot (worst) | extracted |
 | Acquisition time | 0.55 V edge of 1 ns, rising and falling, to within 1 mV | at most 1.5 ns | 1.0 / 1.5 / 1.5 ns | tt / ss_cold / ff_hot | extracted |
 | Hold-mode feedthrough | 0.55 V step on `in` 5 ns after the strobe, slave until the end of an 8-bit count | at most 2 mV | 0.93 / 0.85 / 0.96 mV | tt / ss_cold / ff_hot | extracted |
-| Calibration path against `in` | master's held level at 0.5 V | at most 4.29 mV | 1.59 mV | ff_hot (worst) | extracted |
+| Calibration path against `in` | master's held level at 0.5 V | at most 4.29 mV | 1.82 mV | ff_hot (worst) | extracted |
 | Slave window inside the converted range | 6-bit, worst of 30 mismatch samples | at least 0 mV | 162 mV | ss_cold (worst) | extracted |
-| Sampled noise at the slave (estimate) | .noise, see below | none | 274 / 317 / 373 uV rms | ss_cold / tt / ff_hot | extracted |
-| Model against transistors, 6-bit | calibrated codes of 0.2, 0.35, 0.5, 0.6 and 0.75 V | at most 1 LSB | 0 / 1.0 / 0 LSB | tt / ss_cold / ff_hot | model and extracted |
+| Sampled noise at the slave (estimate) | .noise, see below | none | 274 / 316 / 371 uV rms | ss_cold / tt / ff_hot | extracted |
+| Model against transistors, 6-bit | calibrated codes of 0.2, 0.35, 0.5, 0.6 and 0.75 V | at most 1 LSB | 0.58 / 0 / 0.64 LSB | tt / ss_cold / ff_hot | model and extracted |
 | Model against transistors, 8-bit | calibrated codes of 0.2, 0.5 and 0.75 V, both ramp_half phases | at most 1 LSB | 0 LSB | tt | model and extracted |
-| Calibrated 8-bit error (stretch) | 0.2 to 0.75 V in 5 mV steps, with quantization | none | 1.08 / 0.99 / 1.16 LSB | tt / ss_cold / ff_hot | model |
-| 8-bit INL (stretch) | 0.25 mV steps, end-point line | at most 1 LSB | 0.76 / 0.80 / 0.84 LSB | tt / ss_cold / ff_hot | model |
+| Calibrated 8-bit error (stretch) | 0.2 to 0.75 V in 5 mV steps, with quantization | none | 1.03 / 0.81 / 1.13 LSB | tt / ss_cold / ff_hot | model |
+| 8-bit INL (stretch) | 0.25 mV steps, end-point line | at most 1 LSB | 0.80 / 0.76 / 0.82 LSB | tt / ss_cold / ff_hot | model |
 | Sequencer slack, 10 ns clock, 5 % derate | routed on sky130_fd_sc_hd | at least 0 ns | 0.430 / 0.143 ns | slow / fast Liberty | flow |
 | Sequencer DRC, antenna and unrouted nets | routed | 0 | 0 | | flow |
 
@@ -104,10 +116,15 @@ The probe is placed on nodes that switch fast, so you will often strobe on or ju
 | Acquisition time | end of a 0.55 V edge of 1 ns to the strobe, slave within 1 mV of its DC level for every later strobe | at most 1.5 ns | 1.0 ns | 1.5 ns | 1.5 ns |
 | Error with the strobe 1 ns after the edge | worse of rising and falling | none | +0.97 mV | +2.02 mV | +1.88 mV |
 | Hold-mode feedthrough | 0.55 V step on `in` 5 ns after the strobe, either way | at most 2 mV | 0.93 mV | 0.85 mV | 0.96 mV |
+| Supply step | 50 mV vdd step of 1 ns, up or down, centred on the strobe or 20, 100 or 130 ns after it; 0.2 and 0.75 V | at most 2 mV | 1.68 mV | 3.77 mV, not met | 1.67 mV |
+| Wake-up | vdd ramped from 0 V in 1 us with `ibias` applied, until the servo is within 1 mV of its final level | at most 20 us | 5.9 us | 7.3 us | 5.1 us |
+| First conversion after wake-up | 8-bit code of 0.45 V, 20 us after the ramp starts, against one at rest | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB |
 
 Leave at least 1.5 ns between the end of an edge and the strobe if you need the level to within 1 mV. Closer to the edge, the pfet follower is still settling when the master switch opens, and its gate charge moves the held level by a few mV.
 
 Feedthrough is the coupling across the open master switch, which is drawn with li1-only strips to keep it to 0.18 fF. The master holds until `done`, so the probed node may switch during a conversion without moving the follower output under the slave. The coupling appears at the slave as soon as it is sampled, and nothing adds to it during the count.
+
+The supply of a gate driver bounces with the node that you probe. A step of vdd between the strobe and the slave's opening reaches the held level through three paths, and each is answered in the channel. The master's dummy switch runs from a small reservoir that follows vdd while the master tracks and is cut off with the switch, so it takes back the charge of the supply level that the switch was sampled at, also when the step falls on the strobe. The servo's reference reaches the buffer through a 1 us filter. A capacitor from vdd to the sinks' gates raises the follower current with a step by the share that the followers' drains need, before the servo could answer. The row is not met at ss_cold with a 0.75 V input and a 50 mV dip 10 ns before the slave opens: the dip takes vdd to 1.57 V, below the supply range, and leaves the pfet follower's current source only 0.15 V. At ss_cold the same run gives 1.22, 1.40 and 1.97 mV for steps at the strobe and 20 and 100 ns after it, so a bounce that ends 40 ns or more before the slave opens stays within 2 mV there too.
 
 ## Calibration
 
@@ -138,7 +155,7 @@ Before calibration the error changes sign across the range, because the follower
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the sampled noise is an estimate. The `noise` bench adds the master's and the slave's kT/C, the followers' noise integrated over the slave's bandwidth and the comparator's input noise from .noise runs, as uncorrelated terms. It gives 274 uV rms at ss_cold, 317 uV at tt and 373 uV at ff_hot at the slave (`noise` bench of `make test`), about 0.07 LSB in 8-bit mode, with the comparator's input noise (150 to 249 uV) and the followers (184 to 211 uV) as the largest parts.
+ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the sampled noise is an estimate. The `noise` bench adds the master's and the slave's kT/C, the followers' noise integrated over the slave's bandwidth and the comparator's input noise from .noise runs, as uncorrelated terms. It gives 274 uV rms at ss_cold, 316 uV at tt and 371 uV at ff_hot at the slave (`noise` bench of `make test`), about 0.07 LSB in 8-bit mode, with the comparator's input noise (150 to 249 uV) and the followers (183 to 207 uV) as the largest parts.
 
 ## Channel model
 

@@ -261,3 +261,71 @@ the master's hold node, and the honest margin at ff_hot was 28.3 ns, not
 73.7 ns. Halving the sinks halves the kick. A compensation capacitor of a
 ninth of the size removed the tail in scratch runs, but the faster loop
 gave more error 3 to 10 ns after an edge, so the capacitor is unchanged.
+
+## Held level that followed the supply
+A 50 mV vdd step between the strobe and the slave's opening moved the slave by
+4.8 to 5.0 mV at ff_hot. Single runs with each block on its own supply split
+it into about 2.1 mV from the dummy switch, whose gate sat on vdd through the
+hold, about 2 mV from the buffer and about 1 mV from the reference, which
+reached the replica through a 66 ns filter (schematic, scratch decks). The
+dummy's driver now runs from a reservoir that tracks vdd while the switch is
+on and is cut off with it, vref reaches the buffer through a 1 us filter, and
+the buffer's share is answered as far as the next entries tell.
+
+## Reservoir too slow and too leaky
+The first reservoir switch, a pfet of 1 by 0.35 um onto 0.25 pF, took about
+2 ns to follow vdd, so a step centred on the strobe reached the reservoir as
+6 mV while the switch's gate saw 30 mV, and the held level moved by 2 mV. A
+10 um switch of L = 0.15 followed the edge but leaked enough at ff_hot to
+raise the reservoir by 3 mV within 140 ns. The switch is now 20 by 0.35 um,
+onto 0.2 pF of gate.
+
+## Cascodes on the follower drains broke the acquisition row
+The plan put an nfet cascode on the main and replica follower drains, its
+gate on a filtered copy of vdd. An lvt cascode with its body on vss cannot
+pass the current there: with its source at 1 V its body effect leaves 0.5 uA
+at a 1.62 V gate at ss_cold. Three other cascodes were tried on the schematic
+chain at ff_hot.
+- nfet_03v3_nvt, 10 by 0.5 um: its source moved 8 to 9 mV for a 50 mV step of
+  its drain at ff_hot, too little isolation.
+- nfet_05v0_nvt, 40 by 2 um on vdd filtered by 1 Mohm and 1 pF: the supply
+  step fell to 1.4 mV or less except at 0.75 V and ss_cold, but the
+  acquisition time at ff_hot rose from 1.75 to 5 ns.
+- nfet_01v8_lvt, 21 by 0.15 um a unit with its body on its source, which an
+  isolated p-well would give: 1.5 mV or less except at 0.75 V and ss_cold,
+  and an acquisition time of 10 ns at ff_hot. A 10 uA bleed on the drain
+  node made it 20 ns.
+
+The cascode carries the slave's charging current. At ff_hot the follower
+runs at about 7 uA, so the drain node moves with every change of that current
+and recovers over several ns, and its swing reaches `shift` through the
+follower's gate-drain capacitance and the held node through the pfet
+follower's gate. A follower of L = 0.3 um instead of a cascode halved the
+supply step but left the slave 3 mV off at 50 ns after an edge at ff_hot.
+The drains stay on vdd, and a 0.36 pF MIM capacitor from vdd to `vservo`
+raises the sinks' gates with a supply step by the share that the followers'
+drains need.
+
+## Source gate that lagged a supply step
+With the drains answered, a step 10 ns before the slave's opening still moved
+the slave by 2.3 mV at ss_cold. The 50 fF that `i_pfol` sees to vss through
+the bias sink left the sources' gates 1.1 to 1.4 mV behind the step, and the
+diode took about 100 ns to catch up, so the follower current ran 2 % high.
+Two mends were tried.
+- A 20 kohm resistor between the diode and the sources' gates halved the
+  error, but slowed the gates' recovery from each edge on `shift`, and the
+  acquisition time at ff_hot rose from 1.75 to 2.75 ns on the schematic.
+- A bypass of 6 pF in place of 2 pF, with the sources 20 um wide in two
+  fingers, which also keeps them further from triode at 0.75 V and ss_cold,
+  brought the row to 1.60, 1.88 and 1.97 mV at ff_hot, ss_cold and tt on the
+  schematic, with acquisition times of 1.25 ns at ff_hot and 1.5 ns at
+  ss_cold. Drawn and extracted, the buffer grew to 38.6 by 49.8 um, `shift`
+  carried 27.1 fF of wiring instead of 24.4 fF, and the acquisition time
+  became 1.75, 2.0 and 1.75 ns at tt, ss_cold and ff_hot, with 5 to 7 mV of
+  error 1 ns after the edge. The buffer was put back as it was.
+
+The row stays unmet at ss_cold: 3.77 mV with a 50 mV dip 10 ns before the
+slave opens at a 0.75 V input, where the dip takes vdd to 1.57 V and leaves
+the pfet follower's current source 0.15 V across it (extracted chain,
+`signoff sim` of `supply_step`). It is met at tt and ff_hot, with 1.68 and
+1.67 mV.
