@@ -101,6 +101,6 @@ XRRT2 rt_1 rt_2 vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ upper leg, unit 2 
 XRRT3 rt_2 divider vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ upper leg, unit 3 of 3, equal to the lower unit
 XRRB divider vss vss sky130_fd_pr__res_high_po w=0.35 l=88.4 $ lower leg, one unit, so the tap sits at vdd / 4
 XRVF divider vref vss sky130_fd_pr__res_high_po w=0.35 l=980 $ 1 Mohm carries only gate current, so vref keeps the tap's level
-XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF with the 1 Mohm sets the 1 us filter; vref settles to 0.1 mV within 10 us of power-up
+XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF with the 1 Mohm sets the 1 us filter, which reaches 0.1 mV of its level about 8 us after power-up
 
 .ends bias

@@ -15,9 +15,9 @@ XMPB gate hold_request norm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 * is cut off on the same edge that opens the switch, so the dummy takes back the
 * charge of the supply level that the switch was sampled at.
 XMN4 reservoir_gate gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter of the switch gate
-XMP4 reservoir_gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the reservoir switch off within 0.3 ns of the strobe
-XMRS dummy_supply reservoir_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.5 kohm, so the reservoir follows a 1 ns supply edge; L=0.35 leaks under 0.1 nA at ff_hot with its gate at vdd
-XMCR vss dummy_supply vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.2 pF gate, thirty times the dummy's gate charge, so the reservoir sags 3 % on each strobe
+XMP4 reservoir_gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, drives the switch gate
+XMRS dummy_supply reservoir_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.31 kohm at ff_hot and 0.45 kohm at ss_cold, so the reservoir follows a 1 ns supply edge; L=0.35 leaks 0.1 nA at ff_hot with its gate at vdd and 50 mV across it
+XMCR vss dummy_supply vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.2 pF gate, about thirty times the dummy's gate, so the reservoir sags about 3 % on each strobe by hand estimate
 
 * dummy gate driver
 XMN3 dummy_gate gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter after the NOR turns the dummy on just after the switch opens

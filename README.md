@@ -70,7 +70,7 @@ Three changes meet them. The master switch is drawn with li1-only source and dra
 
 The supply of a gate driver bounces with the node that the probe watches, and the probe is powered up in the field before a diagnostic read. `supply_step` steps vdd by 50 mV, up and down, in 1 ns, centred on the strobe and 20 ns, 100 ns and 130 ns after it, with the bias on the same supply and the sequencer's pins on vddd, and reports the largest change of the slave against a run without the step. `wake_up` ramps vdd from 0 V in 1 us with `ibias` applied, in a transient where every node starts at 0 V, reports when the servo output comes within 1 mV of its final level, and compares the code of a conversion started at 20 us with one at rest.
 
-Three changes answer the supply step. The master's dummy switch runs from a 0.2 pF reservoir that follows vdd while the switch is on and is cut off with it, so the dummy takes back the charge of the supply level at which the switch opened. The reference reaches the buffer through a 1 Mohm, 1 pF filter. A 0.36 pF capacitor from vdd to the sinks' gates raises the follower current with a step by the share that the followers' drains need. A cascode on the follower drains, as first planned, carries the slave's charging current and broke the acquisition row at ff_hot, and a wider pfet current source with a 6 pF bypass broke it once drawn (doc/failures.md). The row is met at tt and ff_hot. At ss_cold a 50 mV dip 10 ns before the slave opens, at a 0.75 V input, moves the slave by 3.77 mV: the dip takes vdd to 1.57 V and leaves the pfet follower's current source 0.15 V, where its current follows vdd. That row stands in `signoff/pending` with its three attempts. The sequencer's pins now have their own supply `vddd`. In `netlist/channel.spice` each of the sequencer's outputs passes the two inverters of a buffer cell on vddd, and the sequencer's stock flow is unchanged, its block's power pins tied to vddd at the top.
+Three changes answer the supply step. The master's dummy switch runs from a 0.2 pF reservoir that follows vdd while the switch is on and is cut off with it, so the dummy takes back the charge of the supply level at which the switch opened. The reference reaches the buffer through a 1 Mohm, 1 pF filter. A 0.36 pF capacitor from vdd to the sinks' gates raises the follower current with a step by the share that the followers' drains need. A cascode on the follower drains, as first planned, carries the slave's charging current and broke the acquisition row at ff_hot, and a wider pfet current source with a 6 pF bypass broke it once drawn (doc/failures.md). The row is met at tt and ff_hot. At ss_cold a 50 mV dip 10 ns before the slave opens, at a 0.75 V input, moves the slave by 3.77 mV: the dip takes vdd to 1.57 V and leaves the pfet follower's current source 0.15 V, where its current follows vdd. That row stands in `signoff/pending` with its three attempts. The sequencer's pins now have their own supply `vddd`. In `netlist/channel.spice` each of the sequencer's outputs passes the two inverters of a buffer cell on vddd. The sequencer's stock flow is unchanged and still names its power net VDD, the platform's name, which the channel's vddd is meant to feed.
 
 The rows of the specification and the previous rows lost margin to these changes at the commit that carries this file against commit 7f43326, all from `make test`. The path check moved from 1.59 to 1.82 mV and the calibrated 6-bit error at tt from 0.44 to 0.63 LSB, while the worst calibrated error stays 0.63 LSB. The supply current stays at 128 uA. The track bandwidth, the settling margin and the 6-bit model agreement gained margin, and the acquisition and feedthrough figures did not move.
 
