@@ -31,10 +31,19 @@ set_timing_derate -late 1.05
 # Read the SPEF again, because OpenSTA times a load set after it wrongly
 read_spef %(results)s/6_final.spef
 
-check_setup -verbose
+# Check the constraints between two marker lines
+puts "check_setup begin"
+set clean [check_setup -verbose]
+puts "check_setup returned $clean"
+
 report_checks -path_delay min_max -fields {slew cap}
 puts "worst setup [worst_slack -max] hold [worst_slack -min]"
 """
+
+SETUP_BEGIN = "check_setup begin"
+SETUP_END = re.compile(r"^check_setup returned (.*)$")
+SETUP_PROBLEM = re.compile(r"^Warning: There (?:is|are) \d+ .+\.$")
+LISTED = 5
 
 CHECKS = """\
 read_db %(results)s/6_final.odb
@@ -55,6 +64,52 @@ foreach net [[ord::get_db_block] getNets] {
 }
 puts "found antennas $antennas unrouted $unrouted"
 """
+
+
+class SetupError(Exception):
+    """check_setup reported a problem, or its section could not be read."""
+
+
+def check_setup(text):
+    """Read the check_setup section of a timing log, and raise SetupError
+    unless check_setup printed nothing and returned 1."""
+    lines = text.splitlines()
+    begins = [index for index, line in enumerate(lines) if line.strip() == SETUP_BEGIN]
+    ends = [index for index, line in enumerate(lines) if SETUP_END.match(line.strip())]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise SetupError(
+            f"no check_setup section in the log ({len(begins)} start and {len(ends)} end markers)"
+        )
+
+    # Group each warning with the pins and ports listed under it
+    problems, unread = [], []
+    for line in lines[begins[0] + 1:ends[0]]:
+        if not line.strip():
+            continue
+        if SETUP_PROBLEM.match(line):
+            problems.append((line[len("Warning: "):].rstrip("."), []))
+        elif line.startswith("  ") and problems:
+            problems[-1][1].append(line.strip())
+        else:
+            unread.append(line)
+
+    # Name every problem and every line that could not be read
+    messages = []
+    for problem, objects in problems:
+        shown = ", ".join(objects[:LISTED])
+        if len(objects) > LISTED:
+            shown += f" and {len(objects) - LISTED} more"
+        messages.append(f"check_setup: {problem}" + (f": {shown}" if shown else ""))
+    messages += [f"check_setup printed a line the flow does not read: {line!r}" for line in unread]
+    returned = SETUP_END.match(lines[ends[0]].strip()).group(1)
+    if returned not in ("0", "1"):
+        messages.append(f"check_setup returned {returned!r}, not 0 or 1")
+    elif returned == "0" and not messages:
+        messages.append("check_setup returned 0 but printed no problem")
+    elif returned == "1" and problems:
+        messages.append("check_setup returned 1 although it printed problems")
+    if messages:
+        raise SetupError("\n".join(messages))
 
 
 def progress(message):
@@ -101,6 +156,16 @@ def slack(results, liberty, corner):
     text = openroad(script, f"timing_{corner}")
     if text is None:
         return None
+
+    # Refuse the corner when its constraints leave anything unchecked
+    try:
+        check_setup(text)
+    except SetupError as error:
+        for line in str(error).splitlines():
+            progress(f"{corner} corner: {line}")
+        progress(f"{corner} corner fails check_setup, so its slack is not taken")
+        return None
+
     found = re.findall(r"^worst setup (\S+) hold (\S+)$", text, re.MULTILINE)
     if len(found) != 1:
         progress(f"no worst slack in the {corner} timing log")

@@ -1,6 +1,7 @@
 # Code reading, cal6, sine and function tests
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,11 +15,12 @@ WIDTH = 10e-9
 EDGE = 100e-12
 
 
-def conversion_columns(codes, vdd=1.8, bias=0.0, glitch=3.0, end=None, seed=11):
+def conversion_columns(codes, vdd=1.8, bias=0.0, glitch=3.0, end=None, seed=11, rises=None):
     """Columns of a conversions file: a 10 ns done pulse for each code, the
     code settling 3 ns before it with a glitch across the rising edge, small
     ripple, and an uneven time step."""
-    rises = [SPACING * (index + 1) for index in range(len(codes))]
+    if rises is None:
+        rises = [SPACING * (index + 1) for index in range(len(codes))]
     end = rises[-1] + SPACING / 2 if end is None else end
 
     # place the done pulses
@@ -49,8 +51,8 @@ def conversion_file(path, codes, **options):
     return path
 
 
-def run_command(module, path, capsys):
-    status = module.main([str(path)])
+def run_command(module, path, capsys, *options):
+    status = module.main([str(path), *options])
     captured = capsys.readouterr()
     figures = {}
     for line in captured.out.splitlines():
@@ -293,7 +295,66 @@ def test_sine_command_with_calibration_only(tmp_path, capsys):
 
 # function
 
+DECK = Path(__file__).resolve().parent.parent / "bench" / "function.sp"
 GOOD_CODES = [14, 30, 46, 53, 118, 183]
+REAL_CODES = [17, 30, 43, 59, 109, 161]
+
+# done edges of the function bench at ss_cold, 792 ns after each 6-bit
+# strobe and 2712 ns after each 8-bit one
+DONE_TIMES = [995.3e-9, 1895.3e-9, 2795.3e-9, 5815.3e-9, 8665.3e-9, 11515.3e-9]
+
+
+def bench_windows():
+    return function.conversion_windows(function.deck_parameters(DECK))
+
+
+def test_strobe_windows_from_deck():
+    windows = bench_windows()
+    starts = [203.3e-9, 1103.3e-9, 2003.3e-9, 3103.3e-9, 5953.3e-9, 8803.3e-9]
+    assert [start for start, _ in windows] == pytest.approx(starts, abs=1e-15)
+    assert windows[-1][1] == pytest.approx(11653.3e-9, abs=1e-15)
+    for time, (start, end) in zip(DONE_TIMES, windows):
+        assert start < time < end
+
+
+def test_deck_expressions_and_continuations(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(
+        "* title\n.param first=0.1u period6=1e-6\n+ period8=3000n\n"
+        ".param t0={first} t1={first+period6} t2={first+2*period6}\n"
+        ".PARAM t3={t2 + period6 + 200n} t4={t3+period8} t5={(t4+period8)/1}\n"
+    )
+    windows = function.conversion_windows(function.deck_parameters(deck))
+    assert [start for start, _ in windows] == pytest.approx(
+        [0.1e-6, 1.1e-6, 2.1e-6, 3.3e-6, 6.3e-6, 9.3e-6], abs=1e-15
+    )
+
+
+def test_deck_without_a_strobe(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.param t0=1u t1=2u t2=3u t3=4u period8=1u\n")
+    with pytest.raises(MeasureError, match="no .param t4, t5"):
+        function.conversion_windows(function.deck_parameters(deck))
+
+
+def test_deck_with_unknown_name(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.param t0={first+1n} t1=2u t2=3u t3=4u t4=5u t5=6u period8=1u\n")
+    with pytest.raises(MeasureError, match="param t0=.first.1n. uses first, which no .param sets"):
+        function.conversion_windows(function.deck_parameters(deck))
+
+
+def test_deck_with_circular_names(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.param t0={t5-6u} t1=2u t2=3u t3=4u t4=5u t5={t0+6u} period8=1u\n")
+    with pytest.raises(MeasureError, match="param t0 depends on itself"):
+        function.conversion_windows(function.deck_parameters(deck))
+
+
+def test_deck_with_unused_unknown_name():
+    expressions = function.deck_parameters(DECK)
+    expressions["swing"] = "{vdd/2}"
+    assert function.conversion_windows(expressions) == bench_windows()
 
 
 def test_all_good():
@@ -319,30 +380,96 @@ def test_bad_codes(codes, good):
 
 @pytest.mark.parametrize("count, good", [(5, 5), (3, 3), (0, 0)])
 def test_missing_conversions_are_not_good(count, good):
-    assert function.good_conversions(GOOD_CODES[:count]) == good
+    codes = GOOD_CODES[:count] + [None] * (len(GOOD_CODES) - count)
+    assert function.good_conversions(codes) == good
 
 
-def test_extra_conversion_fails():
-    with pytest.raises(MeasureError, match="7 done pulses"):
+def test_wrong_number_of_codes_fails():
+    with pytest.raises(MeasureError, match="7 conversion codes, 6 expected"):
         function.good_conversions(GOOD_CODES + [200])
 
 
+def test_pulses_assigned_by_time():
+    pulses = list(zip(DONE_TIMES, REAL_CODES))
+    assert function.assign_pulses(pulses, bench_windows()) == REAL_CODES
+
+
+def test_lost_first_pulse_leaves_its_own_conversion_missing(capsys):
+    pulses = list(zip(DONE_TIMES, REAL_CODES))[1:]
+    codes = function.assign_pulses(pulses, bench_windows())
+    assert codes == [None] + REAL_CODES[1:]
+    assert function.good_conversions(codes) == 5
+    errors = capsys.readouterr().err
+    print(errors)
+    assert "6-bit 0.2 V: code None, bad, no done pulse" in errors
+    for name, code in zip(function.conversion_names()[1:], REAL_CODES[1:]):
+        assert f"{name}: code {code}, good" in errors
+
+
+def test_lost_middle_pulse_leaves_its_own_conversion_missing():
+    pulses = [pulse for index, pulse in enumerate(zip(DONE_TIMES, REAL_CODES)) if index != 4]
+    codes = function.assign_pulses(pulses, bench_windows())
+    assert codes == REAL_CODES[:4] + [None] + REAL_CODES[5:]
+    assert function.good_conversions(codes) == 5
+
+
+def test_second_pulse_in_a_window_fails():
+    pulses = sorted(list(zip(DONE_TIMES, REAL_CODES)) + [(1500e-9, 25)])
+    with pytest.raises(MeasureError, match="2 done pulses in the 6-bit 0.475 V conversion, 1103.3 to 2003.3 ns"):
+        function.assign_pulses(pulses, bench_windows())
+
+
+@pytest.mark.parametrize("time", [100e-9, 11700e-9])
+def test_pulse_outside_every_window_fails(time):
+    pulses = sorted(list(zip(DONE_TIMES, REAL_CODES)) + [(time, 25)])
+    with pytest.raises(MeasureError, match=f"done pulse at {time * 1e9:.1f} ns .code 25. is outside every conversion"):
+        function.assign_pulses(pulses, bench_windows())
+
+
 def test_function_command(tmp_path, capsys):
-    path = conversion_file(tmp_path / "conversions.txt", GOOD_CODES[:5])
-    status, figures, errors = run_command(function, path, capsys)
+    path = conversion_file(tmp_path / "conversions.txt", GOOD_CODES[:5], rises=DONE_TIMES[:5])
+    status, figures, errors = run_command(function, path, capsys, "--deck", str(DECK))
     assert status == 0
     assert figures == {"good_conversions": 5}
     assert "8-bit 0.75 V: code None, bad, no done pulse" in errors
 
 
+def test_function_command_with_lost_first_pulse(tmp_path, capsys):
+    path = conversion_file(tmp_path / "conversions.txt", REAL_CODES[1:], rises=DONE_TIMES[1:])
+    status, figures, errors = run_command(function, path, capsys, "--deck", str(DECK))
+    assert status == 0
+    assert figures == {"good_conversions": 5}
+    assert "6-bit 0.2 V: code None, bad, no done pulse" in errors
+    assert "6-bit 0.475 V: code 30, good" in errors
+
+
+def test_function_command_with_extra_pulse(tmp_path, capsys):
+    rises = sorted(DONE_TIMES + [7000e-9])
+    codes = REAL_CODES[:4] + [90] + REAL_CODES[4:]
+    path = conversion_file(tmp_path / "conversions.txt", codes, rises=rises)
+    status, figures, errors = run_command(function, path, capsys, "--deck", str(DECK))
+    assert status == 1
+    assert figures == {}
+    assert "2 done pulses in the 8-bit 0.475 V conversion, 5953.3 to 8803.3 ns" in errors
+
+
+def test_function_command_without_deck(tmp_path, capsys):
+    path = conversion_file(tmp_path / "conversions.txt", GOOD_CODES, rises=DONE_TIMES)
+    deck = tmp_path / "function.sp"
+    status, figures, errors = run_command(function, path, capsys, "--deck", str(deck))
+    assert status == 1
+    assert figures == {}
+    assert f"{deck}: deck not found" in errors
+
+
 def test_function_command_with_garbled_file(tmp_path, capsys):
     path = tmp_path / "conversions.txt"
-    columns = conversion_columns(GOOD_CODES)
+    columns = conversion_columns(GOOD_CODES, rises=DONE_TIMES)
     write_table(path, columns)
     lines = path.read_text().splitlines()
     lines[40] = lines[40][:20]
     path.write_text("\n".join(lines) + "\n")
-    status, figures, errors = run_command(function, path, capsys)
+    status, figures, errors = run_command(function, path, capsys, "--deck", str(DECK))
     assert status == 1
     assert figures == {}
     assert "conversions.txt: line 41 has 2 fields, the header has 3" in errors
