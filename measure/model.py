@@ -15,7 +15,7 @@ from .calibration import COUNTS, FULL_SCALE, HIGH_LEVEL, LOW_LEVEL, calibrate
 from .codes import expect_codes
 from .model_fit import (
     REFERENCE_LEVEL,
-    comparator_offset,
+    comparator_parameters,
     converter_cycles,
     converter_parameters,
     sampler_cycles,
@@ -31,7 +31,7 @@ CONVERTER_LEVELS = [
 
 # conversions: (cal, level, ramp_half)
 CALIBRATION = [(1, LOW_LEVEL, 0), (1, LOW_LEVEL, 1), (1, HIGH_LEVEL, 0), (1, HIGH_LEVEL, 1)]
-TEST_6 = [(0, level, 0) for level in (0.2, 0.35, 0.5, 0.6, 0.75)]
+TEST_6 = [(0, level, half) for level in (0.2, 0.35, 0.5, 0.6, 0.75) for half in (0, 1)]
 TEST_8 = [(0, level, half) for level in (0.2, 0.5, 0.75) for half in (0, 1)]
 OFFSET_LEVELS = (0.2, 0.5, 0.75)
 
@@ -69,6 +69,7 @@ PRINTED = {
     "RAMP_SLOPE_8": ("ramp_slope8_mv_per_ns", 1e3),
     "RAMP_CURVATURE_8": ("ramp_curvature8_uv_per_ns2", 1e6),
     "COMPARATOR_OFFSET": ("comparator_offset_mv", 1e3),
+    "COMPARATOR_OFFSET_SLOPE": ("comparator_offset_slope_mv_per_v", 1e3),
     "COMPARATOR_DELAY_6": ("comparator_delay6_ns", 1.0),
     "COMPARATOR_DELAY_SLOPE_6": ("comparator_delay_slope6_ns_per_v", 1.0),
     "COMPARATOR_DELAY_8": ("comparator_delay8_ns", 1.0),
@@ -80,6 +81,7 @@ PRINTED = {
 }
 
 CODE_LINE = re.compile(r"^code (\d+) predicted (\d+) slave (\S+)$")
+DIFFERING_NAMED = 10
 
 
 def progress(message):
@@ -214,10 +216,11 @@ def converter_schedule(cycles):
 
 
 def block_parameters(environment, root):
-    """Every parameter of the model from the sampler, comparator and converter runs."""
+    """Every parameter of the model from the sampler, comparator and converter
+    runs, and the largest residual of each fit as figures."""
     cycles = sampler_cycles(SAMPLER_LEVELS)
     folder = run_deck("sampler", "sampler", sampler_schedule(cycles), environment, root)
-    parameters = sampler_parameters(
+    parameters, residuals = sampler_parameters(
         read_table(folder / "sampler.txt", required=("time", "held", "follower", "slave")), cycles
     )
 
@@ -229,15 +232,19 @@ def block_parameters(environment, root):
             flips.append((float(fields[1]), float(fields[2])))
     if len(flips) != 3:
         raise MeasureError(f"{len(flips)} comparator flips read, 3 expected", folder / "run.log")
-    offset = comparator_offset(flips)
+    comparator, comparator_residuals = comparator_parameters(flips)
+    parameters.update(comparator)
+    residuals.update(comparator_residuals)
 
     cycles = converter_cycles(CONVERTER_LEVELS)
     folder = run_deck("converter", "converter", converter_schedule(cycles), environment, root)
     table = read_table(folder / "converter.txt",
                        required=("time", "ramp_pin", "ramp_node", "flip", "held"))
     droop = (parameters["SLAVE_DROOP"], parameters["SLAVE_DROOP_SLOPE"])
-    parameters.update(converter_parameters(table, cycles, offset, droop))
-    return parameters
+    converter, converter_residuals = converter_parameters(table, cycles, comparator, droop)
+    parameters.update(converter)
+    residuals.update(converter_residuals)
+    return parameters, residuals
 
 
 # Model runs
@@ -280,21 +287,41 @@ def run_model(image, conversions, eight_bit, name):
                               capture_output=True, text=True)
     if finished.returncode != 0:
         raise MeasureError(f"vvp exited with {finished.returncode}: {finished.stderr.strip()}")
+    return model_codes(finished.stdout, conversions, name)
+
+
+def model_codes(output, conversions, name):
+    """Codes from the model's output, each checked against the code that the
+    model's own count equation predicted."""
     codes = []
-    mismatches = 0
-    for line in finished.stdout.splitlines():
+    differing = []
+    for line in output.splitlines():
         match = CODE_LINE.match(line.strip())
         if match:
-            codes.append(int(match.group(1)))
-            mismatches += int(match.group(1)) != int(match.group(2))
+            code, predicted = int(match.group(1)), int(match.group(2))
+            if code != predicted and len(codes) < len(conversions):
+                differing.append((len(codes), code, predicted))
+            codes.append(code)
     if len(codes) != len(conversions):
-        lines = finished.stdout.strip().splitlines()
+        lines = output.strip().splitlines()
         raise MeasureError(
             f"the model gave {len(codes)} codes for {len(conversions)} conversions of {name}: "
             + (lines[-1] if lines else "no output")
         )
-    if mismatches:
-        progress(f"{name}: {mismatches} codes differ from the model's own count equation")
+
+    # name the first few conversions whose codes differ
+    if differing:
+        named = []
+        for index, code, predicted in differing[:DIFFERING_NAMED]:
+            cal, level, half = conversions[index]
+            source = "vcal" if cal else "in"
+            named.append(f"conversion {index + 1} ({source} {level:.6f} V, ramp_half {half}) "
+                         f"gave {code}, predicted {predicted}")
+        more = len(differing) - len(named)
+        raise MeasureError(
+            f"{name}: {len(differing)} of {len(conversions)} codes differ from the model's own "
+            "count equation: " + "; ".join(named) + (f"; and {more} more" if more else "")
+        )
     return codes
 
 
@@ -336,32 +363,58 @@ def transistor_codes(name, conversions, eight_bit, environment, root):
 
 # Figures
 
-def calibrated(codes):
-    """Calibration from the first four codes, and the readings of the rest."""
+def phase_averages(codes, conversions):
+    """Calibration from the first four codes, and the average code of each
+    test level over its two conversions, one in each ramp_half phase."""
+    if len(codes) != len(conversions):
+        raise MeasureError(f"{len(codes)} codes for {len(conversions)} conversions")
     calibration = calibrate(*codes[:4])
-    return calibration, [calibration.volts(code) for code in codes[4:]]
+    phases = {}
+    for code, (cal, level, half) in zip(codes[4:], conversions[4:]):
+        if not cal:
+            phases.setdefault(round(level, 6), []).append((half, code))
+    averages = {}
+    for level, pair in phases.items():
+        if sorted(half for half, _ in pair) != [0, 1]:
+            raise MeasureError(
+                f"{len(pair)} conversions of {level:g} V, one in each ramp_half phase expected"
+            )
+        averages[level] = sum(code for _, code in pair) / 2
+    if not averages:
+        raise MeasureError("no test conversions after the calibration")
+    return calibration, averages
 
 
-def agreement_lsb(model_codes, transistor_codes):
-    """Largest difference of calibrated readings, in the transistors' LSB."""
-    _, model_volts = calibrated(model_codes)
-    calibration, transistor_volts = calibrated(transistor_codes)
-    differences = np.abs(np.array(model_volts) - np.array(transistor_volts)) / calibration.lsb
-    return float(differences.max())
+def phase_readings(codes, conversions):
+    """Calibrated reading of each test level from its two phases' codes."""
+    calibration, averages = phase_averages(codes, conversions)
+
+    # an average sits 0.25 count below the crossing
+    readings = {level: calibration.volts(average - 0.25) for level, average in averages.items()}
+    return calibration, readings
+
+
+def agreement_lsb(model_codes, transistor_codes, conversions):
+    """Largest difference of the calibrated readings of each test level,
+    both ramp_half phases averaged, in the transistors' LSB. Single codes
+    would turn one clock edge between the model's crossing and the
+    transistors' into a whole LSB."""
+    _, model_volts = phase_readings(model_codes, conversions)
+    calibration, transistor_volts = phase_readings(transistor_codes, conversions)
+    return max(abs(model_volts[level] - transistor_volts[level]) / calibration.lsb
+               for level in transistor_volts)
 
 
 def offsets_mv(codes, conversions, bits):
     """Offset before and after calibration at each level, from the codes of
     both ramp_half phases averaged."""
-    calibration = calibrate(*codes[:4])
+    calibration, averages = phase_averages(codes, conversions)
     full = COUNTS[bits]
     results = {}
     for level in OFFSET_LEVELS:
-        pair = [code for code, (cal, value, _) in zip(codes[4:], conversions[4:])
-                if not cal and abs(value - level) < 1e-9]
-        if len(pair) != 2:
-            raise MeasureError(f"{len(pair)} conversions of {level} V, one in each phase expected")
-        average = sum(pair) / 2
+        if round(level, 6) not in averages:
+            raise MeasureError(f"no conversions of {level} V")
+        average = averages[round(level, 6)]
 
         # an average sits 0.25 count below the crossing
         before = (average + 0.25) * FULL_SCALE / full - level
@@ -392,15 +445,35 @@ def transition_levels(levels, codes):
     return transitions
 
 
-def inl_lsb(transitions):
-    """Largest INL against the line through the first and last code edges."""
-    codes = sorted(transitions)
-    first, last = codes[0], codes[-1]
+def inl_lsb(levels, codes, saturated=COUNTS[8] - 1):
+    """Largest INL over the swept range against the line through the first
+    and last code edges that the sweep crosses."""
+    if levels[0] > RANGE[0] + 1e-9 or levels[-1] < RANGE[1] - 1e-9:
+        raise MeasureError(
+            f"the sweep runs from {levels[0]:.4f} to {levels[-1]:.4f} V, "
+            f"not over the whole range of {RANGE[0]} to {RANGE[1]} V"
+        )
+    transitions = transition_levels(levels, codes)
+    crossed = sorted(transitions)
+    first, last = crossed[0], crossed[-1]
     lsb = (transitions[last] - transitions[first]) / (last - first)
     if lsb <= 0:
         raise MeasureError("the code edges do not rise with the level")
-    return max(abs(transitions[code] - transitions[first] - (code - first) * lsb) / lsb
-               for code in codes)
+
+    def position(level):
+        return first + (level - transitions[first]) / lsb
+
+    worst = max(abs(position(transitions[code]) - code) for code in crossed)
+
+    # Count a clipped end against the line
+    # An INL figure covers the whole input range that the converter must
+    # convert, so where the codes stick at 0 or 255 the distance by which the
+    # range runs past the end code's bin on the line counts as INL.
+    if min(codes) == 0:
+        worst = max(worst, -position(levels[0]))
+    if max(codes) == saturated:
+        worst = max(worst, position(levels[-1]) - (saturated + 1))
+    return worst
 
 
 def model_sweeps(image, inl_step):
@@ -419,7 +492,7 @@ def model_sweeps(image, inl_step):
         "errors": errors,
         "dense": dense,
         "dense_codes": dense_codes,
-        "inl8_lsb": inl_lsb(transition_levels(dense, dense_codes)),
+        "inl8_lsb": inl_lsb(dense, dense_codes),
     }
 
 
@@ -436,9 +509,10 @@ def _figures(argv):
     if not (root / "bench" / "model").is_dir():
         raise MeasureError("run from the project's root")
 
-    # parameters from the block runs
-    parameters = block_parameters(environment, root)
+    # parameters and fit residuals from the block runs
+    parameters, residuals = block_parameters(environment, root)
     figures = {PRINTED[name][0]: value * PRINTED[name][1] for name, value in parameters.items()}
+    figures.update(residuals)
     image = compile_model(Path(environment["SIGNOFF_DIR"]) / "model", parameters, root)
 
     # long sweeps of the model
@@ -457,7 +531,7 @@ def _figures(argv):
         transistors = transistor_codes(f"convert{bits}", conversions, eight_bit, environment, root)
         progress(f"{bits}-bit codes, model:       " + " ".join(map(str, model)))
         progress(f"{bits}-bit codes, transistors: " + " ".join(map(str, transistors)))
-        figures[f"agree{bits}_lsb"] = agreement_lsb(model, transistors)
+        figures[f"agree{bits}_lsb"] = agreement_lsb(model, transistors, conversions)
         if bits == 8:
             for level, (before, after) in offsets_mv(transistors, conversions, bits).items():
                 tag = f"{level:g}".replace(".", "v")

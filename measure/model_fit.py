@@ -99,17 +99,26 @@ def _sample(table, name, when):
     return float(np.interp(when, time, table[name]))
 
 
-def _polyfit(x, y, degree):
-    """Coefficients from the constant term up, about the reference level."""
+def _fit(x, y, degree, name, centre=REFERENCE_LEVEL):
+    """Coefficients from the constant term up, about centre, and the largest
+    residual. A fit needs a point more than its parameters, because with no
+    more points than parameters its residual is zero whatever the shape."""
     x = np.asarray(x, dtype=float)
-    if len(x) <= degree:
-        raise MeasureError(f"{len(x)} points cannot fit a polynomial of degree {degree}")
-    return np.polynomial.polynomial.polyfit(x - REFERENCE_LEVEL, np.asarray(y, dtype=float), degree)
+    y = np.asarray(y, dtype=float)
+    if len(x) <= degree + 1:
+        raise MeasureError(
+            f"{name}: {len(x)} points for a fit of {degree + 1} parameters, "
+            "which leaves no residual"
+        )
+    coefficients = np.polynomial.polynomial.polyfit(x - centre, y, degree)
+    residual = y - np.polynomial.polynomial.polyval(x - centre, coefficients)
+    return coefficients, float(np.max(np.abs(residual)))
 
 
 def sampler_parameters(table, cycles):
     """Master pedestal, follower pair and slave pedestal and droop from the
-    held, follower and slave columns of the sampler run."""
+    held, follower and slave columns of the sampler run, with the largest
+    residual of each fit."""
     held = []
     follower = []
     slave = []
@@ -125,26 +134,29 @@ def sampler_parameters(table, cycles):
     slave_late = np.array(slave_late)
     levels = np.array([cycle.level for cycle in cycles])
     through_cal = np.array([cycle.cal for cycle in cycles])
-    if np.count_nonzero(~through_cal) < 3:
-        raise MeasureError("the sampler run needs three levels through in")
+    if np.count_nonzero(~through_cal) < 4:
+        raise MeasureError("the sampler run needs four levels through in")
 
     # master pedestal through in, and the extra through vcal
     pedestal = held - levels
-    master = _polyfit(levels[~through_cal], pedestal[~through_cal], 2)
+    master, master_residual = _fit(levels[~through_cal], pedestal[~through_cal], 2,
+                                   "master pedestal")
     in_pedestal = np.polynomial.polynomial.polyval(levels - REFERENCE_LEVEL, master)
-    if np.count_nonzero(through_cal) < 2:
-        raise MeasureError("the sampler run needs two levels through vcal")
-    cal_path = _polyfit(levels[through_cal], (pedestal - in_pedestal)[through_cal], 1)
+    if np.count_nonzero(through_cal) < 3:
+        raise MeasureError("the sampler run needs three levels through vcal")
+    cal_path, cal_path_residual = _fit(levels[through_cal],
+                                       (pedestal - in_pedestal)[through_cal], 1,
+                                       "calibration path pedestal")
 
     # follower pair against the held level
-    pair = _polyfit(held, follower - held, 2)
+    pair, pair_residual = _fit(held, follower - held, 2, "follower pair")
 
     # slave pedestal against the follower, droop against the held level
-    slave_pedestal = _polyfit(follower, slave - follower, 1)
+    slave_pedestal, slave_residual = _fit(follower, slave - follower, 1, "slave pedestal")
     droop_time_ns = (SamplerCycle.DROOP_END - SamplerCycle.AFTER_OPEN) * 1e9
-    droop = _polyfit(slave, (slave_late - slave) / droop_time_ns, 1)
+    droop, droop_residual = _fit(slave, (slave_late - slave) / droop_time_ns, 1, "slave droop")
 
-    return {
+    parameters = {
         "MASTER_PEDESTAL": master[0],
         "MASTER_PEDESTAL_SLOPE": master[1],
         "MASTER_PEDESTAL_CURVATURE": master[2],
@@ -158,25 +170,49 @@ def sampler_parameters(table, cycles):
         "SLAVE_DROOP": droop[0],
         "SLAVE_DROOP_SLOPE": droop[1],
     }
+    residuals = {
+        "master_pedestal_fit_residual_mv": master_residual * 1e3,
+        "cal_path_fit_residual_mv": cal_path_residual * 1e3,
+        "follower_fit_residual_mv": pair_residual * 1e3,
+        "slave_pedestal_fit_residual_mv": slave_residual * 1e3,
+        "slave_droop_fit_residual_mv_per_us": droop_residual * 1e6,
+    }
+    return parameters, residuals
 
 
-def comparator_offset(flips):
-    """Offset at the reference from (level, ramp input at the flip) pairs."""
-    for level, flip in flips:
-        if abs(level - REFERENCE_LEVEL) < 1e-9:
-            return flip - level
-    raise MeasureError(f"no comparator flip at the {REFERENCE_LEVEL} V reference")
+def comparator_parameters(flips):
+    """Offset of the comparator as a line in the level, from (level, ramp
+    input at the flip) pairs of its DC run, with the line's largest residual."""
+    levels = [level for level, _ in flips]
+    if len(set(levels)) != len(levels):
+        raise MeasureError("two comparator flips at the same level")
+    if len(flips) < 3:
+        raise MeasureError(
+            f"{len(flips)} comparator flips, three levels needed for the offset line and its residual"
+        )
+    offsets = [flip - level for level, flip in flips]
+    line, residual = _fit(levels, offsets, 1, "comparator offset")
+    parameters = {"COMPARATOR_OFFSET": line[0], "COMPARATOR_OFFSET_SLOPE": line[1]}
+    return parameters, {"comparator_offset_fit_residual_mv": residual * 1e3}
 
 
-def converter_parameters(table, cycles, offset, droop=(0.0, 0.0)):
+def converter_parameters(table, cycles, comparator, droop=(0.0, 0.0)):
     """Ramp, comparator delay and the comparator's kick onto the slave in
-    each mode. The ramp is fitted through its crossings of the held level, so
-    the pull of the comparator on the ramp near each crossing is in it. droop
-    is the slave's (SLAVE_DROOP, SLAVE_DROOP_SLOPE), which the kick excludes."""
+    each mode, with the largest residual of each fit. The ramp is fitted
+    through its crossings of the held level, so the pull of the comparator on
+    the ramp near each crossing is in it. comparator holds COMPARATOR_OFFSET
+    and COMPARATOR_OFFSET_SLOPE, and droop is the slave's (SLAVE_DROOP,
+    SLAVE_DROOP_SLOPE), which the kick excludes."""
     time = table["time"]
     half = float(np.max(table["flip"])) / 2
-    difference = table["ramp_node"] - table["held"] - offset
+
+    def offset_at(level):
+        return (comparator["COMPARATOR_OFFSET"]
+                + comparator["COMPARATOR_OFFSET_SLOPE"] * (level - REFERENCE_LEVEL))
+
+    difference = table["ramp_node"] - table["held"] - offset_at(table["held"])
     parameters = {}
+    residuals = {}
     for eight_bit, suffix in ((False, "6"), (True, "8")):
         mode_cycles = [cycle for cycle in cycles if cycle.eight_bit == eight_bit]
         if len(mode_cycles) < 4:
@@ -215,15 +251,16 @@ def converter_parameters(table, cycles, offset, droop=(0.0, 0.0)):
 
             levels.append(start_level)
             elapsed.append(crossing_ns)
-            ramp.append(crossing_level + offset)
+            ramp.append(crossing_level + offset_at(crossing_level))
             delays.append((flip - crossing) * 1e9)
             kicks.append(crossing_level - start_level - rate * crossing_ns)
 
-        start, slope, curvature = np.polynomial.polynomial.polyfit(elapsed, ramp, 2)
+        (start, slope, curvature), ramp_residual = _fit(elapsed, ramp, 2, f"{suffix}-bit ramp",
+                                                        centre=0.0)
         if slope <= 0:
             raise MeasureError(f"the {suffix}-bit ramp does not rise")
-        delay = _polyfit(levels, delays, 1)
-        kick = _polyfit(levels, kicks, 1)
+        delay, delay_residual = _fit(levels, delays, 1, f"{suffix}-bit comparator delay")
+        kick, kick_residual = _fit(levels, kicks, 1, f"{suffix}-bit comparator kick")
 
         parameters[f"RAMP_START_{suffix}"] = start
         parameters[f"RAMP_SLOPE_{suffix}"] = slope
@@ -232,5 +269,7 @@ def converter_parameters(table, cycles, offset, droop=(0.0, 0.0)):
         parameters[f"COMPARATOR_DELAY_SLOPE_{suffix}"] = delay[1]
         parameters[f"COMPARATOR_KICK_{suffix}"] = kick[0]
         parameters[f"COMPARATOR_KICK_SLOPE_{suffix}"] = kick[1]
-    parameters["COMPARATOR_OFFSET"] = offset
-    return parameters
+        residuals[f"ramp_fit_residual{suffix}_mv"] = ramp_residual * 1e3
+        residuals[f"comparator_delay_fit_residual{suffix}_ns"] = delay_residual
+        residuals[f"comparator_kick_fit_residual{suffix}_mv"] = kick_residual * 1e3
+    return parameters, residuals

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import cli
 from .calibration import calibrate
 from .crossings import source_commit
-from .model import inl_lsb, transition_levels
+from .model import inl_lsb
 from .table import MeasureError
 
 CONFIG = Path("bench/model_sweep.toml")
@@ -110,7 +110,7 @@ def corner_record(folder):
     errors = [calibration.error_lsb(code, level) for code, level in zip(dense_codes, levels)]
 
     # check the printed INL against the written sweep
-    inl = inl_lsb(transition_levels(levels, dense_codes))
+    inl = inl_lsb(levels, dense_codes)
     if abs(inl - figures["inl8_lsb"]) > 1e-3:
         raise MeasureError(f"INL {inl:.4f} LSB from inl8.txt, {figures['inl8_lsb']:.4f} printed", folder)
     return {"figures": figures, "calibration": calibration, "levels": levels, "errors": errors,
@@ -136,7 +136,9 @@ def render(records, commit):
         "",
         f"at commit {commit}. The calibrated error is the largest over the levels, and it "
         "includes quantization. The INL is taken from the code edges of the same sweep against "
-        "the line through the first and last edge.",
+        "the line through the first and last edge. Where the codes stick at 0 or 255 inside the "
+        "range, the span by which the range runs past the end code's bin on that line counts "
+        "as INL.",
         "",
         "| Corner | Calibrated 8-bit error (LSB) | 8-bit INL (LSB) | Calibrated LSB (mV) |",
         "|---|---|---|---|",

@@ -37,7 +37,8 @@ module channel_model #(
     // The ramp's approach pulls the held level up through the input pair
     // (the kick), and the ramp's slope and curvature are fitted through its
     // crossings, where the comparator loads it.
-    parameter real COMPARATOR_OFFSET        = 0.0,
+    parameter real COMPARATOR_OFFSET        = 0.0,   // V at the reference
+    parameter real COMPARATOR_OFFSET_SLOPE  = 0.0,
     parameter real COMPARATOR_DELAY_6       = 1.0,   // ns at the reference
     parameter real COMPARATOR_DELAY_SLOPE_6 = 0.0,   // ns/V
     parameter real COMPARATOR_DELAY_8       = 1.0,
@@ -123,6 +124,10 @@ module channel_model #(
         return RAMP_START_6 + RAMP_SLOPE_6 * elapsed + RAMP_CURVATURE_6 * elapsed * elapsed;
     endfunction
 
+    function automatic real comparator_offset();
+        return COMPARATOR_OFFSET + COMPARATOR_OFFSET_SLOPE * (slave_open_level - REFERENCE_LEVEL);
+    endfunction
+
     function automatic real comparator_kick(input logic eight_bit);
         if (eight_bit)
             return COMPARATOR_KICK_8 + COMPARATOR_KICK_SLOPE_8 * (slave_open_level - REFERENCE_LEVEL);
@@ -142,7 +147,7 @@ module channel_model #(
         real high;
         real middle;
         real threshold;
-        threshold = COMPARATOR_OFFSET + comparator_kick(eight_bit);
+        threshold = comparator_offset() + comparator_kick(eight_bit);
         low       = 0.0;
         high      = 300.0 * CLOCK_PERIOD;
         if (ramp_at(eight_bit, low) - slave_at(release_time) >= threshold)
@@ -157,6 +162,21 @@ module channel_model #(
                 low = middle;
         end
         return high;
+    endfunction
+
+    // Put the flip on the 1 ps grid, off the clock edges
+    // A flip on a rising edge would be seen before or after it depending on
+    // which event Icarus scheduled first, so move it 1 ps later, where the
+    // count equation puts it too.
+    function automatic real flip_on_grid(input real flip_time);
+        real on_grid;
+        real from_edge;
+        on_grid   = $floor(flip_time * 1000.0 + 0.5) / 1000.0;
+        from_edge = on_grid - count_start_time
+                    - CLOCK_PERIOD * $floor((on_grid - count_start_time) / CLOCK_PERIOD + 0.5);
+        if (from_edge < 0.0005 && from_edge > -0.0005)
+            on_grid = on_grid + 0.001;
+        return on_grid;
     endfunction
 
     // Count edges from the release to the flip, with latency and saturation
@@ -219,8 +239,8 @@ module channel_model #(
         release_number = release_number + 1;
         crossing       = crossing_after(eight_bit, release_time);
         if (crossing >= 0.0) begin
-            flip = release_time + crossing
-                   + comparator_delay(eight_bit, slave_at(release_time + crossing));
+            flip = flip_on_grid(release_time + crossing
+                   + comparator_delay(eight_bit, slave_at(release_time + crossing)));
             predicted_code = count_of(eight_bit, flip);
             fork
                 flip_at(release_number, flip - $realtime);

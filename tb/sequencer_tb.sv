@@ -307,7 +307,8 @@ module sequencer_tb;
               && same(channel.COMPARATOR_DELAY_8, COMPARATOR_DELAY)
               && same(channel.COMPARATOR_DELAY_SLOPE_6, 0.0)
               && same(channel.COMPARATOR_DELAY_SLOPE_8, 0.0)
-              && same(channel.COMPARATOR_OFFSET, 0.0),
+              && same(channel.COMPARATOR_OFFSET, 0.0)
+              && same(channel.COMPARATOR_OFFSET_SLOPE, 0.0),
               "model comparator differs from the bench delay");
         check(same(channel.MASTER_PEDESTAL, 0.0) && same(channel.MASTER_PEDESTAL_SLOPE, 0.0)
               && same(channel.FOLLOWER_SHIFT, 0.0) && same(channel.FOLLOWER_GAIN, 1.0)

@@ -39,13 +39,15 @@ The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and
 | First conversion 20 us after the ramp against one at rest | at most 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | extracted |
 | Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 1.82 mV | ff_hot (worst) | extracted |
 | Slave window margin to the converted range | at least 0 mV | 162 mV | ss_cold, worst of 30 mismatch samples | extracted |
-| Model against transistors, calibrated 6-bit codes | at most 1 LSB | 0.58, 0, 0.64 LSB | tt, ss_cold, ff_hot | model and extracted |
-| Model against transistors, calibrated 8-bit codes | at most 1 LSB | 0 LSB | tt | model and extracted |
+| Model against transistors, calibrated 6-bit readings, both ramp_half phases averaged | at most 1 LSB | 0.58, 0, 0.64 LSB | tt, ss_cold, ff_hot | model and extracted |
+| Model against transistors, calibrated 8-bit readings, both ramp_half phases averaged | at most 1 LSB | 0 LSB | tt | model and extracted |
 | Calibrated 8-bit error (stretch, no limit) | none | 1.03, 0.81, 1.13 LSB | tt, ss_cold, ff_hot | model |
 | 8-bit INL (stretch) | at most 1 LSB | 0.80, 0.76, 0.82 LSB | tt, ss_cold, ff_hot | model |
 | Sequencer bench around the model: failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL and model |
 | Sequencer slack at 10 ns with a 5 % derate | at least 0 ns | 0.430, 0.143 ns | slow, fast Liberty | stock flow |
 | Sequencer DRC, antenna and unrouted nets | 0 | 0 | routed | stock flow |
+
+The model agreement rows now average the calibrated readings of both ramp_half phases at each level, so that one clock edge between the model's crossing and the transistors' no longer decides a whole LSB. The 6-bit row's 0 LSB at ss_cold was measured that way by `signoff sim signoff/jelscope.toml model --corner ss_cold` on the commit that carries this file. Its tt and ff_hot figures come from single codes in the last `make test` before the change, and the 8-bit figure of 0 LSB, where no single reading differed, is the same either way.
 
 The settling, acquisition, feedthrough, path, window and crossing rows are the project's own. Each drawn block also has a configuration of kind analog with DRC, LVS, extraction and one row on that block alone.
 
@@ -175,4 +177,4 @@ CPU time of one run of each bench at one corner, from `signoff sim signoff/jelsc
 | model | tt | 197 s |
 | flow | none | 104 s |
 
-The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The acquisition, feedthrough, supply_step and wake_up times are wall times with the drawn blocks extracted, at 1e-4. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 398 s of its spec check on 8 cores and 84 s for its four planted faults in `.ci/run` on a fresh clone at commit 790a295. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. That `.ci/run` took 9 minutes, install and build included.
+The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The acquisition, feedthrough, supply_step and wake_up times are wall times with the drawn blocks extracted, at 1e-4. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. At ss_cold it took 330 s once it converted each 6-bit test level in both ramp_half phases (`signoff sim` on the commit that carries this file). The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 398 s of its spec check on 8 cores and 84 s for its four planted faults in `.ci/run` on a fresh clone at commit 790a295. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. That `.ci/run` took 9 minutes, install and build included.

@@ -98,12 +98,14 @@ Every figure in the table was simulated in ngspice by `make test` (`signoff run`
 | Calibration path against `in` | master's held level at 0.5 V | at most 4.29 mV | 1.82 mV | ff_hot (worst) | extracted |
 | Slave window inside the converted range | 6-bit, worst of 30 mismatch samples | at least 0 mV | 162 mV | ss_cold (worst) | extracted |
 | Sampled noise at the slave (estimate) | .noise, see below | none | 274 / 316 / 371 uV rms | ss_cold / tt / ff_hot | extracted |
-| Model against transistors, 6-bit | calibrated codes of 0.2, 0.35, 0.5, 0.6 and 0.75 V | at most 1 LSB | 0.58 / 0 / 0.64 LSB | tt / ss_cold / ff_hot | model and extracted |
-| Model against transistors, 8-bit | calibrated codes of 0.2, 0.5 and 0.75 V, both ramp_half phases | at most 1 LSB | 0 LSB | tt | model and extracted |
+| Model against transistors, 6-bit | calibrated readings of 0.2, 0.35, 0.5, 0.6 and 0.75 V, both ramp_half phases averaged | at most 1 LSB | 0.58 / 0 / 0.64 LSB | tt / ss_cold / ff_hot | model and extracted |
+| Model against transistors, 8-bit | calibrated readings of 0.2, 0.5 and 0.75 V, both ramp_half phases averaged | at most 1 LSB | 0 LSB | tt | model and extracted |
 | Calibrated 8-bit error (stretch) | 0.2 to 0.75 V in 5 mV steps, with quantization | none | 1.03 / 0.81 / 1.13 LSB | tt / ss_cold / ff_hot | model |
-| 8-bit INL (stretch) | 0.25 mV steps, end-point line | at most 1 LSB | 0.80 / 0.76 / 0.82 LSB | tt / ss_cold / ff_hot | model |
+| 8-bit INL (stretch) | 0.25 mV steps, end-point line, clipped ends counted | at most 1 LSB | 0.80 / 0.76 / 0.82 LSB | tt / ss_cold / ff_hot | model |
 | Sequencer slack, 10 ns clock, 5 % derate | routed on sky130_fd_sc_hd | at least 0 ns | 0.430 / 0.143 ns | slow / fast Liberty | flow |
 | Sequencer DRC, antenna and unrouted nets | routed | 0 | 0 | | flow |
+
+The two model agreement rows compare the model and the transistors at each level on the average of the calibrated readings of both ramp_half phases. One clock edge between the model's crossing and the transistors' then moves the figure by half an LSB rather than a whole one. The 6-bit row read 0 LSB at ss_cold in this way (`signoff sim signoff/jelscope.toml model --corner ss_cold` on the commit that carries this file). Its tt and ff_hot figures are from single codes in the last `make test` before the change and have not yet been measured with both phases. The 8-bit row's 0 LSB, where no single reading differed, is the same either way. The INL row counts a span of the range where the codes stick at 0 or 255 against the end-point line, by how far the range runs past the end code's bin on that line.
 
 The 8-bit model figures of `make model-sweep` are recorded in doc/model-sweep.md, with 0.05 mV steps. The sequencer's logic bench runs in Icarus around the model: 0 of its checks fail, and no output is unknown after reset.
 
@@ -159,7 +161,7 @@ ngspice has no periodic noise analysis and its devices make no noise in a transi
 
 ## Channel model
 
-model/channel.sv is a real-number SystemVerilog model of the analog chain, driven by the sequencer's RTL in Icarus. Each term of the chain is a named parameter: the master pedestal against level (offset, slope and curvature, and the calibration path's own offset and slope), the follower pair's shift, gain and curvature, the slave pedestal and droop, the ramp's start, slope and curvature in each mode, the comparator's offset, delay and the rise of the held level as the ramp nears it, the pins' delay, and the count with its synchroniser latency and saturation. The `model` bench takes every parameter from three short block runs at the corner it is given (the sampler chain, the comparator's offset, and the ramp and comparator against a level held on the slave), converts the same levels with the model and with the whole channel on transistors, and compares the calibrated codes.
+model/channel.sv is a real-number SystemVerilog model of the analog chain, driven by the sequencer's RTL in Icarus. Each term of the chain is a named parameter: the master pedestal against level (offset, slope and curvature, and the calibration path's own offset and slope), the follower pair's shift, gain and curvature, the slave pedestal and droop, the ramp's start, slope and curvature in each mode, the comparator's offset and its slope with the level, its delay and the rise of the held level as the ramp nears it, the pins' delay, and the count with its synchroniser latency and saturation. The `model` bench takes every parameter from three short block runs at the corner it is given (the sampler chain, the comparator's offset, and the ramp and comparator against a level held on the slave), converts the same levels with the model and with the whole channel on transistors, and compares the calibrated readings of each level, averaged over both ramp_half phases.
 
 ![8-bit transfer error from the model](plots/transfer8.png)
 
