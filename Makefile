@@ -62,12 +62,14 @@ sine: cosim
 	signoff sim signoff/jelscope.toml sine --corner tt
 	$(PYTHON) -m measure.sine --plot doc/plots/sine.png build/signoff/jelscope.sim.sine/spec/sine/tt/conversions.txt
 
-# Longer runs, recorded in doc/
-crossings: cosim
-	$(PYTHON) -m measure.crossings
+# Longer runs, recorded in doc/ whether signoff passes them or not
+crossings: cosim layout
+	@status=0; signoff run bench/crossings.toml || status=$$?; \
+	$(PYTHON) -m measure.crossings && exit $$status
 
-mc-master: cosim
-	$(PYTHON) -m measure.mc_master
+mc-master: cosim layout
+	@status=0; signoff run bench/mc_master.toml || status=$$?; \
+	$(PYTHON) -m measure.mc_master && exit $$status
 
 # The model's 8-bit sweeps at every corner, with the transfer-error plot
 model-sweep: cosim layout

@@ -1,31 +1,23 @@
-# Master track bandwidth over 300 mismatch samples
+# Master track bandwidth record over 300 mismatch samples
 
 import argparse
-import csv
 import re
 import statistics
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import cli
-from .crossings import source_commit
+from .record import read_config, read_report, read_table, read_values, source_commit
 from .table import MeasureError
 
-CONFIG = "signoff/jelscope.toml"
-OUT = Path("build/mc-master")
+CONFIG = Path("bench/mc_master.toml")
+RUN = Path("build/signoff/mc_master")
 DOC = Path("doc/mc-master.md")
-SAMPLES = 300
-CORNER = "ss_cold"
-VDD = 1.62
-VIN = 0.75
-LIMIT_MHZ = 200
-WORKERS = 4
+COMMAND = "signoff run bench/mc_master.toml"
+ROW = "track_bw"
 WORST = 5
 
-ROW = "track_bw"
-WHERE = re.compile(rf"^{CORNER} vdd={VDD:g} vin={VIN:g} sample (\d+)$")
 SEED = re.compile(r"^\.option\s+seed=(\d+)", re.M)
 
 
@@ -37,49 +29,55 @@ class Sample:
     failure: str = ""
 
 
-def command(samples=SAMPLES, out=OUT):
-    return [
-        "signoff", "sim", CONFIG, "track_bw", "--corner", CORNER, "--samples", str(samples),
-        "--at", f"vdd={VDD:g}", "--at", f"vin={VIN:g}", "--out", str(out), "-j", str(WORKERS),
-    ]
+@dataclass(frozen=True)
+class Setting:
+    corner: str
+    vdd: float
+    vin: float
+    samples: int
+    limit: float
+
+    @property
+    def where(self):
+        return re.compile(rf"^{self.corner} vdd={self.vdd:g} vin={self.vin:g} sample (\d+)$")
+
+    def folder(self, run, index):
+        return Path(run) / "spec" / ROW / f"{self.corner}_vdd_{self.vdd:g}_vin_{self.vin:g}_sample_{index}"
 
 
-def read_values(path):
-    """Bandwidth in MHz of each sample index in a values.csv written by signoff."""
-    path = Path(path)
+def read_setting(config):
+    """Corner, supply, input, sample count and limit of the row."""
+    _, rows = read_config(config)
+    row = rows.get(ROW)
+    if row is None:
+        raise MeasureError(f"no row {ROW}", config)
     try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise MeasureError("file not found", path) from None
+        corners = row["corners"]
+        at = row["at"]
+        setting = Setting(corners[0], float(at["vdd"]), float(at["vin"]), int(row["samples"]), float(row["min"]))
+    except (KeyError, IndexError, TypeError, ValueError):
+        raise MeasureError(f"row {ROW} needs corners, at = {{vdd, vin}}, samples and min", config) from None
+    if len(corners) != 1:
+        raise MeasureError(f"row {ROW} names {len(corners)} corners, one expected", config)
+    return setting
 
-    rows = list(csv.reader(text.splitlines()))
-    if not rows or rows[0] != ["row", "where", "value", "unit", "netlist"]:
-        raise MeasureError("no header 'row,where,value,unit,netlist'", path)
 
-    values = {}
-    for number, fields in enumerate(rows[1:], 2):
-        if len(fields) != 5:
-            raise MeasureError(f"line {number} has {len(fields)} fields, 5 expected", path)
-        if fields[0] != ROW:
+def sample_values(values, setting):
+    """Bandwidth in MHz of each sample index of the row."""
+    found = {}
+    for value in values:
+        if value.row != ROW:
             continue
-        where = WHERE.match(fields[1])
+        where = setting.where.match(value.where)
         if not where:
-            raise MeasureError(f"line {number}: '{fields[1]}' is not a {CORNER} sample at vin={VIN:g}", path)
-        if fields[3] != "MHz":
-            raise MeasureError(f"line {number}: unit '{fields[3]}', MHz expected", path)
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise MeasureError(f"line {number}: '{fields[2]}' is not a number", path) from None
+            raise MeasureError(f"'{value.where}' of {ROW} is not a {setting.corner} sample at vin={setting.vin:g}")
+        if value.unit != "MHz":
+            raise MeasureError(f"unit '{value.unit}' of {ROW}, MHz expected")
         index = int(where[1])
-        if index in values:
-            raise MeasureError(f"line {number}: sample {index} appears twice", path)
-        values[index] = value
-    return values
-
-
-def sample_folder(out, index):
-    return Path(out) / "spec" / "track_bw" / f"{CORNER}_vdd_{VDD:g}_vin_{VIN:g}_sample_{index}"
+        if index in found:
+            raise MeasureError(f"sample {index} appears twice")
+        found[index] = value.value
+    return found
 
 
 def read_seed(folder):
@@ -105,15 +103,15 @@ def failure_reason(folder):
     return "no value in values.csv"
 
 
-def collect(values, out, samples=SAMPLES):
-    """Every sample from 1 to samples; one with no value is a failure."""
-    extra = sorted(index for index in values if not 1 <= index <= samples)
+def collect(values, run, setting):
+    """Every sample from 1 to the row's count; one with no value is a failure."""
+    extra = sorted(index for index in values if not 1 <= index <= setting.samples)
     if extra:
-        raise MeasureError(f"sample {extra[0]} is outside 1 to {samples}")
+        raise MeasureError(f"sample {extra[0]} is outside 1 to {setting.samples}")
 
     collected = []
-    for index in range(1, samples + 1):
-        folder = sample_folder(out, index)
+    for index in range(1, setting.samples + 1):
+        folder = setting.folder(run, index)
         seed = read_seed(folder)
         if index in values:
             if seed is None:
@@ -124,13 +122,14 @@ def collect(values, out, samples=SAMPLES):
     return collected
 
 
-def summarise(samples, limit=LIMIT_MHZ, worst=WORST):
+def summarise(samples, limit, worst=WORST):
+    """Yield against the row's limit; a sample whose run failed counts as a failure."""
     measured = [sample for sample in samples if sample.bandwidth is not None]
     failed = [sample for sample in samples if sample.bandwidth is None]
     if not measured:
         raise MeasureError("no sample gave a bandwidth")
-    passing = [sample for sample in measured if sample.bandwidth >= limit]
     ordered = sorted(measured, key=lambda sample: (sample.bandwidth, sample.index))
+    passing = [sample for sample in measured if sample.bandwidth >= limit]
     return {
         "run": len(samples),
         "measured": len(measured),
@@ -143,31 +142,30 @@ def summarise(samples, limit=LIMIT_MHZ, worst=WORST):
     }
 
 
-def render(summary, commit, arguments):
+def render(summary, setting, row, verdict, misses, commit):
+    limit = f"{setting.limit:g} MHz"
     lines = [
         "# Master track bandwidth under mismatch",
         "",
         "The track bandwidth is lowest at the top of the input range, where the mux and master "
         "switches have the least gate drive, and on slow transistors at 1.62 V and -40 C. "
         f"This record draws {summary['run']} fixed-seed mismatch samples of the `track_bw` bench "
-        f"at ss_cold, a {VIN:g} V input and {VDD:g} V, and counts each sample against the {LIMIT_MHZ} MHz "
-        "of row 1. A sample whose run failed counts as a failure.",
+        f"at {setting.corner}, a {setting.vin:g} V input and {setting.vdd:g} V, each held to the "
+        f"specification's {limit}. A sample whose run failed counts as a failure.",
         "",
-        "You rebuild it with `make mc-master`, which runs `python3 -m measure.mc_master`. That runs",
+        f"`make mc-master` runs `{COMMAND}`, which judges every sample, and then "
+        f"`python3 -m measure.mc_master`, which counts the yield from {RUN}/spec/values.csv and "
+        "writes this file. The sampler chain is extracted from its drawn layouts, the bias block "
+        "and the comparator load are schematics, and the wires between blocks keep their estimated "
+        f"loads. The sources were at commit {commit}.",
         "",
-        "```",
-        " ".join(arguments),
-        "```",
-        "",
-        "and reads each sample's figure from build/mc-master/spec/values.csv. Every figure is from "
-        "the sampler chain extracted from its drawn layouts, the bias block and the comparator "
-        f"load as schematics, and estimated wire loads between the blocks, at commit {commit}.",
+        f"signoff's verdict: SIGNOFF {verdict}, row {ROW} {row.status}.",
         "",
         "| Result | Value |",
         "|---|---|",
         f"| Samples run | {summary['run']} |",
         f"| Runs that failed | {len(summary['failed'])} |",
-        f"| Samples at or above {LIMIT_MHZ} MHz | {summary['passing']} |",
+        f"| Samples at or above {limit} | {summary['passing']} |",
         f"| Yield | {summary['yield_pct']:.1f} % |",
         f"| Median of {summary['measured']} measured samples | {summary['median']:.1f} MHz |",
         "",
@@ -181,45 +179,50 @@ def render(summary, commit, arguments):
     lines += ["", "## Failures", ""]
     if summary["below"]:
         lines.append(
-            f"Below {LIMIT_MHZ} MHz: " + ", ".join(f"sample {sample.index} ({sample.bandwidth:.1f} MHz)" for sample in summary["below"]) + "."
+            f"Below {limit}: " + ", ".join(f"sample {sample.index} ({sample.bandwidth:.1f} MHz)" for sample in summary["below"]) + "."
         )
     else:
-        lines.append(f"No measured sample is below {LIMIT_MHZ} MHz.")
+        lines.append(f"No measured sample is below {limit}.")
     lines.append("")
     if summary["failed"]:
         lines += ["| Sample | Seed | Reason the run failed |", "|---|---|---|"]
         lines += [f"| {sample.index} | {sample.seed} | {sample.failure} |" for sample in summary["failed"]]
     else:
         lines.append("Every run completed.")
+    if misses:
+        lines += ["", "signoff's items that did not pass:", ""]
+        lines += [f"- `{name}` ({status}): {text}" for name, status, text in misses]
     return "\n".join(lines) + "\n"
 
 
+def write(config=CONFIG, run=RUN, doc=DOC):
+    setting = read_setting(config)
+    _, rows = read_config(config)
+    row = read_table(Path(run) / "spec" / "table.md", rows)[ROW]
+    values = sample_values(read_values(Path(run) / "spec" / "values.csv"), setting)
+    verdict, misses = read_report(Path(run) / "report.json")
+    summary = summarise(collect(values, run, setting), setting.limit)
+    Path(doc).write_text(render(summary, setting, row, verdict, misses, source_commit()), encoding="utf-8")
+    return summary
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.mc_master", description="Run 300 mismatch samples of the master's track bandwidth and write doc/mc-master.md.")
+    parser = argparse.ArgumentParser(prog="python3 -m measure.mc_master",
+                                     description=f"Write doc/mc-master.md from the run of `{COMMAND}`.")
+    parser.add_argument("--run", type=Path, default=RUN, help=f"signoff's run folder (default {RUN})")
     parser.add_argument("--doc", type=Path, default=DOC, help=f"document to write (default {DOC})")
     arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
 
     try:
-        commit = source_commit()
-        sim = command()
-        cli.progress("mc_master: " + " ".join(sim))
-        finished = subprocess.run(sim, text=True, capture_output=True)
-        sys.stdout.write(finished.stdout)
-        sys.stderr.write(finished.stderr)
-        cli.progress(f"mc_master: signoff sim exit code {finished.returncode}")
-
-        values = read_values(OUT / "spec" / "values.csv")
-        summary = summarise(collect(values, OUT))
-    except (MeasureError, OSError) as error:
+        summary = write(run=arguments.run, doc=arguments.doc)
+    except MeasureError as error:
         print(f"measure.mc_master: error: {error}", file=sys.stderr, flush=True)
         return 1
-
-    arguments.doc.write_text(render(summary, commit, sim), encoding="utf-8")
     cli.progress(
         f"mc_master: wrote {arguments.doc}: yield {summary['yield_pct']:.1f} %, "
         f"{len(summary['failed'])} failed runs, worst {summary['worst'][0].bandwidth:.1f} MHz"
     )
-    return 0 if summary["passing"] == summary["run"] else 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import cli
 from .calibration import calibrate
-from .crossings import source_commit
+from .record import source_commit
 from .model import inl_lsb
 from .table import MeasureError
 

@@ -40,6 +40,7 @@ let run = 0
 let failed = 0
 let idd_ua = 0
 let out_reset_v = 0
+let top_level_v = 0
 
 * Convert each level in 6-bit mode, then the middle three in 8-bit mode
 foreach mode 0 1
@@ -74,6 +75,7 @@ foreach mode 0 1
       let delay = (tout - tcross) * 1e9
       if $mode = 0
         let delays6[slot] = delay
+        let top_level_v = max(top_level_v, $mv * 1e-3)
         echo "delay6_ns_$mv = $&delay"
       else
         let delays8[slot] = delay
@@ -164,6 +166,7 @@ echo "recovery_ns = $&recovery_ns"
 let reset_margin_v = v(vdd)[0] / 2 - out_reset_v
 echo "reset_margin_v = $&reset_margin_v"
 echo "idd_ua = $&idd_ua"
+echo "top_level_v = $&top_level_v"
 .endc
 
 .end

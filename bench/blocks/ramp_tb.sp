@@ -125,6 +125,12 @@ echo "bow6_mv = $&bow6_mv"
 echo "bow8_mv = $&bow8_mv"
 echo "start6_mv = $&start6_mv"
 echo "start8_mv = $&start8_mv"
+
+* Read each fitted line where the count runs out after the latency of about 3 counts
+let reach6_v = vmid6 + fit6 * ($r6 + 610e-9 - tmid6)
+let reach8_v = vmid8 + fit8 * ($r8 + 2530e-9 - tmid8)
+echo "reach6_v = $&reach6_v"
+echo "reach8_v = $&reach8_v"
 .endc
 
 .end
