@@ -59,8 +59,9 @@ def render(corners, rows, table, by_corner, values, verdict, misses, commit):
         f"{RUN}/spec/table.md and values.csv. The limits are the specification's and the plan's, "
         "as each row's description says, and the status is the one that signoff gave. "
         "calmux, master_th, buffer and slave_th are extracted from their drawn layouts, the other "
-        "blocks are schematics, and the wires between blocks keep their estimated loads "
-        f"(netlist column of values.csv: {', '.join(netlists) or 'none'}). The sources were at commit {commit}.",
+        "blocks are schematics, and the wires between blocks keep their estimated loads. signoff "
+        "labels a figure \"schematic\" when part of its bench is a schematic, and the netlist "
+        f"column of values.csv reads \"{' and '.join(netlists) or 'none'}\" here. The sources were at commit {commit}.",
         "",
         f"signoff's verdict: SIGNOFF {verdict}.",
         "",
