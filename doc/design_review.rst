@@ -7,7 +7,9 @@ added two more cases (7 and 8), and cases 9 to 14 came from a review of the
 first channel's benches and measures. Cases 15 to 17 came from a review of
 the signed-off channel against a gate-driver node, which samples on or just
 after fast edges while the node keeps moving. Cases 18 and 19 came from the
-same review, for a supply that bounces with the node and for power-up. Each
+same review, for a supply that bounces with the node and for power-up.
+Cases 20 to 27 came from a review of the signed-off channel's measures and
+records, each shown with a made-up or cut-down input. Each
 case below held for the
 plan or the first channel, and the table gives the fix taken in this design
 and the run that covers it.
@@ -270,3 +272,86 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - ``wake_up``: the servo within 1 mV of its final level, and the first
        conversion 20 us after the ramp against one at rest
        (``wake_up_code``), at every corner (extracted chain, ``make test``).
+   * - 20
+     - ``inl_lsb`` used only the code edges that a sweep crossed, so an
+       ideal converter that saturates at 255 from 0.6575 V printed an 8-bit
+       INL of 0.060 LSB.
+     - medium
+     - The INL covers the whole range of 0.2 to 0.75 V. Where the codes
+       stick at 0 or 255 inside it, the distance by which the range runs
+       past the end code's bin on the end-point line counts as INL, and a
+       sweep that does not span the range is refused.
+     - pytest: the converter above gives 20.5 LSB, and one stuck at 0 is
+       counted likewise.
+   * - 21
+     - The crossing record and the ``function`` measure gave the done
+       pulses to conversions by their order. With codes 17, 30, 43 / 59,
+       109, 161 and the first pulse lost, the record marked the 6-bit cell
+       "30, 43, 59" as held.
+     - medium
+     - ``measure/function.py`` reads the strobe times from the bench's
+       ``.param`` lines and gives each pulse to the conversion whose window
+       holds it. A lost pulse leaves its own conversion without a code, and
+       a second pulse in a window or one outside every window is an error.
+     - pytest: the case above gives 5 good conversions with 0.2 V in 6-bit
+       mode missing, and an extra pulse is refused.
+   * - 22
+     - The crossing record judged its own figures, and its ``judge``
+       returned held for NaN. The mismatch record counted its own limit.
+     - medium
+     - ``bench/crossings.toml`` and ``bench/mc_master.toml`` hold every
+       limit and budget of both records as rows, and ``make crossings`` and
+       ``make mc-master`` are ``signoff run`` of them. The Python that
+       follows only writes the record from signoff's table and values, with
+       the status that signoff gave, and counts the yield.
+     - pytest: a NaN figure is written with signoff's "missed", and a
+       missing table, values file or report is an error.
+   * - 23
+     - ``measure/model.py`` only printed a progress line when the model's
+       codes differed from its own count equation, and the figures stood.
+     - medium
+     - Any such code is an error that names the conversions. The model now
+       places each comparator flip on the 1 ps grid and moves one that lands
+       exactly on a rising clock edge 1 ps later, where the count equation
+       puts it, because Icarus's event order decided that edge.
+     - pytest: a code unlike its prediction is refused.
+   * - 24
+     - The model's fits reported no residual, so a shape that the quadratic
+       ramp or the linear delay and kick cannot follow stayed unseen, and
+       the comparator offset was read at 0.45 V alone while the flips at
+       0.15 and 0.8 V were thrown away.
+     - medium
+     - The ``model`` bench prints the largest residual of every fit. The
+       comparator offset is a line through the three flips, and its slope
+       is a parameter of the model.
+     - pytest: a bend in the sampler, a kink in the ramp and an offset that
+       moves with the level.
+   * - 25
+     - The flow script ran ``check_setup -verbose`` but never read it, so an
+       unconstrained endpoint would have passed.
+     - medium
+     - The script reads the section between two markers, and refuses a
+       corner's slack for any problem, an unread line or a missing section.
+     - pytest: an unconstrained endpoint, an empty section and a silent
+       failure are refused. A routed run with the SDC's output delays taken
+       out was refused with 12 unconstrained endpoints.
+   * - 26
+     - ``model_agree6`` compared single 6-bit codes, so one clock edge
+       between the model's crossing and the transistors' flipped a code, and
+       the row measured the luck of that edge more than the model.
+     - medium
+     - Each test level is converted in both ``ramp_half`` phases, and the
+       model and transistors are compared on the calibrated reading of the
+       two codes' average, in both modes. The limit stays 1 LSB.
+     - pytest: half a code apart reads 0.5 LSB. ``model_agree6`` and
+       ``model_agree8`` in ``make test``.
+   * - 27
+     - The crossing record had no rows for the edge, supply and wake-up
+       rows.
+     - medium
+     - ``bench/crossings.toml`` holds ``acquisition``, ``feedthrough``,
+       ``supply_step``, ``wake_up`` and ``wake_up_code`` at the five
+       crossings.
+     - ``make crossings`` (doc/crossings.md). ``acquisition`` misses at
+       ss_hot and ``supply_step`` at three crossings, and both stand in
+       ``signoff/pending``.

@@ -31,7 +31,7 @@ The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and
 | Servo phase margin | at least 60 degrees | 90.7 degrees | ff_hot (worst) | extracted |
 | Good conversions of 0.2, 0.475, 0.75 V in both modes | 6 | 6 | tt, ss_cold, ff_hot | extracted |
 | Slave settling margin to its earliest opening | at least 0 ns | 52.0 ns | ff_hot (worst) | extracted |
-| Slave settling margin at the hot crossings | at least 0 ns | 16.8 ns | ff, 1.62 V, 125 C (worst); settles in 123.6 ns | extracted |
+| Slave settling margin at the hot crossings | at least 0 ns | 17.9 ns | ff, 1.62 V, 125 C (worst); settles in 122.5 ns | extracted |
 | Acquisition time after a 0.55 V, 1 ns edge, to within 1 mV | at most 1.5 ns | 1.0, 1.5, 1.5 ns | tt, ss_cold, ff_hot | extracted |
 | Hold-mode feedthrough of a 0.55 V step on `in` | at most 2 mV | 0.93, 0.85, 0.96 mV | tt, ss_cold, ff_hot | extracted |
 | Slave change for a 50 mV vdd step during the hold | at most 2 mV | 1.68, 3.77 (not met), 1.67 mV | tt, ss_cold, ff_hot | extracted |
@@ -39,7 +39,7 @@ The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and
 | First conversion 20 us after the ramp against one at rest | at most 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | extracted |
 | Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 1.82 mV | ff_hot (worst) | extracted |
 | Slave window margin to the converted range | at least 0 mV | 162 mV | ss_cold, worst of 30 mismatch samples | extracted |
-| Model against transistors, calibrated 6-bit readings, both ramp_half phases averaged | at most 1 LSB | 0.58, 0, 0.64 LSB | tt, ss_cold, ff_hot | model and extracted |
+| Model against transistors, calibrated 6-bit readings, both ramp_half phases averaged | at most 1 LSB | 0.57, 0, 0.26 LSB | tt, ss_cold, ff_hot | model and extracted |
 | Model against transistors, calibrated 8-bit readings, both ramp_half phases averaged | at most 1 LSB | 0 LSB | tt | model and extracted |
 | Calibrated 8-bit error (stretch, no limit) | none | 1.03, 0.81, 1.13 LSB | tt, ss_cold, ff_hot | model |
 | 8-bit INL (stretch) | at most 1 LSB | 0.80, 0.76, 0.82 LSB | tt, ss_cold, ff_hot | model |
@@ -47,7 +47,7 @@ The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and
 | Sequencer slack at 10 ns with a 5 % derate | at least 0 ns | 0.430, 0.143 ns | slow, fast Liberty | stock flow |
 | Sequencer DRC, antenna and unrouted nets | 0 | 0 | routed | stock flow |
 
-The model agreement rows now average the calibrated readings of both ramp_half phases at each level, so that one clock edge between the model's crossing and the transistors' no longer decides a whole LSB. The 6-bit row's 0 LSB at ss_cold was measured that way by `signoff sim signoff/jelscope.toml model --corner ss_cold` on the commit that carries this file. Its tt and ff_hot figures come from single codes in the last `make test` before the change, and the 8-bit figure of 0 LSB, where no single reading differed, is the same either way.
+The model agreement rows average the calibrated readings of both ramp_half phases at each level, so that one clock edge between the model's crossing and the transistors' moves the figure by half an LSB, not a whole one. With single codes the 6-bit row read 0.58, 0 and 0.64 LSB (`make test` at commit 4faa67f). The `model` bench also prints the largest residual of each fit of the model's parameters and the comparator offset's slope over the level. At ss_cold the ramp's quadratic leaves 1.03 mV in 6-bit mode and 0.02 mV in 8-bit mode, every other fit 0.2 mV or less, and the offset moves by 0.08 mV per V (`signoff sim signoff/jelscope.toml model --corner ss_cold` at commit 3fab011, whose model and measures this commit keeps).
 
 The settling, acquisition, feedthrough, path, window and crossing rows are the project's own. Each drawn block also has a configuration of kind analog with DRC, LVS, extraction and one row on that block alone.
 
@@ -60,7 +60,7 @@ The settling, acquisition, feedthrough, path, window and crossing rows are the p
 
 ![Drawn sampler chain: calmux, master_th, buffer and slave_th](doc/plots/layout.png)
 
-The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 18.7 MHz at the worst ss_cold sample, where the switches have almost no gate drive. The supply current is the current into vdd. It includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim with its pins on vddd. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 316 uV rms at tt, 274 uV at ss_cold and 371 uV at ff_hot, against a plan of about 0.4 mV, with the follower's current sources as the largest part. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `make test` prints that list before sign-off. It holds one row, the supply step at ss_cold (see below), so `signoff run signoff/jelscope.toml` ends SIGNOFF OPEN and the channel is not signed off. Every binding row of the specification is met. The 0.9 V bandwidth above is the one stretch row that `signoff run` prints as missed.
+The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 18.7 MHz at the worst ss_cold sample, where the switches have almost no gate drive. The supply current is the current into vdd. It includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim with its pins on vddd. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 316 uV rms at tt, 274 uV at ss_cold and 371 uV at ff_hot, against a plan of about 0.4 mV, with the follower's current sources as the largest part. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `make test` prints that list before sign-off. It holds three rows: the supply step at ss_cold (see below), and the acquisition and supply step rows that `make crossings` misses at some crossings (see Longer records). So `signoff run signoff/jelscope.toml` ends SIGNOFF OPEN and the channel is not signed off. Every binding row of the specification is met. The 0.9 V bandwidth above is the one stretch row that `signoff run` prints as missed.
 
 ### Edges and feedthrough
 
@@ -74,9 +74,17 @@ The supply of a gate driver bounces with the node that the probe watches, and th
 
 Three changes answer the supply step. The master's dummy switch runs from a 0.2 pF reservoir that follows vdd while the switch is on and is cut off with it, so the dummy takes back the charge of the supply level at which the switch opened. The reference reaches the buffer through a 1 Mohm, 1 pF filter. A 0.36 pF capacitor from vdd to the sinks' gates raises the follower current with a step by the share that the followers' drains need. A cascode on the follower drains, as first planned, carries the slave's charging current and broke the acquisition row at ff_hot, and a wider pfet current source with a 6 pF bypass broke it once drawn (doc/failures.md). The row is met at tt and ff_hot. At ss_cold a 50 mV dip 10 ns before the slave opens, at a 0.75 V input, moves the slave by 3.77 mV: the dip takes vdd to 1.57 V and leaves the pfet follower's current source 0.15 V, where its current follows vdd. That row stands in `signoff/pending` with its three attempts. The sequencer's pins now have their own supply `vddd`. In `netlist/channel.spice` each of the sequencer's outputs passes the two inverters of a buffer cell on vddd. The sequencer's stock flow is unchanged and still names its power net VDD, the platform's name, which the channel's vddd is meant to feed.
 
-The rows of the specification and the previous rows lost margin to these changes at the commit that carries this file against commit 7f43326, all from `make test`. The path check moved from 1.59 to 1.82 mV and the calibrated 6-bit error at tt from 0.44 to 0.63 LSB, while the worst calibrated error stays 0.63 LSB. The supply current stays at 128 uA. The track bandwidth, the settling margin and the 6-bit model agreement gained margin, and the acquisition and feedthrough figures did not move.
+The rows of the specification and the previous rows lost margin to these changes at commit 4faa67f against commit 7f43326, all from `make test`. The path check moved from 1.59 to 1.82 mV and the calibrated 6-bit error at tt from 0.44 to 0.63 LSB, while the worst calibrated error stays 0.63 LSB. The supply current stays at 128 uA. The track bandwidth, the settling margin and the 6-bit model agreement gained margin, and the acquisition and feedthrough figures did not move.
 
-Three longer runs are recorded in doc/ and are not part of CI. They were made on the design before the edge and supply changes and have not been made again, so their figures predate the redrawn master, the new follower, the longer slave wait, the reservoir and the supply feedforward. `make mc-master` runs 300 mismatch samples of the track bandwidth at ss_cold, 0.75 V and 1.62 V. All 300 meet 200 MHz, the worst is 566 MHz and the median 641 MHz (doc/mc-master.md). `make crossings` runs each block's shortest bench and the whole channel at five crossing corners (doc/crossings.md). At commit 97c1d1d every row and every budget of the plan holds there, none within its margin. The reference `vref` is a quarter of vdd and the comparator's tail is 10 uA, since a resistor's corner moved the old reference off its budget and the 20 uA tail coupled up to 1.22 mV onto the slave at 125 C (doc/failures.md). `make model-sweep` runs the model's 8-bit sweeps at every corner, in 0.05 mV steps, and writes doc/model-sweep.md and the transfer-error plot of the datasheet.
+### Longer records
+
+Three longer runs are recorded in doc/ and are not part of CI. Each was made again at commit e6e8697, whose circuits are those of this file's commit.
+
+`make crossings` is `signoff run bench/crossings.toml`. It runs each block's shortest bench, the project's edge, supply, wake-up, settling, path and window rows and the whole channel's conversions at five crossing corners, which pair each process with the other end of the supply and temperature ranges and set the passives against the transistors. Every limit of the specification and every budget of the plan that the record checks is a row there, and `measure/crossings.py` only writes doc/crossings.md from signoff's table. It ends SIGNOFF OPEN. Every budget holds, and so does every row but two. `acquisition` takes 1.75 ns at ss_hot (ss, 1.62 V, 125 C) after a rising edge, and `supply_step` moves the slave by 3.96 mV at ss_cold_rc_low and 2.96 mV at ff_cold for the dip 10 ns before the slave opens, and by 2.42 mV at ss_hot for the step on the strobe. Both stand in `signoff/pending`, since the follower pair is rebuilt for the linear sampler.
+
+`make mc-master` is `signoff run bench/mc_master.toml`, 300 mismatch samples of the track bandwidth at ss_cold, 0.75 V and 1.62 V, and `measure/mc_master.py` counts the yield into doc/mc-master.md. All 300 meet 200 MHz, the worst is 572 MHz and the median 646 MHz. `make model-sweep` runs the model's 8-bit sweeps at every corner, in 0.05 mV steps, and writes doc/model-sweep.md and the transfer-error plot of the datasheet. The 8-bit INL there is 0.78, 0.74 and 0.80 LSB at tt, ss_cold and ff_hot.
+
+### Sine capture
 
 ![Reconstructed 100 MHz sine at tt](doc/plots/sine.png)
 
@@ -84,7 +92,7 @@ The plot shows the eight calibrated codes of the `sine` bench at tt over the fit
 
 ## Using the probe
 
-You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 82 clocks later in 6-bit mode and 274 in 8-bit mode, and the next strobe may come 5 clocks after `done`. The master holds until `done`. The slave opens 13 clocks after the strobe is synchronised, because at ff, 1.62 V and 125 C a full-range fall settles onto the slave in 123.6 ns, 16.8 ns before its earliest opening (`signoff/jelscope_crossings.toml`), and at ff_hot in 89.6 ns. A strobe may come 1.5 ns after the end of an edge on the probed node. After power-up, hold `rst_n` low until vdd is up and start the first conversion 20 us or more after vdd starts to rise; doc/datasheet.md gives the sequence.
+You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 82 clocks later in 6-bit mode and 274 in 8-bit mode, and the next strobe may come 5 clocks after `done`. The master holds until `done`. The slave opens 13 clocks after the strobe is synchronised, because at ff, 1.62 V and 125 C a full-range fall settles onto the slave in 122.5 ns, 17.9 ns before its earliest opening (`signoff/jelscope_crossings.toml`), and at ff_hot in 89.6 ns. A strobe may come 1.5 ns after the end of an edge on the probed node. After power-up, hold `rst_n` low until vdd is up and start the first conversion 20 us or more after vdd starts to rise; doc/datasheet.md gives the sequence.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
@@ -112,8 +120,8 @@ The project needs these tools on the path: `signoff` (the sign-off command of th
 make test         # pytest, then signoff run on each configuration in signoff/
 make sine         # capture the 100 MHz sine at tt and write doc/plots/sine.png
 make layout-plot  # draw the sampler chain into doc/plots/layout.png
-make crossings    # crossing corners, four runs at a time, writes doc/crossings.md
-make mc-master    # 300 mismatch samples of the track bandwidth, writes doc/mc-master.md
+make crossings    # signoff run bench/crossings.toml, writes doc/crossings.md
+make mc-master    # signoff run bench/mc_master.toml, writes doc/mc-master.md
 make model-sweep  # the model's 8-bit sweeps at every corner, writes doc/model-sweep.md
 make flow         # the sequencer through the stock OpenROAD flow, as the flow bench runs it
 make plots        # every plot of the datasheet
@@ -131,7 +139,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 
 The ramp_legs fault is the one that moves a figure of the model. On a patched copy, `signoff sim` of the `model` bench at tt printed a 6-bit ramp slope (ramp_slope6_mv_per_ns) of 0.871 mV/ns against 1.714 mV/ns on the clean design at commit d42c3cc, and an 8-bit slope of 0.436 mV/ns on both.
 
-`make` compiles the sequencer for d_cosim into `build/cosim`, installs the measures and draws the layout into `build/layout` with `layout/sampler.tcl`. `make crossings` exits non-zero when a case misses its limit or budget, or its bench fails. `.ci/run` installs the packages, builds and runs `make test`.
+`make` compiles the sequencer for d_cosim into `build/cosim`, installs the measures and draws the layout into `build/layout` with `layout/sampler.tcl`. `make crossings` and `make mc-master` write their record whatever signoff's verdict, and then exit as `signoff run` did, so they fail on SIGNOFF FAIL and pass on PASS or OPEN. `.ci/run` installs the packages, builds and runs `make test`.
 
 | Folder | Contents |
 |---|---|
@@ -140,8 +148,8 @@ The ramp_legs fault is the one that moves a figure of the model. On a patched co
 | rtl/ | The sequencer and its d_cosim wrapper |
 | model/ | Real-number model of the channel and its conversion testbench |
 | flow/ | The sequencer's stock OpenROAD flow script, configuration and constraints |
-| bench/ | ngspice benches of the rows, the crossing and model-sweep configurations; `bench/blocks/` holds the block benches and `bench/model/` the model's block runs and conversions |
-| measure/ | Python measures that the benches' post scripts run |
+| bench/ | ngspice benches of the rows, and the configurations of the crossing, mismatch and model-sweep records; `bench/blocks/` holds the block benches and `bench/model/` the model's block runs and conversions |
+| measure/ | Python measures that the benches' post scripts run, and the writers of the records |
 | tb/ | Self-checking sequencer testbench around the model, and the `logic` bench |
 | tests/ | pytest tests of the measures, and planted faults in `tests/faults/` |
 | signoff/ | Sign-off configurations (the channel, its hot crossings and each drawn block), the locked limits and the pending list |
@@ -177,4 +185,4 @@ CPU time of one run of each bench at one corner, from `signoff sim signoff/jelsc
 | model | tt | 197 s |
 | flow | none | 104 s |
 
-The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The acquisition, feedthrough, supply_step and wake_up times are wall times with the drawn blocks extracted, at 1e-4. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. At ss_cold it took 330 s once it converted each 6-bit test level in both ramp_half phases (`signoff sim` on the commit that carries this file). The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 398 s of its spec check on 8 cores and 84 s for its four planted faults in `.ci/run` on a fresh clone at commit 790a295. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. That `.ci/run` took 9 minutes, install and build included.
+The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The acquisition, feedthrough, supply_step and wake_up times are wall times with the drawn blocks extracted, at 1e-4. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. At ss_cold it took 330 s once it converted each 6-bit test level in both ramp_half phases (`signoff sim` on the commit that carries this file). The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 398 s of its spec check on 8 cores and 84 s for its four planted faults in `.ci/run` on a fresh clone at commit 790a295. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. At commit e6e8697 `make crossings` took 7 min 55 s of wall time on 8 cores, beside `make model-sweep` at 2 min 43 s, and `make mc-master` took 49 s. That `.ci/run` took 9 minutes, install and build included.

@@ -63,7 +63,7 @@ The master holds on the rising edge of `strobe` itself, so the sampling instant 
 
 `done` rises 82 clocks after the strobe in 6-bit mode and 274 clocks after it in 8-bit mode. The code counts the rising clock edges from the ramp's release until the synchronised comparator output is seen high, so it carries a fixed latency of two counts plus the comparator's delay, which calibration removes. It saturates at 63 or 255 and never wraps. Hold `mode8` and `ramp_half` steady from the strobe to `done`, because the ramp reads `mode8` directly. After you change `mode8`, let 1 us pass before the next strobe. The ramp legs that switch bleed into the ramp for several hundred ns, and in the model's block run at tt (`make model-sweep` at commit 4fb2d73) the first 8-bit ramp released 50 ns after the change rose 5 % faster over its first 300 ns than the ones after it. The master holds until `done`, so the follower output stays still while the slave holds, even when the probed node keeps switching. The next strobe may rise 5 clocks after `done`, which gives the master and the follower time to reacquire (see Dynamic accuracy).
 
-The slave waits 13 clocks because the servo holds the nfet follower's sink lowest at the fast corner and 125 C, where a full-range fall is slowest to settle onto the slave. At ff, 1.62 V and 125 C the fall settles to 1 mV in 123.6 ns, 16.8 ns before the slave opens (`signoff/jelscope_crossings.toml` in `make test`), and at ff_hot in 89.6 ns (`settle` bench of `make test`). Both figures take the drift from the master's hold node. Mismatch is not in those runs.
+The slave waits 13 clocks because the servo holds the nfet follower's sink lowest at the fast corner and 125 C, where a full-range fall is slowest to settle onto the slave. At ff, 1.62 V and 125 C the fall settles to 1 mV in 122.5 ns, 17.9 ns before the slave opens (`signoff/jelscope_crossings.toml` in `make test`), and at ff_hot in 89.6 ns (`settle` bench of `make test`). Both figures take the drift from the master's hold node. Mismatch is not in those runs.
 
 ## Power-up
 
@@ -98,14 +98,14 @@ Every figure in the table was simulated in ngspice by `make test` (`signoff run`
 | Calibration path against `in` | master's held level at 0.5 V | at most 4.29 mV | 1.82 mV | ff_hot (worst) | extracted |
 | Slave window inside the converted range | 6-bit, worst of 30 mismatch samples | at least 0 mV | 162 mV | ss_cold (worst) | extracted |
 | Sampled noise at the slave (estimate) | .noise, see below | none | 274 / 316 / 371 uV rms | ss_cold / tt / ff_hot | extracted |
-| Model against transistors, 6-bit | calibrated readings of 0.2, 0.35, 0.5, 0.6 and 0.75 V, both ramp_half phases averaged | at most 1 LSB | 0.58 / 0 / 0.64 LSB | tt / ss_cold / ff_hot | model and extracted |
+| Model against transistors, 6-bit | calibrated readings of 0.2, 0.35, 0.5, 0.6 and 0.75 V, both ramp_half phases averaged | at most 1 LSB | 0.57 / 0 / 0.26 LSB | tt / ss_cold / ff_hot | model and extracted |
 | Model against transistors, 8-bit | calibrated readings of 0.2, 0.5 and 0.75 V, both ramp_half phases averaged | at most 1 LSB | 0 LSB | tt | model and extracted |
 | Calibrated 8-bit error (stretch) | 0.2 to 0.75 V in 5 mV steps, with quantization | none | 1.03 / 0.81 / 1.13 LSB | tt / ss_cold / ff_hot | model |
 | 8-bit INL (stretch) | 0.25 mV steps, end-point line, clipped ends counted | at most 1 LSB | 0.80 / 0.76 / 0.82 LSB | tt / ss_cold / ff_hot | model |
 | Sequencer slack, 10 ns clock, 5 % derate | routed on sky130_fd_sc_hd | at least 0 ns | 0.430 / 0.143 ns | slow / fast Liberty | flow |
 | Sequencer DRC, antenna and unrouted nets | routed | 0 | 0 | | flow |
 
-The two model agreement rows compare the model and the transistors at each level on the average of the calibrated readings of both ramp_half phases. One clock edge between the model's crossing and the transistors' then moves the figure by half an LSB rather than a whole one. The 6-bit row read 0 LSB at ss_cold in this way (`signoff sim signoff/jelscope.toml model --corner ss_cold` on the commit that carries this file). Its tt and ff_hot figures are from single codes in the last `make test` before the change and have not yet been measured with both phases. The 8-bit row's 0 LSB, where no single reading differed, is the same either way. The INL row counts a span of the range where the codes stick at 0 or 255 against the end-point line, by how far the range runs past the end code's bin on that line.
+The two model agreement rows compare the model and the transistors at each level on the average of the calibrated readings of both ramp_half phases. One clock edge between the model's crossing and the transistors' then moves the figure by half an LSB rather than a whole one. The INL row counts a span of the range where the codes stick at 0 or 255 against the end-point line, by how far the range runs past the end code's bin on that line.
 
 The 8-bit model figures of `make model-sweep` are recorded in doc/model-sweep.md, with 0.05 mV steps. The sequencer's logic bench runs in Icarus around the model: 0 of its checks fail, and no output is unknown after reset.
 
@@ -165,7 +165,7 @@ model/channel.sv is a real-number SystemVerilog model of the analog chain, drive
 
 ![8-bit transfer error from the model](plots/transfer8.png)
 
-The plot shows the calibrated 8-bit error over the input range at each corner from `make model-sweep`, averaged over the input span of each code, so that the sawtooth of single codes (up to half an LSB either way) is left out. What remains is the chain's bow against the chord through the calibration levels, 0.45 to 0.65 LSB at mid-range (`make model-sweep` at commit 62a3be1), which the INL row measures.
+The plot shows the calibrated 8-bit error over the input range at each corner from `make model-sweep`, averaged over the input span of each code, so that the sawtooth of single codes (up to half an LSB either way) is left out. What remains is the chain's bow against the chord through the calibration levels, 0.37 to 0.70 LSB at mid-range (`make model-sweep` at commit e6e8697), which the INL row measures.
 
 ## Sequencer implementation
 

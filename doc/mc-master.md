@@ -1,14 +1,10 @@
 # Master track bandwidth under mismatch
 
-The track bandwidth is lowest at the top of the input range, where the mux and master switches have the least gate drive, and on slow transistors at 1.62 V and -40 C. This record draws 300 fixed-seed mismatch samples of the `track_bw` bench at ss_cold, a 0.75 V input and 1.62 V, and counts each sample against the 200 MHz of row 1. A sample whose run failed counts as a failure.
+The track bandwidth is lowest at the top of the input range, where the mux and master switches have the least gate drive, and on slow transistors at 1.62 V and -40 C. This record draws 300 fixed-seed mismatch samples of the `track_bw` bench at ss_cold, a 0.75 V input and 1.62 V, each held to the specification's 200 MHz. A sample whose run failed counts as a failure.
 
-You rebuild it with `make mc-master`, which runs `python3 -m measure.mc_master`. That runs
+`make mc-master` runs `signoff run bench/mc_master.toml`, which judges every sample, and then `python3 -m measure.mc_master`, which counts the yield from build/signoff/mc_master/spec/values.csv and writes this file. The sampler chain is extracted from its drawn layouts, the bias block and the comparator load are schematics, and the wires between blocks keep their estimated loads. The sources were at commit e6e8697.
 
-```
-signoff sim signoff/jelscope.toml track_bw --corner ss_cold --samples 300 --at vdd=1.62 --at vin=0.75 --out build/mc-master -j 4
-```
-
-and reads each sample's figure from build/mc-master/spec/values.csv. Every figure is from the sampler chain extracted from its drawn layouts, the bias block and the comparator load as schematics, and estimated wire loads between the blocks, at commit eb1ff8d.
+signoff's verdict: SIGNOFF PASS, row track_bw met on the schematic.
 
 | Result | Value |
 |---|---|
@@ -16,17 +12,17 @@ and reads each sample's figure from build/mc-master/spec/values.csv. Every figur
 | Runs that failed | 0 |
 | Samples at or above 200 MHz | 300 |
 | Yield | 100.0 % |
-| Median of 300 measured samples | 641.3 MHz |
+| Median of 300 measured samples | 645.9 MHz |
 
 The 5 lowest samples are listed below, and the seed is the one in each run's deck.
 
 | Sample | Seed | Bandwidth (MHz) |
 |---|---|---|
-| 9 | 9 | 565.6 |
-| 1 | 1 | 574.5 |
-| 255 | 255 | 575.2 |
-| 123 | 123 | 575.9 |
-| 247 | 247 | 576.1 |
+| 157 | 157 | 572.1 |
+| 253 | 253 | 575.3 |
+| 232 | 232 | 576.8 |
+| 235 | 235 | 577.0 |
+| 105 | 105 | 578.1 |
 
 ## Failures
 

@@ -8,26 +8,26 @@ You rebuild this file and doc/plots/transfer8.png with `make model-sweep`, which
 signoff sim bench/model_sweep.toml sweep --corner CORNER --out build/model-sweep/CORNER -j 1
 ```
 
-at commit 62a3be1. The calibrated error is the largest over the levels, and it includes quantization. The INL is taken from the code edges of the same sweep against the line through the first and last edge.
+at commit e6e8697. The calibrated error is the largest over the levels, and it includes quantization. The INL is taken from the code edges of the same sweep against the line through the first and last edge. Where the codes stick at 0 or 255 inside the range, the span by which the range runs past the end code's bin on that line counts as INL.
 
 | Corner | Calibrated 8-bit error (LSB) | 8-bit INL (LSB) | Calibrated LSB (mV) |
 |---|---|---|---|
-| tt | 0.968 | 0.773 | 5.442 |
-| ss_cold | 1.124 | 0.774 | 4.734 |
-| ff_hot | 0.984 | 0.795 | 6.452 |
+| tt | 1.048 | 0.777 | 5.405 |
+| ss_cold | 1.033 | 0.739 | 4.706 |
+| ff_hot | 1.195 | 0.799 | 6.452 |
 
-The calibrated error at 5 mV steps, which the `model` bench prints in CI as cal8_error_lsb, is 0.906 LSB at tt, 1.100 LSB at ss_cold, 0.975 LSB at ff_hot.
+The calibrated error at 5 mV steps, which the `model` bench prints in CI as cal8_error_lsb, is 1.025 LSB at tt, 0.812 LSB at ss_cold, 1.125 LSB at ff_hot.
 
 ## Parameters
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Follower pair gain |  | 0.7969 | 0.8147 | 0.7565 |
-| Follower pair shift at 0.45 V | mV | -0.39 | -6.42 | 8.94 |
-| Master pedestal at 0.45 V | mV | -1.38 | -1.87 | 1.30 |
-| Slave pedestal at 0.45 V | mV | -4.35 | -3.05 | -5.25 |
+| Follower pair gain |  | 0.7971 | 0.8149 | 0.7569 |
+| Follower pair shift at 0.45 V | mV | -0.36 | -6.39 | 8.99 |
+| Master pedestal at 0.45 V | mV | 2.31 | 0.43 | 6.55 |
+| Slave pedestal at 0.45 V | mV | -4.55 | -3.10 | -5.54 |
 | Ramp slope, 8-bit | mV/ns | 0.4373 | 0.3899 | 0.4944 |
 | Ramp curvature, 8-bit | uV/ns² | -0.00056 | -0.00052 | -0.00045 |
-| Comparator delay, 8-bit, at 0.45 V | ns | 25.14 | 25.55 | 27.45 |
-| Comparator delay slope, 8-bit | ns/V | 0.26 | 0.41 | -2.25 |
-| Slave droop at 0.45 V | mV/us | 0.0003 | 0.0024 | -0.0654 |
+| Comparator delay, 8-bit, at 0.45 V | ns | 25.15 | 25.59 | 26.96 |
+| Comparator delay slope, 8-bit | ns/V | 0.68 | 0.61 | 0.66 |
+| Slave droop at 0.45 V | mV/us | -0.0014 | -0.0010 | -0.0639 |
