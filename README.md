@@ -92,7 +92,7 @@ The plot shows the eight calibrated codes of the `sine` bench at tt over the fit
 
 ## Using the probe
 
-You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 82 clocks later in 6-bit mode and 274 in 8-bit mode, and the next strobe may come 5 clocks after `done`. The master holds until `done`. The slave opens 13 clocks after the strobe is synchronised, because at ff, 1.62 V and 125 C a full-range fall settles onto the slave in 122.5 ns, 17.9 ns before its earliest opening (`signoff/jelscope_crossings.toml`), and at ff_hot in 89.6 ns. A strobe may come 1.5 ns after the end of an edge on the probed node. After power-up, hold `rst_n` low until vdd is up and start the first conversion 20 us or more after vdd starts to rise; doc/datasheet.md gives the sequence.
+You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 82 clocks later in 6-bit mode and 274 in 8-bit mode, and the next strobe may come 5 clocks after `done`. The master holds until `done`. The slave opens 13 clocks after the strobe is synchronised, because at ff, 1.62 V and 125 C a full-range fall settles onto the slave in 122.5 ns, 17.9 ns before its earliest opening (`signoff/jelscope_crossings.toml`), and at ff_hot in 88.4 ns. A strobe may come 1.5 ns after the end of an edge on the probed node. After power-up, hold `rst_n` low until vdd is up and start the first conversion 20 us or more after vdd starts to rise; doc/datasheet.md gives the sequence.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
@@ -185,4 +185,4 @@ CPU time of one run of each bench at one corner, from `signoff sim signoff/jelsc
 | model | tt | 197 s |
 | flow | none | 104 s |
 
-The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The acquisition, feedthrough, supply_step and wake_up times are wall times with the drawn blocks extracted, at 1e-4. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. At ss_cold it took 330 s once it converted each 6-bit test level in both ramp_half phases (`signoff sim` on the commit that carries this file). The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 398 s of its spec check on 8 cores and 84 s for its four planted faults in `.ci/run` on a fresh clone at commit 790a295. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. At commit e6e8697 `make crossings` took 7 min 55 s of wall time on 8 cores, beside `make model-sweep` at 2 min 43 s, and `make mc-master` took 49 s. That `.ci/run` took 9 minutes, install and build included.
+The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The acquisition, feedthrough, supply_step and wake_up times are wall times with the drawn blocks extracted, at 1e-4. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. At ss_cold it took 330 s once it converted each 6-bit test level in both ramp_half phases (`signoff sim` on the commit that carries this file). The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 398 s of its spec check on 8 cores and 84 s for its four planted faults in `.ci/run` on a fresh clone at commit 790a295. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. At commit e6e8697 `make crossings` took 7 min 55 s of wall time on 8 cores, beside `make model-sweep` at 2 min 43 s, and `make mc-master` took 49 s. That `.ci/run` took 9 minutes, install and build included. On a fresh clone at commit 3615d2b, `.ci/run` took 12 minutes, 523 s of it the spec check of `signoff/jelscope.toml` and 102 s its planted faults.

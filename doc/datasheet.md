@@ -63,7 +63,7 @@ The master holds on the rising edge of `strobe` itself, so the sampling instant 
 
 `done` rises 82 clocks after the strobe in 6-bit mode and 274 clocks after it in 8-bit mode. The code counts the rising clock edges from the ramp's release until the synchronised comparator output is seen high, so it carries a fixed latency of two counts plus the comparator's delay, which calibration removes. It saturates at 63 or 255 and never wraps. Hold `mode8` and `ramp_half` steady from the strobe to `done`, because the ramp reads `mode8` directly. After you change `mode8`, let 1 us pass before the next strobe. The ramp legs that switch bleed into the ramp for several hundred ns, and in the model's block run at tt (`make model-sweep` at commit 4fb2d73) the first 8-bit ramp released 50 ns after the change rose 5 % faster over its first 300 ns than the ones after it. The master holds until `done`, so the follower output stays still while the slave holds, even when the probed node keeps switching. The next strobe may rise 5 clocks after `done`, which gives the master and the follower time to reacquire (see Dynamic accuracy).
 
-The slave waits 13 clocks because the servo holds the nfet follower's sink lowest at the fast corner and 125 C, where a full-range fall is slowest to settle onto the slave. At ff, 1.62 V and 125 C the fall settles to 1 mV in 122.5 ns, 17.9 ns before the slave opens (`signoff/jelscope_crossings.toml` in `make test`), and at ff_hot in 89.6 ns (`settle` bench of `make test`). Both figures take the drift from the master's hold node. Mismatch is not in those runs.
+The slave waits 13 clocks because the servo holds the nfet follower's sink lowest at the fast corner and 125 C, where a full-range fall is slowest to settle onto the slave. At ff, 1.62 V and 125 C the fall settles to 1 mV in 122.5 ns, 17.9 ns before the slave opens (`signoff/jelscope_crossings.toml` in `make test`), and at ff_hot in 88.4 ns (`settle` bench of `make test`). Both figures take the drift from the master's hold node. Mismatch is not in those runs.
 
 ## Power-up
 
