@@ -333,8 +333,9 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - The script reads the section between two markers, and refuses a
        corner's slack for any problem, an unread line or a missing section.
      - pytest: an unconstrained endpoint, an empty section and a silent
-       failure are refused. A routed run with the SDC's output delays taken
-       out was refused with 12 unconstrained endpoints.
+       failure are refused. A scratch run of the flow on a copy of the
+       constraints without output delays was refused with 12 unconstrained
+       endpoints.
    * - 26
      - ``model_agree6`` compared single 6-bit codes, so one clock edge
        between the model's crossing and the transistors' flipped a code, and

@@ -47,7 +47,7 @@ The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and
 | Sequencer slack at 10 ns with a 5 % derate | at least 0 ns | 0.430, 0.143 ns | slow, fast Liberty | stock flow |
 | Sequencer DRC, antenna and unrouted nets | 0 | 0 | routed | stock flow |
 
-The model agreement rows average the calibrated readings of both ramp_half phases at each level, so that one clock edge between the model's crossing and the transistors' moves the figure by half an LSB, not a whole one. With single codes the 6-bit row read 0.58, 0 and 0.64 LSB (`make test` at commit 4faa67f). The `model` bench also prints the largest residual of each fit of the model's parameters and the comparator offset's slope over the level. At ss_cold the ramp's quadratic leaves 1.03 mV in 6-bit mode and 0.02 mV in 8-bit mode, every other fit 0.2 mV or less, and the offset moves by 0.08 mV per V (`signoff sim signoff/jelscope.toml model --corner ss_cold` at commit 3fab011, whose model and measures this commit keeps).
+The model agreement rows average the calibrated readings of both ramp_half phases at each level, so that one clock edge between the model's crossing and the transistors' moves the figure by half an LSB, not a whole one. With single codes the 6-bit row read 0.58, 0 and 0.64 LSB (`make test` at commit 4faa67f). The `model` bench also prints the largest residual of each fit of the model's parameters and the comparator offset's slope over the level. At ss_cold the ramp's quadratic leaves 1.03 mV in 6-bit mode and 0.02 mV in 8-bit mode, the other fits in volts 0.2 mV or less, the comparator delay lines 0.04 ns or less, and the offset moves by 0.08 mV per V (`signoff sim signoff/jelscope.toml model --corner ss_cold` at commit 3fab011, whose model and measures this commit keeps).
 
 The settling, acquisition, feedthrough, path, window and crossing rows are the project's own. Each drawn block also has a configuration of kind analog with DRC, LVS, extraction and one row on that block alone.
 
