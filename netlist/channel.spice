@@ -5,7 +5,7 @@
 * them keep their estimates here.
 
 .subckt sampler in vcal cal strobe hold_request slave_track level vref i_pfol i_servo vdd vss
-Xmux in vcal cal sample vdd vss calmux
+Xmux in vcal cal hold_request sample vdd vss calmux
 Cw_sample sample vss 4f $ 40 um, mux to master switch
 Xmaster sample held strobe hold_request vdd vss master_th
 Cw_held held vss 3f $ 30 um, hold node to the follower gates

@@ -2,31 +2,44 @@
 
 .subckt master_th sample held strobe hold_request vdd vss
 
-* hold gate: NOR of strobe and hold_request
-XMNA gate strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast pull-down sets the sampling edge into the 20 fF switch gate
-XMNB gate hold_request vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the strobe leg
-XMPA norm strobe vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair reopens the switch within 0.2 ns
-XMPB gate hold_request norm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the upper device
+* track signal, NOR of strobe and hold_request
+XMNA track strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic of the boost circuit only; the sampling edge has its own pull-down
+XMNB track hold_request vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the strobe leg
+XMPA norm strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the nfets
+XMPB track hold_request norm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the upper device
+XMNI hold track vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter gives the hold phase
+XMPI hold track vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 
-* dummy supply held from the strobe
-* The dummy's gate would follow vdd through the hold and carry a supply step onto
-* the hold node through its channel, about 2.7 mV per 50 mV at ff_hot. Its driver
-* therefore runs from a small reservoir that tracks vdd while the switch is on and
-* is cut off on the same edge that opens the switch, so the dummy takes back the
-* charge of the supply level that the switch was sampled at.
-XMN4 reservoir_gate gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter of the switch gate
-XMP4 reservoir_gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, drives the switch gate
-XMRS dummy_supply reservoir_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.31 kohm at ff_hot and 0.45 kohm at ss_cold, so the reservoir follows a 1 ns supply edge; L=0.35 leaks 0.1 nA at ff_hot with its gate at vdd and 50 mV across it
-XMCR vss dummy_supply vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.2 pF gate, about thirty times the dummy's gate, so the reservoir sags about 3 % on each strobe by hand estimate
+* quiet supply of the boost capacitor
+XMQR quiet vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.1 Mohm in triode, so the quiet node follows vdd within about 0.2 us and passes little of a glitch at the release
+XMQC1 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of 1 pF, which gives each refill of the boost capacitor, about 25 fC, a 25 mV dip that has recovered long before the release
+XMQC2 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
+XMQC3 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
+XMQC4 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
+
+* gate pull-down, the sampling edge
+XMGC gate vdd gate_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate on vdd, so neither pull-down device sees the boosted gate; with gate_low held at vdd in track its body effect keeps its leak to 52 pA at ff_hot
+XMGS gate_low strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the strobe alone starts the sampling edge
+XMGH gate_low hold_request vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the gate low once the strobe has fallen
+XMGK gate_low hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper holds gate_low at vdd in track, where the strobe device leaks 1.1 nA at ff_hot; weak, so the strobe device overrides it
+
+* boost circuit
+XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 290 fF: about 20 times the gate load, and a 50 us idle track at ff_hot sags it by about 14 mV
+XMT top gate quiet top sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the capacitor in hold; n-well on the boosted plate, L=0.5 leaks 12 pA a um at ff_hot
+XMB bottom hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom plate to vss in hold
+XMSB sample gate bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts the bottom plate on the input in track
+XMPG gate control top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ capacitor across gate and input in track; on in track and off in hold, so it leaks nothing off the boosted nodes
+XMX1 control track bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties the pfet's gate to the input in track, so it sees vdd at most
+XMX2 control gate top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the pfet off as the gate falls; L=0.5 for its leak in track
 
 * dummy gate driver
-XMN3 dummy_gate gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter after the NOR turns the dummy on just after the switch opens
-XMP3 dummy_gate gate dummy_supply vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, fed from the reservoir
+XMN3 dummy_gate hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+XMP3 dummy_gate hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 
-* sampling switch and half-size dummy
-XMSW held gate sample vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.2 kohm at 0.75 V, ss_cold, 1.62 V: other half of the bandwidth budget
-XMDUM held dummy_gate held vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half width takes back the half of the channel charge that goes to the hold node
+* sampling switch and dummy
+XMSW held gate sample vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 230 ohm at ss_cold with the boost; wider would lower the aperture spread further but raise the pedestal, about 22 mV a um at ff_hot
+XMDUM held dummy_gate held vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ on in track and off in hold; its channel charge falls with the level as the switch's overlap charge rises, so the pedestal stays flat over the range
 
 * hold capacitor
-XCH held vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF: kT/C of 0.26 mV, and with the switches under 150 fF at the input
+XCH held vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF: kT/C of 0.26 mV
 .ends master_th
