@@ -10,7 +10,9 @@
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Ibias vdd ibias 10u
-Vreset reset_source 0 PWL(0 0 50n 0 50.1n {vdd})
+* The sequencer holds for 8 clocks after reset and tracks for 5 before a
+* strobe can arm, so reset ends more than 16 clocks before the first strobe.
+Vreset reset_source 0 PWL(0 0 40n 0 40.1n {vdd})
 Rreset reset_source rst_n 50
 
 * 100 MHz clock

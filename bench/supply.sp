@@ -41,7 +41,8 @@ Xjelscope in vcal cal strobe clk rst_n mode8 ramp_half ibias
 .control
 save vdd#branch done_pin
 tran 0.2n 3.3u 0 1n
-meas tran idle_a avg vdd#branch from=100n to=400n
+* idle after the precharge that follows reset
+meas tran idle_a avg vdd#branch from=150n to=400n
 meas tran done_at when v(done_pin)=0.9 rise=1
 meas tran convert_a avg vdd#branch from=403.3n to=done_at
 let idd_ua = -convert_a*1e6

@@ -3,9 +3,11 @@
 .option num_threads=1
 
 * vdd ramps from 0 V in 1 us with ibias applied, while the logic's supply is
-* already up and holds the sequencer in reset until 1.5 us. The first 8-bit
-* conversion starts 20 us after the ramp begins and a second one at rest,
-* 10 us later. Every node starts at 0 V, with no operating point.
+* already up and holds the sequencer in reset until 1.5 us. The master holds
+* and the mux is open through the reset and for 8 clocks after it, and a
+* strobe can arm 13 clocks after it. The first 8-bit conversion starts 20 us
+* after the ramp begins and a second one at rest, 10 us later. Every node
+* starts at 0 V, with no operating point.
 .param first=20003.3n second=30003.3n
 
 * supplies, bias and reset

@@ -21,8 +21,9 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Keep the core loose, so the detailed router converges without its slow
-# stubborn-tile passes
-export CORE_UTILIZATION = 30
+# stubborn-tile passes. At 30 % it stalled on spacing violations beside pins
+# at the die edge once the sequencer gained its wake-up state.
+export CORE_UTILIZATION = 25
 
 # Repair after the clock tree in a hook
 # The stock repair would still see port delays that count from the ideal

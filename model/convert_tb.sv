@@ -12,6 +12,7 @@ module model_convert_tb;
     localparam real    STROBE_WIDTH   = 40.0;
     localparam real    LEVEL_SETUP    = 150.0;  // ns from a new level to its strobe
     localparam integer TIMEOUT_CLOCKS = 400;
+    localparam integer WAKE_CLOCKS    = 13;     // precharge and track clocks after reset
 
     logic clk       = 1'b0;
     logic rst_n     = 1'b0;
@@ -90,9 +91,10 @@ module model_convert_tb;
             $finish;
         end
 
+        // Release reset and wait until a strobe may arm
         #(23.0);
         rst_n = 1'b1;
-        repeat (3) @(posedge clk);
+        repeat (WAKE_CLOCKS) @(posedge clk);
 
         // Convert each line
         number = 0;

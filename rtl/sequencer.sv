@@ -19,11 +19,21 @@ module sequencer (
     localparam logic [2:0] OPEN   = 3'd2;
     localparam logic [2:0] COUNT  = 3'd3;
     localparam logic [2:0] LATCH  = 3'd4;
+    localparam logic [2:0] WAKE   = 3'd5;
 
     // The slave opens 13 clocks after hold_request rises. A full-range fall
     // onto the 1 pF slave is slowest at ff, 1.62 V and 125 C, where the
     // servo holds the follower sink lowest.
     localparam logic [7:0] SETTLE_LAST = 8'd11;
+
+    // hold_request stays high through reset and for 8 clocks after it. The
+    // boost capacitors of the master and mux switches charge while the master
+    // holds and the mux is open.
+    localparam logic [7:0] PRECHARGE_CLOCKS = 8'd8;
+
+    // The master then tracks for 5 clocks before a strobe can arm.
+    localparam logic [7:0] TRACK_CLOCKS = 8'd5;
+    localparam logic [7:0] WAKE_LAST    = PRECHARGE_CLOCKS + TRACK_CLOCKS - 8'd1;
 
     logic       strobe_meta;
     logic       strobe_sync;
@@ -63,12 +73,14 @@ module sequencer (
     end
 
     // Arm once the strobe has been seen low since the last conversion
+    // After reset the strobe must be seen low once the track clocks have
+    // passed, so a strobe that rose before then cannot start a conversion.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             armed <= 1'b0;
         else if (hold_request)
             armed <= 1'b0;
-        else if (!strobe_sync)
+        else if (state != WAKE && !strobe_sync)
             armed <= 1'b1;
     end
 
@@ -88,6 +100,14 @@ module sequencer (
         state_next = state;
         ticks_next = ticks;
         case (state)
+            WAKE: begin
+                if (ticks == WAKE_LAST) begin
+                    state_next = IDLE;
+                    ticks_next = 8'd0;
+                end else begin
+                    ticks_next = ticks + 8'd1;
+                end
+            end
             IDLE: begin
                 if (hold_request) begin
                     state_next = SETTLE;
@@ -136,7 +156,7 @@ module sequencer (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state          <= IDLE;
+            state          <= WAKE;
             ticks          <= 8'd0;
             mode8_held     <= 1'b0;
             ramp_half_held <= 1'b0;
@@ -170,12 +190,13 @@ module sequencer (
     // reach the slave through the 2 fF across its transmission gate.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            hold_request    <= 1'b0;
+            hold_request    <= 1'b1;
             slave_track     <= 1'b1;
             ramp_reset_rise <= 1'b1;
             done            <= 1'b0;
         end else begin
-            hold_request    <= start || state_next == SETTLE || state_next == OPEN
+            hold_request    <= (state_next == WAKE && ticks_next < PRECHARGE_CLOCKS) || start
+                               || state_next == SETTLE || state_next == OPEN
                                || state_next == COUNT;
             slave_track     <= !(state_next == OPEN || state_next == COUNT);
             ramp_reset_rise <= !(state_next == COUNT);

@@ -17,6 +17,11 @@ module sequencer_tb;
     // Edges still counted after the comparator flips, one a synchroniser stage
     localparam integer LATENCY = 2;
 
+    // Clocks after reset with hold_request high, then clocks of tracking
+    // before a strobe may arm
+    localparam integer PRECHARGE_CLOCKS = 8;
+    localparam integer TRACK_CLOCKS     = 5;
+
     logic clk       = 1'b0;
     logic rst_n     = 1'b0;
     logic strobe    = 1'b0;
@@ -114,6 +119,8 @@ module sequencer_tb;
     real    done_rise_time   = 0.0;
     integer done_pulses      = 0;
     integer hold_pulses      = 0;
+    integer hold_rise_edge    = 0;
+    integer edges_after_reset = 0;
     integer ramp_releases    = 0;
     integer releases_at_done = 0;
     integer model_checks     = 0;
@@ -133,9 +140,17 @@ module sequencer_tb;
         ramp_releases  = ramp_releases + 1;
     end
 
+    // Count the rising clock edges since reset was released
+    always @(posedge rst_n) edges_after_reset = 0;
+
+    always @(posedge clk)
+        if (rst_n)
+            edges_after_reset = edges_after_reset + 1;
+
     // Raise hold_request on the second clock edge after the strobe
     always @(posedge hold_request) begin
         hold_rise_time = $realtime;
+        hold_rise_edge = edges_after_reset;
         hold_pulses    = hold_pulses + 1;
         if (running)
             check($realtime - strobe_rise_time > CLOCK_PERIOD
@@ -289,6 +304,55 @@ module sequencer_tb;
         chatter_back = (comparator_out === 1'b1) && (ramp_reset === 1'b0);
     endtask
 
+    // Wait for a rising clock edge counted from the last reset release
+    task automatic after_edge(input integer edge_number, input real delay);
+        wait (edges_after_reset == edge_number);
+        #(delay);
+    endtask
+
+    // Reset the sequencer and check hold_request through the precharge
+    // hold_request must be high during reset and stay high until the
+    // PRECHARGE_CLOCKS-th rising edge after rst_n rises, where it falls. The
+    // task returns just after that edge.
+    task automatic reset_and_precharge(input real low_time);
+        if (rst_n !== 1'b0) begin
+            rst_n = 1'b0;
+            #(0.001);
+            check(hold_request === 1'b1, "hold_request did not rise with the reset");
+        end
+        #(low_time);
+        check(hold_request === 1'b1, "hold_request low during reset");
+        rst_n = 1'b1;
+        for (int clock = 1; clock <= PRECHARGE_CLOCKS; clock++) begin
+            @(posedge clk);
+            #(CLOCK_PERIOD / 10.0);
+            check(hold_request === (clock < PRECHARGE_CLOCKS),
+                  $sformatf("hold_request %b %0d clocks after reset", hold_request, clock));
+            check(slave_track === 1'b1 && ramp_reset === 1'b1 && done === 1'b0,
+                  $sformatf("slave, ramp or done moved %0d clocks after reset", clock));
+        end
+    endtask
+
+    // Raise strobes that must not start a conversion after reset
+    // One rises and falls in the precharge, one rises in it and falls after
+    // it, and one rises 1 ns before the last track clock ends and stays high
+    // into the first clock that may take a strobe.
+    task automatic early_strobes();
+        @(posedge rst_n);
+        after_edge(1, 3.0);
+        strobe = 1'b1;
+        after_edge(5, 3.0);
+        strobe = 1'b0;
+        after_edge(6, 3.0);
+        strobe = 1'b1;
+        after_edge(PRECHARGE_CLOCKS + 1, 3.0);
+        strobe = 1'b0;
+        after_edge(PRECHARGE_CLOCKS + TRACK_CLOCKS - 1, CLOCK_PERIOD - 1.0);
+        strobe = 1'b1;
+        after_edge(PRECHARGE_CLOCKS + TRACK_CLOCKS + 3, 3.0);
+        strobe = 1'b0;
+    endtask
+
     // Check that the model still has the defaults that expected_code assumes
     function automatic logic same(input real value, input real target);
         return (value - target <= 1.0e-12) && (target - value <= 1.0e-12);
@@ -338,10 +402,18 @@ module sequencer_tb;
         $display("sequencer_tb: channel model defaults");
         check_model_defaults();
 
-        $display("sequencer_tb: reset");
-        #(23.0);
-        rst_n = 1'b1;
-        repeat (3) @(posedge clk);
+        $display("sequencer_tb: reset, precharge and strobes before the first track clocks end");
+        fork
+            early_strobes();
+        join_none
+        reset_and_precharge(23.0);
+        pulses_before = done_pulses;
+        holds_before  = hold_pulses;
+        after_edge(PRECHARGE_CLOCKS + TRACK_CLOCKS + 3, 3.0);
+        repeat (100) @(posedge clk);
+        check(done_pulses == pulses_before && hold_pulses == holds_before,
+              $sformatf("%0d conversions for strobes in the precharge and track clocks",
+                        hold_pulses - holds_before));
         running = 1'b1;
 
         $display("sequencer_tb: codes across the input range");
@@ -519,9 +591,7 @@ module sequencer_tb;
         running = 1'b0;
         #(3.0);
         strobe  = 1'b1;
-        rst_n   = 1'b0;
-        #(25.0);
-        rst_n = 1'b1;
+        reset_and_precharge(25.0);
         pulses_before = done_pulses;
         holds_before  = hold_pulses;
         repeat (300) @(posedge clk);
@@ -532,6 +602,32 @@ module sequencer_tb;
         running = 1'b1;
         convert(0.5, 1'b0, 1'b0, 40.0, 5.0, result);
         check_code(result, 0.5, 1'b0, 1'b0);
+        repeat (5) @(posedge clk);
+
+        $display("sequencer_tb: reset during a count, then the first strobe that may arm");
+        in_level  = 0.3;
+        mode8     = 1'b0;
+        ramp_half = 1'b0;
+        @(posedge clk);
+        #(5.0);
+        strobe = 1'b1;
+        #(40.0);
+        strobe = 1'b0;
+        @(negedge ramp_reset);
+        repeat (10) @(posedge clk);
+        running = 1'b0;
+        #(2.0);
+        reset_and_precharge(13.0);
+
+        // The aborted count released the ramp without a done
+        releases_at_done = ramp_releases;
+        repeat (TRACK_CLOCKS - 1) @(posedge clk);
+        running = 1'b1;
+        convert(0.6, 1'b0, 1'b0, 40.0, 0.1, result);
+        check_code(result, 0.6, 1'b0, 1'b0);
+        check(hold_rise_edge == PRECHARGE_CLOCKS + TRACK_CLOCKS + 2,
+              $sformatf("hold_request rose on edge %0d after reset for a strobe in clock %0d",
+                        hold_rise_edge, PRECHARGE_CLOCKS + TRACK_CLOCKS + 1));
 
         // Let the model check of the last conversion run
         repeat (2) @(posedge clk);
@@ -577,6 +673,9 @@ module sequencer_reset_tb;
     real       held_level;
     real       slave_level;
     integer    predicted_code;
+
+    // Precharge and track clocks after reset, before a strobe may arm
+    localparam integer WAKE_CLOCKS = 13;
 
     logic [11:0] unknown_bits = 12'b0;
     logic        watching     = 1'b0;
@@ -643,9 +742,10 @@ module sequencer_reset_tb;
         rst_n = 1'b1;
 
         // Convert in both modes, then reset in the middle of a count
-        // The strobe must be seen low for two clocks after reset before it arms.
+        // The strobe must be seen low after the precharge and track clocks
+        // before it arms.
         $display("sequencer_reset_tb: conversions and a reset during a count");
-        repeat (5) @(posedge clk);
+        repeat (WAKE_CLOCKS) @(posedge clk);
         pulse_strobe(40.0);
         repeat (80) @(posedge clk);
         mode8     = 1'b1;
@@ -660,7 +760,7 @@ module sequencer_reset_tb;
         rst_n = 1'b0;
         #(13.0);
         rst_n = 1'b1;
-        repeat (5) @(posedge clk);
+        repeat (WAKE_CLOCKS) @(posedge clk);
         pulse_strobe(40.0);
         repeat (80) @(posedge clk);
 

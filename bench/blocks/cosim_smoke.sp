@@ -19,12 +19,15 @@ rclk clk_source clk 100
 cclk clk 0 5f
 
 * Release reset between clock edges
+* hold_request is high through reset and falls on the 8th clock edge after
+* it, near 100.2 ns. A strobe can arm once the master has tracked for 5 more.
 vrst rst_source 0 PWL(0 0 25n 0 25.1n {vdd})
 rrst rst_source rst_n 1k
 crst rst_n 0 5f
 
-* Raise a 40 ns strobe 0.1 ns after a clock edge, the worst phase
-vstrobe strobe_source 0 PWL(0 0 50.1n 0 50.2n {vdd} 90.1n {vdd} 90.2n 0)
+* Raise a 40 ns strobe 0.1 ns after a clock edge, the worst phase, 165 ns
+* after reset
+vstrobe strobe_source 0 PWL(0 0 190.1n 0 190.2n {vdd} 230.1n {vdd} 230.2n 0)
 rstrobe strobe_source strobe 100
 cstrobe strobe 0 5f
 
@@ -37,10 +40,10 @@ rhalf half_source ramp_half 1k
 chalf ramp_half 0 5f
 
 * Stand in for the comparator
-* ramp_reset falls near 120.2 ns. comparator_out crosses vdd/2 at 323.15 ns,
+* ramp_reset falls near 350.2 ns. comparator_out crosses vdd/2 at 553.15 ns,
 * 20.3 clocks later, and falls again after done. The two synchroniser stages
 * add 2 counts, so the code must be 22.
-vcomparator comparator_source 0 PWL(0 0 323.1n 0 323.2n {vdd} 715n {vdd} 715.1n 0)
+vcomparator comparator_source 0 PWL(0 0 553.1n 0 553.2n {vdd} 1020n {vdd} 1020.1n 0)
 rcomparator comparator_source comparator_out 1k
 ccomparator comparator_out 0 5f
 
@@ -77,10 +80,12 @@ ccode0 code0 0 5f
 .csparam half = {vdd/2}
 
 .control
-save clk strobe hold_request slave_track ramp_reset done code7 code6 code5 code4 code3 code2 code1 code0
-tran 10p 800n
+save clk rst_n strobe hold_request slave_track ramp_reset done code7 code6 code5 code4 code3 code2 code1 code0
+tran 10p 1100n
 
 * Preset every result, because a failed measure keeps its old value
+let t_reset_rise = -1
+let t_precharge_end = -1
 let t_strobe_rise = -1
 let t_strobe_fall = -1
 let t_hold_rise = -1
@@ -98,11 +103,13 @@ let bit2 = -1
 let bit1 = -1
 let bit0 = -1
 
-* Measure the sequence
+* Measure the sequence, with the precharge as the first fall of hold_request
+meas tran t_reset_rise when v(rst_n)=$&half rise=1
+meas tran t_precharge_end when v(hold_request)=$&half fall=1
 meas tran t_strobe_rise when v(strobe)=$&half rise=1
 meas tran t_strobe_fall when v(strobe)=$&half fall=1
-meas tran t_hold_rise when v(hold_request)=$&half rise=1
-meas tran t_hold_fall when v(hold_request)=$&half fall=1
+meas tran t_hold_rise when v(hold_request)=$&half rise=1 from=$&t_precharge_end
+meas tran t_hold_fall when v(hold_request)=$&half fall=2
 meas tran t_slave_fall when v(slave_track)=$&half fall=1
 meas tran t_ramp_fall when v(ramp_reset)=$&half fall=1
 meas tran t_done_rise when v(done)=$&half rise=1
@@ -119,7 +126,8 @@ meas tran bit1 find v(code1) when v(done)=$&half fall=1
 meas tran bit0 find v(code0) when v(done)=$&half fall=1
 
 * Stop if any measure failed
-let missing = (t_strobe_rise lt 0) + (t_strobe_fall lt 0) + (t_hold_rise lt 0)
+let missing = (t_reset_rise lt 0) + (t_precharge_end lt 0)
+let missing = missing + (t_strobe_rise lt 0) + (t_strobe_fall lt 0) + (t_hold_rise lt 0)
 let missing = missing + (t_hold_fall lt 0) + (t_slave_fall lt 0) + (t_ramp_fall lt 0)
 let missing = missing + (t_done_rise lt 0) + (t_done_fall lt 0)
 let missing = missing + (bit7 lt 0) + (bit6 lt 0) + (bit5 lt 0) + (bit4 lt 0)
@@ -132,6 +140,8 @@ end
 * Report the code and the timing in ns
 let code_at_done = 128*(bit7 gt half) + 64*(bit6 gt half) + 32*(bit5 gt half) + 16*(bit4 gt half)
 let code_at_done = code_at_done + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
+let precharge_ns = (t_precharge_end - t_reset_rise)*1e9
+let strobe_after_reset_ns = (t_strobe_rise - t_reset_rise)*1e9
 let hold_delay_ns = (t_hold_rise - t_strobe_rise)*1e9
 let hold_overlap_ns = (t_strobe_fall - t_hold_rise)*1e9
 let settle_ns = (t_slave_fall - t_hold_rise)*1e9
@@ -140,6 +150,7 @@ let count_ns = (t_done_rise - t_ramp_fall)*1e9
 let done_width_ns = (t_done_fall - t_done_rise)*1e9
 let conversion_ns = (t_done_fall - t_strobe_rise)*1e9
 print code_at_done
+print precharge_ns strobe_after_reset_ns
 print hold_delay_ns hold_overlap_ns settle_ns release_ns count_ns done_width_ns conversion_ns
 .endc
 

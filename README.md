@@ -19,6 +19,8 @@ The sampler is a master-follower-slave chain. The master track-and-hold samples 
 
 The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and passes DRC and LVS. Every figure below was simulated in ngspice by `make test` (`signoff run` on each configuration in signoff/) on the commit that carries this file. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the bias, servo, ramp and comparator stay schematics, as planned, and the wires between blocks keep their estimated loads in `netlist/channel.spice`. Because part of each bench is still a schematic, `signoff run` prints these rows as "met on the schematic". "Model" means the real-number model of `model/channel.sv`, whose parameters come from block runs at the same corner. Every simulation runs at a relative tolerance of 1e-4, because the switches' charge injection does not converge at ngspice's default (doc/failures.md). doc/datasheet.md is the user guide, with the calibration procedure and the offsets before and after calibration.
 
+The sequencer now holds the master through reset and for 8 clocks after it (see Using the probe). For that, the cal6, droop, function, settle and sine benches and the model's transistor conversions release `rst_n` at 40 ns instead of 50 ns, and supply takes its idle current from 150 ns. Of the rows of the benches that run the sequencer, only `function` at tt was simulated again after the change, with 6 good conversions, besides the logic and flow rows. Their other figures are from commit 2be239c, before the change, and `make test` has not been run on it.
+
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | Track bandwidth at 0.75 V, 1.62 V | at least 200 MHz | 586, 1003, 1284 MHz | ss_cold, tt, ff_hot, worst of 30 mismatch samples each | extracted |
@@ -44,7 +46,7 @@ The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and
 | Calibrated 8-bit error (stretch, no limit) | none | 1.03, 0.81, 1.13 LSB | tt, ss_cold, ff_hot | model |
 | 8-bit INL (stretch) | at most 1 LSB | 0.80, 0.76, 0.82 LSB | tt, ss_cold, ff_hot | model |
 | Sequencer bench around the model: failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL and model |
-| Sequencer slack at 10 ns with a 5 % derate | at least 0 ns | 0.430, 0.143 ns | slow, fast Liberty | stock flow |
+| Sequencer slack at 10 ns with a 5 % derate | at least 0 ns | 0.408, 0.148 ns | slow, fast Liberty | stock flow |
 | Sequencer DRC, antenna and unrouted nets | 0 | 0 | routed | stock flow |
 
 The model agreement rows average the calibrated readings of both ramp_half phases at each level, so that one clock edge between the model's crossing and the transistors' moves the figure by half an LSB, not a whole one. With single codes the 6-bit row read 0.58, 0 and 0.64 LSB (`make test` at commit 4faa67f). The `model` bench also prints the largest residual of each fit of the model's parameters and the comparator offset's slope over the level. At ss_cold the ramp's quadratic leaves 1.03 mV in 6-bit mode and 0.02 mV in 8-bit mode, the other fits in volts 0.2 mV or less, the comparator delay lines 0.04 ns or less, and the offset moves by 0.08 mV per V (`signoff sim signoff/jelscope.toml model --corner ss_cold` at commit 3fab011, whose model and measures this commit keeps).
@@ -93,6 +95,8 @@ The plot shows the eight calibrated codes of the `sine` bench at tt over the fit
 ## Using the probe
 
 You start a conversion with a rising edge of `strobe`, which must stay high for at least 40 ns and low for at least two clocks before the next one. The master holds from that edge. `done` pulses for one clock when `code` is valid, 82 clocks later in 6-bit mode and 274 in 8-bit mode, and the next strobe may come 5 clocks after `done`. The master holds until `done`. The slave opens 13 clocks after the strobe is synchronised, because at ff, 1.62 V and 125 C a full-range fall settles onto the slave in 122.5 ns, 17.9 ns before its earliest opening (`signoff/jelscope_crossings.toml`), and at ff_hot in 88.4 ns. A strobe may come 1.5 ns after the end of an edge on the probed node. After power-up, hold `rst_n` low until vdd is up and start the first conversion 20 us or more after vdd starts to rise; doc/datasheet.md gives the sequence.
+
+`hold_request` is high during reset and for 8 clocks after `rst_n` rises, so the master holds and the calibration mux is open while the boost capacitors of their switches charge. It falls on the 8th rising clock edge after `rst_n` rises, and the master then tracks for 5 clocks. A strobe is accepted from the 14th clock after `rst_n` rises, that is when its rising edge comes after the 13th rising clock edge, and `hold_request` then rises on the second edge after it as in every conversion. A strobe that is high through reset, or that rises during the precharge or the 5 track clocks, starts nothing until it has been seen low. The benches release `rst_n` at least 16 clocks before their first strobe.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
@@ -183,6 +187,6 @@ CPU time of one run of each bench at one corner, from `signoff sim signoff/jelsc
 | window | tt | 5.2 s |
 | noise | tt | 3.5 s |
 | model | tt | 197 s |
-| flow | none | 104 s |
+| flow | none | 116 s |
 
-The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The acquisition, feedthrough, supply_step and wake_up times are wall times with the drawn blocks extracted, at 1e-4. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. At ss_cold it took 330 s once it converted each 6-bit test level in both ramp_half phases (`signoff sim` on the commit that carries this file). The flow's time is wall time on one core, 59 s of it in detailed routing. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 398 s of its spec check on 8 cores and 84 s for its four planted faults in `.ci/run` on a fresh clone at commit 790a295. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. At commit e6e8697 `make crossings` took 7 min 55 s of wall time on 8 cores, beside `make model-sweep` at 2 min 43 s, and `make mc-master` took 49 s. That `.ci/run` took 9 minutes, install and build included. On a fresh clone at commit 3615d2b, `.ci/run` took 12 minutes, 523 s of it the spec check of `signoff/jelscope.toml` and 102 s its planted faults.
+The times above the settle bench were taken on the schematic before the chain was drawn, and the settle, path, window and noise benches with the drawn blocks extracted, all at ngspice's default relative tolerance. The acquisition, feedthrough, supply_step and wake_up times are wall times with the drawn blocks extracted, at 1e-4. The model bench took 190 s at tt both at the default and at 1e-4, 235 s at 1e-4 once its comparator run held the level on the slave, and 197 s once each ramp of its converter run ran for the whole count. At ss_cold it took 330 s once it converted each 6-bit test level in both ramp_half phases (`signoff sim` on the commit that carries this file). The flow's time is wall time on one core, 46 s of it in detailed routing, from `signoff sim` of the flow bench after the sequencer's reset change. A whole `signoff run signoff/jelscope.toml` simulates the rows at their corners and the 180 mismatch samples of the track bandwidth and the window in parallel, and took 398 s of its spec check on 8 cores and 84 s for its four planted faults in `.ci/run` on a fresh clone at commit 790a295. Each drawn block's own configuration, with DRC, LVS, extraction and its row, takes 4 to 11 s of wall time (buffer 42 s of CPU for its 90 samples), and `signoff/jelscope_crossings.toml` 10 s. At commit e6e8697 `make crossings` took 7 min 55 s of wall time on 8 cores, beside `make model-sweep` at 2 min 43 s, and `make mc-master` took 49 s. That `.ci/run` took 9 minutes, install and build included. On a fresh clone at commit 3615d2b, `.ci/run` took 12 minutes, 523 s of it the spec check of `signoff/jelscope.toml` and 102 s its planted faults.

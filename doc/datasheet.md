@@ -71,14 +71,16 @@ The servo starts from an empty compensation capacitor and the reference from an 
 
 1. Bring up vddd and hold `rst_n` low.
 2. Apply `ibias` and ramp vdd. The channel was simulated with vdd rising from 0 V in 1 us.
-3. Release `rst_n` once vdd is up. The sequencer then tracks and waits for a strobe.
+3. Release `rst_n` once vdd is up. The sequencer then precharges for 8 clocks and tracks for 5, as described below, and waits for a strobe.
 4. Start the first conversion 20 us or more after vdd starts to rise.
+
+`hold_request` is high during reset and for 8 clocks after `rst_n` rises. The master holds and the calibration mux is open during that time, so the boost capacitors that drive the gates of their switches charge before the first sample. `hold_request` falls on the 8th rising clock edge after `rst_n` rises, and the master tracks for at least 5 clocks before a strobe can arm. The sequencer accepts a strobe from the 14th clock after `rst_n` rises, which means that the strobe's rising edge must come after the 13th rising clock edge, and it raises `hold_request` on the second clock edge after the strobe, as in every conversion. A strobe that is high through reset, or that rises during the precharge or the 5 track clocks, is ignored until it has been seen low. A strobe that rises close to the 13th clock edge can be taken either way by the synchroniser, so leave at least 16 clocks (160 ns at 100 MHz) from the release of `rst_n` to the first strobe, as every bench does.
 
 In the `wake_up` bench of `make test`, a transient in which every node starts at 0 V, the servo output was within 1 mV of its final level 5.9, 7.3 and 5.1 us after the ramp began at tt, ss_cold and ff_hot, and an 8-bit conversion of 0.45 V started at 20 us gave the same code as one at rest 10 us later at every corner.
 
 ## Electrical characteristics
 
-Every figure in the table was simulated in ngspice by `make test` (`signoff run` on each configuration in signoff/) on the commit that carries this file, at a relative tolerance of 1e-4. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the ramp, comparator, bias and servo are schematics and the wires between blocks keep their estimated loads. "Model" means the real-number model of model/channel.sv, whose parameters come from block runs of the same netlists at the same corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low).
+Every figure in the table was simulated in ngspice by `make test` (`signoff run` on each configuration in signoff/) on the commit that carries this file, at a relative tolerance of 1e-4. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the ramp, comparator, bias and servo are schematics and the wires between blocks keep their estimated loads. "Model" means the real-number model of model/channel.sv, whose parameters come from block runs of the same netlists at the same corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The exception is the sequencer's reset, which now holds the master for 8 clocks after `rst_n` rises (see Power-up). The benches that run the sequencer were changed with it, and of their rows only the conversions at tt were simulated again, with 6 good conversions. Their other figures are from the design before the change.
 
 | Parameter | Condition | Limit | Result | Corner | Source |
 |---|---|---|---|---|---|
@@ -102,7 +104,7 @@ Every figure in the table was simulated in ngspice by `make test` (`signoff run`
 | Model against transistors, 8-bit | calibrated readings of 0.2, 0.5 and 0.75 V, both ramp_half phases averaged | at most 1 LSB | 0 LSB | tt | model and extracted |
 | Calibrated 8-bit error (stretch) | 0.2 to 0.75 V in 5 mV steps, with quantization | none | 1.03 / 0.81 / 1.13 LSB | tt / ss_cold / ff_hot | model |
 | 8-bit INL (stretch) | 0.25 mV steps, end-point line, clipped ends counted | at most 1 LSB | 0.80 / 0.76 / 0.82 LSB | tt / ss_cold / ff_hot | model |
-| Sequencer slack, 10 ns clock, 5 % derate | routed on sky130_fd_sc_hd | at least 0 ns | 0.430 / 0.143 ns | slow / fast Liberty | flow |
+| Sequencer slack, 10 ns clock, 5 % derate | routed on sky130_fd_sc_hd | at least 0 ns | 0.408 / 0.148 ns | slow / fast Liberty | flow |
 | Sequencer DRC, antenna and unrouted nets | routed | 0 | 0 | | flow |
 
 The two model agreement rows compare the model and the transistors at each level on the average of the calibrated readings of both ramp_half phases. One clock edge between the model's crossing and the transistors' then moves the figure by half an LSB rather than a whole one. The INL row counts a span of the range where the codes stick at 0 or 255 against the end-point line, by how far the range runs past the end code's bin on that line.
@@ -169,4 +171,4 @@ The plot shows the calibrated 8-bit error over the input range at each corner fr
 
 ## Sequencer implementation
 
-`make flow` takes rtl/sequencer.sv through the stock OpenROAD flow on sky130_fd_sc_hd at a 10 ns clock, repairing at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty corners. It times the routed design one corner at a time with a 5 % derate. In the `flow` bench of `make test` the worst slack is 0.430 ns at the slow corner and 0.143 ns at the fast corner, both hold checks, with no DRC, antenna or unrouted-net violation.
+`make flow` takes rtl/sequencer.sv through the stock OpenROAD flow on sky130_fd_sc_hd at a 10 ns clock, repairing at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty corners. It times the routed design one corner at a time with a 5 % derate. In the `flow` bench (`signoff sim signoff/jelscope.toml flow`) the worst slack is 0.408 ns at the slow corner and 0.148 ns at the fast corner, both hold checks, with no DRC, antenna or unrouted-net violation.
