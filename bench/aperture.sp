@@ -54,7 +54,7 @@ while k < 5
   let now = levels[k]
   alterparam crossing = $&now
   reset
-  tran 1p 112n 90n
+  tran 10p 112n 90n
   let held_level = -1
   meas tran held_level find v(xsampler.held) at=110n
   if held_level < 0

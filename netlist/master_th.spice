@@ -37,7 +37,7 @@ XMN3 dummy_gate hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XMP3 dummy_gate hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 
 * sampling switch and dummy
-XMSW held gate sample vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 230 ohm at ss_cold with the boost; wider would lower the aperture spread further but raise the pedestal, about 22 mV a um at ff_hot
+XMSW held gate sample vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 180 ohm at ss_cold with the boost: the follower's load current during a fast edge then moves the sampling instant by less than 20 ps over the range; each um adds about 22 mV of pedestal at ff_hot
 XMDUM held dummy_gate held vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ on in track and off in hold; its channel charge falls with the level as the switch's overlap charge rises, so the pedestal stays flat over the range
 
 * hold capacitor
