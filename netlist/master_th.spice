@@ -11,21 +11,21 @@ XMNI hold track vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMPI hold track vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 
 * quiet supply of the boost capacitor
-XMQR quiet vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.1 Mohm in triode, so the quiet node follows vdd within about 0.2 us and passes little of a glitch at the release
+XMQR quiet vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 50 kohm in triode, so the quiet node recovers from each refill within about 0.2 us and passes little of a glitch at the release
 XMQC1 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of 1 pF, which gives each refill of the boost capacitor, about 25 fC, a 25 mV dip that has recovered long before the release
 XMQC2 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
 XMQC3 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
 XMQC4 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
 
 * gate pull-down, the sampling edge
-XMGC gate vdd gate_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate on vdd, so neither pull-down device sees the boosted gate; with gate_low held at vdd in track its body effect keeps its leak to 52 pA at ff_hot
+XMGC gate vdd gate_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58 $ gate on vdd, so neither pull-down device sees the boosted gate; two fingers share one drain on the boosted gate, whose junction leaks about 40 pA a square um at ff_hot, and with gate_low at vdd in track its body effect keeps the channel's leak to 5 pA
 XMGS gate_low strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the strobe alone starts the sampling edge
 XMGH gate_low hold_request vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the gate low once the strobe has fallen
 XMGK gate_low hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper holds gate_low at vdd in track, where the strobe device leaks 1.1 nA at ff_hot; weak, so the strobe device overrides it
 
 * boost circuit
 XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 290 fF: about 20 times the gate load, and a 50 us idle track at ff_hot sags it by about 14 mV
-XMT top gate quiet top sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the capacitor in hold; n-well on the boosted plate, L=0.5 leaks 12 pA a um at ff_hot
+XMT top gate quiet top sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ refills the capacitor within a few ns of each hold; n-well on the boosted plate, and narrow and long, since its junctions leak off that plate in track
 XMB bottom hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom plate to vss in hold
 XMSB sample gate bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts the bottom plate on the input in track
 XMPG gate control top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ capacitor across gate and input in track; on in track and off in hold, so it leaks nothing off the boosted nodes
