@@ -329,3 +329,55 @@ slave opens at a 0.75 V input, where the dip takes vdd to 1.57 V and leaves
 the pfet follower's current source 0.15 V across it (extracted chain,
 `signoff sim` of `supply_step`). It is met at tt and ff_hot, with 1.68 and
 1.67 mV.
+
+## Boost capacitor left empty by the reservoir
+The first bootstrapped master charged its boost capacitor from the dummy's
+reservoir, which follows vdd only while the switch tracks. The reservoir was
+therefore empty through the precharge in hold, and the switch gate sat at a
+fixed level of about 1.6 V at ff_hot, so the switch tracked 0.5 V and above
+badly at ss_cold (scratch runs of the master with the follower load). The
+capacitor now charges from its own quiet node, vdd through a long pfet onto
+1 pF of nfet gate, which is up in both phases. The reservoir is gone, because
+the dummy now turns off at the hold and its gate sits at vss through it.
+
+## Half-size dummy on a bootstrapped switch
+With the switch's gate bootstrapped, its channel charge no longer follows the
+level, but the half-size dummy, turned on at the hold from a fixed level, still
+took a charge that did. The held pedestal then fell by 16 to 20 mV from 0.2 to
+0.75 V (DC scans at tt, ss_cold and ff_hot of the master with the follower load,
+3 um switch). Without a dummy the fall was 4 to 8 mV, from the switch's gate
+overlap as its gate falls past the level. A 0.5 um dummy that is on in track and
+off in hold dumps a charge that falls with the level, and left 0.6 to 4 mV. It is
+kept. The pedestal itself is now large and nearly constant, about -60 to -110 mV
+over the corners with the 5 um switch, and the calibration takes it out.
+
+## Aperture spread of 25 ps at ff_hot
+A ramp from 0 V at 0.5 V/ns, timed to pass 0.2 V at the strobe, starts only
+0.4 ns before it, and the follower pair's gate current while it starts to
+follow moves the held level. With a 3 um master switch and a 4 um mux switch the
+spread of the five sampling instants was 25 ps at ff_hot (schematic chain,
+`aperture` deck), with 0.2 V about 20 ps early. A 6 um or an 8 um mux switch gave
+25 and 19 ps with a 4 um master switch at 19.9 ps. A 5 um master switch with the
+6 um mux switch gave 15 ps, at the cost of about 22 mV more pedestal at ff_hot,
+and is kept.
+
+## Boost leak over a long idle track
+The boosted gate sagged 14 mV over 50 us of idle track at ff_hot, and the first
+conversion after it read 0.96 mV off one in steady capture (`idle`, schematic).
+Most of the leak was junctions on the boosted nodes: the pull-down cascode's
+drain leaked about 45 pA and the charging pfet about 20 pA (lone-device runs at
+ff, 125 C). The cascode is now two fingers that share one drain, and the
+charging pfet 0.5 um wide, which gave 0.44 mV.
+
+## Overstress at the boost circuit's phase changes
+The `stress` row finds 2.49 V across two terminals of one device at ff_hot,
+0.51 V above vdd (schematic chain, two conversions at 0.75 V). At each change of
+phase the nfet that ties the pass pfet's gate to the bottom plate and the pfet
+that ties it to the top plate are on together for about 100 ps. They short the
+boost capacitor through its floating bottom plate, which swings to -0.48 V as
+tracking starts and to about 2.2 V as the hold starts, and each device on that
+plate sees it. A second arrangement drove the pass pfet's gate from an inverter
+between the quiet node and the bottom plate, so that the two devices never
+conduct together. It was worse, 2.57 V, because the pass pfet then stays on
+while the sampling edge pulls the gate down, and the pull-down drains the
+capacitor through it. The first arrangement is kept, and the row is not met.
