@@ -9,7 +9,8 @@ the signed-off channel against a gate-driver node, which samples on or just
 after fast edges while the node keeps moving. Cases 18 and 19 came from the
 same review, for a supply that bounces with the node and for power-up.
 Cases 20 to 27 came from a review of the signed-off channel's measures and
-records, each shown with a made-up or cut-down input. Each
+records, each shown with a made-up or cut-down input. Cases 28 to 30 came
+from a review of the plan for bootstrapped switches. Each
 case below held for the
 plan or the first channel, and the table gives the fix taken in this design
 and the run that covers it.
@@ -356,3 +357,34 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - ``make crossings`` (doc/crossings.md). ``acquisition`` misses at
        ss_hot and ``supply_step`` at three crossings, and both stand in
        ``signoff/pending``.
+   * - 28
+     - The boost capacitors are empty at power-up, because the sequencer
+       reset with ``hold_request`` low and they charge only in hold, so the
+       first conversion sampled through switches that were off. In a long
+       idle track the boosted gates leak, and the held pedestal moves about
+       0.04 mV per mV of sag.
+     - high
+     - The sequencer holds ``hold_request`` high through reset and for 8
+       clocks after it, and accepts a strobe only after 5 more clocks. The
+       boosted nodes carry small junctions, the pull-down cascode's source
+       is kept at vdd in track, and the master's capacitor is 290 fF.
+     - The sequencer testbench's reset cases, ``wake_up`` and
+       ``wake_up_code`` from a transient with no operating point, and
+       ``idle`` (50 us of idle track at ff_hot).
+   * - 29
+     - The boosted gate reaches about vin + vdd in track, which a single
+       pull-down nfet would hold across its drain and source.
+     - medium
+     - Two nfets in series pull the gate down, the upper with its gate on
+       vdd. Each pfet on a boosted node has its n-well on the boost
+       capacitor's top plate.
+     - ``stress``, every corner. It is not met: the boost capacitor's
+       bottom plate swings outside the rails for about 100 ps at each phase
+       change, and the row is pending.
+   * - 30
+     - A boost capacitor drawn a tenth of its size, a slip that leaves every
+       static figure in place.
+     - medium
+     - The capacitor is 290 fF, about 20 times the gate load.
+     - Planted fault ``tests/faults/boost_capacitor.patch``, caught by
+       ``idle``.
