@@ -21,10 +21,18 @@ XMPB3 cal_hold cal_track vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 * in switch, bootstrapped
 XMinGC in_gate vdd in_gate_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate on vdd, so neither pull-down device sees the boosted gate; its body effect with its source at vdd in track keeps its leak near 13 pA at ff_hot
 XMinGN in_gate_low in_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the switch once the master holds; not a sampling edge
+XMinGC2 vss in_gate_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 fF of gate on the cascode's source, which the pull-down's own gate edge would otherwise kick about 0.45 V above vdd through its overlap
 XMinGK in_gate_low in_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the cascode's source at vdd in track; weak, as the cascode's leak is all it carries
 XCinB in_top in_bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF: 15 times the gate load, so the boost holds through a long idle track
 XMinT in_top in_gate vdd in_top sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the capacitor from vdd in hold, since the mux's drive does not reach the held level; n-well on the boosted plate, L=0.5 for its leak in track
 XMinB in_bottom in_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom plate to vss in hold
+XMinL1 in_late cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ late track phase, NOR of the select, hold_request and the hold phase
+XMinL2 in_late hold_request vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XMinL3 in_late in_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XMinL4 in_late_a cal vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, three times the nfets
+XMinL5 in_late_b hold_request in_late_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same
+XMinL6 in_late in_hold in_late_b vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same
+XMinSL in in_late in_bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the bottom plate on the source as tracking starts, before the gate is up
 XMinS in in_gate in_bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom plate onto the source in track
 XMinG in_gate in_control in_top in_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ capacitor across gate and source in track; on in track and off in hold, so it adds no leak to the boosted nodes
 XMinX1 in_control in_track in_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties that pfet's gate to the source in track, so it sees the boost voltage at most
@@ -34,10 +42,18 @@ XMinSW out in_gate in vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74
 * vcal switch, bootstrapped
 XMcalGC cal_gate vdd cal_gate_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate on vdd, so neither pull-down device sees the boosted gate; its body effect with its source at vdd in track keeps its leak near 13 pA at ff_hot
 XMcalGN cal_gate_low cal_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the switch once the master holds; not a sampling edge
+XMcalGC2 vss cal_gate_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 fF of gate on the cascode's source, which the pull-down's own gate edge would otherwise kick about 0.45 V above vdd through its overlap
 XMcalGK cal_gate_low cal_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the cascode's source at vdd in track; weak, as the cascode's leak is all it carries
 XCcalB cal_top cal_bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF: 15 times the gate load, so the boost holds through a long idle track
 XMcalT cal_top cal_gate vdd cal_top sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the capacitor from vdd in hold, since the mux's drive does not reach the held level; n-well on the boosted plate, L=0.5 for its leak in track
 XMcalB cal_bottom cal_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom plate to vss in hold
+XMcalL1 cal_late cal_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ late track phase, NOR of the select, hold_request and the hold phase
+XMcalL2 cal_late hold_request vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XMcalL3 cal_late cal_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XMcalL4 cal_late_a cal_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, three times the nfets
+XMcalL5 cal_late_b hold_request cal_late_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same
+XMcalL6 cal_late cal_hold cal_late_b vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same
+XMcalSL vcal cal_late cal_bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the bottom plate on the source as tracking starts, before the gate is up
 XMcalS vcal cal_gate cal_bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom plate onto the source in track
 XMcalG cal_gate cal_control cal_top cal_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ capacitor across gate and source in track; on in track and off in hold, so it adds no leak to the boosted nodes
 XMcalX1 cal_control cal_track cal_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties that pfet's gate to the source in track, so it sees the boost voltage at most

@@ -10,6 +10,14 @@ XMPB track hold_request norm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 XMNI hold track vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter gives the hold phase
 XMPI hold track vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 
+* late track phase, high only once the bottom plate's pull-down is off
+XMNL1 late strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of strobe, hold_request and hold
+XMNL2 late hold_request vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XMNL3 late hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+XMPL1 late_a strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, three times the nfets
+XMPL2 late_b hold_request late_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same
+XMPL3 late hold late_b vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same
+
 * quiet supply of the boost capacitor
 XMQR quiet vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 50 kohm in triode, so the quiet node recovers from each refill within about 0.2 us and passes little of a glitch at the release
 XMQC1 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of 1 pF, which gives each refill of the boost capacitor, about 25 fC, a 25 mV dip that has recovered long before the release
@@ -28,6 +36,7 @@ XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 290 fF: about 20 times the
 XMT top gate quiet top sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ refills the capacitor within a few ns of each hold; n-well on the boosted plate, and narrow and long, since its junctions leak off that plate in track
 XMB bottom hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom plate to vss in hold
 XMSB sample gate bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts the bottom plate on the input in track
+XMSL sample late bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the bottom plate on the input as tracking starts, before the gate is up; without it the floating capacitor sinks below vss as it charges the gate
 XMPG gate control top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ capacitor across gate and input in track; on in track and off in hold, so it leaks nothing off the boosted nodes
 XMX1 control track bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties the pfet's gate to the input in track, so it sees vdd at most
 XMX2 control gate top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the pfet off as the gate falls; L=0.5 for its leak in track

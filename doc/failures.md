@@ -380,4 +380,11 @@ plate sees it. A second arrangement drove the pass pfet's gate from an inverter
 between the quiet node and the bottom plate, so that the two devices never
 conduct together. It was worse, 2.57 V, because the pass pfet then stays on
 while the sampling edge pulls the gate down, and the pull-down drains the
-capacitor through it. The first arrangement is kept, and the row is not met.
+capacitor through it. The third kept the first arrangement and added an nfet
+that holds the bottom plate on the input from a late track phase (a NOR of
+the strobe, `hold_request` and the hold phase, so that it never conducts
+with the plate's pull-down), and 10 fF of gate on each mux pull-down's
+middle node, which the pull-down's own gate edge had kicked 0.45 V above
+vdd. The worst fell to 2.30 V, 0.32 V above vdd, now at the first release
+after the precharge, when the sample node is itself floating, and on the
+middle node of the late phase's pfet stack. The row is not met.
