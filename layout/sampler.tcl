@@ -26,14 +26,18 @@ proc via2 {x y} {
     sky130::via2_draw
 }
 
-# Take metal2 at x y up to a metal4 strap that ends at x_end
-proc plate_tap {x y x_end} {
+# Take metal2 at x y up to a metal4 strap that ends at end, along x or y
+proc plate_tap {x y end {axis x}} {
     via2 $x $y
     box [format %.3fum [expr {$x - 0.16}]] [format %.3fum [expr {$y - 0.16}]] \
         [format %.3fum [expr {$x + 0.16}]] [format %.3fum [expr {$y + 0.16}]]
     sky130::via3_draw
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]
+    if {$axis eq "x"} {
+        rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] $end [expr {$y + 0.2}]
+    } else {
+        rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $end
+    }
 }
 
 # Drop a capacitor's metal3 bottom plate, which ends at y, onto the vss rail
@@ -79,8 +83,8 @@ proc mos {name type x y w l rail tied_source} {
 }
 
 # Place an nfet under the row top, ring tied to the vss rail
-proc nfet {name type x top w l {tied_source 0}} {
-    mos $name $type $x [expr {$top - $w / 2.0}] $w $l 0.25 $tied_source
+proc nfet {name type x top w l {tied_source 0} {ground 0.25}} {
+    mos $name $type $x [expr {$top - $w / 2.0}] $w $l $ground $tied_source
 }
 
 # Place a pfet over the row bottom, ring tied to the vdd rail
@@ -93,9 +97,39 @@ proc strap {x y1 y2 {half 0.145}} {
     rect metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
+# Place a MOS by its diffusion centre, other generator settings in args
+# A device with one gate contact has its cell origin 0.155 um off the
+# diffusion centre, towards that contact.
+proc fet {name type x y w l args} {
+    set offset 0
+    if {[dict exists $args topc] && ![dict get $args topc]} {set offset -0.155}
+    if {[dict exists $args botc] && ![dict get $args botc]} {set offset 0.155}
+    device $name $type $x [expr {$y + $offset}] w $w l $l {*}$args
+}
+
+# Lengthen a gate contact that no strap reaches to the metal1 minimum area
+proc spare {x y w l type side} {
+    set gate [expr {max($l / 2.0 - 0.02, 0.145)}]
+    set contact [expr {[string match *pfet* $type] ? 0.205 : 0.16}]
+    set inner [expr {$w / 2.0 + $contact}]
+    if {$side eq "top"} {
+        rect metal1 [expr {$x - $gate}] [expr {$y + $inner}] [expr {$x + $gate}] [expr {$y + $inner + 0.33}]
+    } else {
+        rect metal1 [expr {$x - $gate}] [expr {$y - $inner - 0.33}] [expr {$x + $gate}] [expr {$y - $inner}]
+    }
+}
+
+# Place a pfet in its own well on a boosted plate, its right strip tied to its ring
+proc boost_pfet {name x y w l} {
+    fet $name sky130_fd_pr__pfet_01v8 $x $y $w $l viagr 100
+    set ring [expr {$l / 2.0 + 0.715}]
+    set strip [expr {$l / 2.0 + 0.145}]
+    rect metal1 [expr {$x + $strip - 0.115}] [expr {$y - 0.2}] [expr {$x + $ring + 0.115}] [expr {$y + 0.2}]
+}
+
 # Draw an inverter, input strap on x and output on metal2 at x + 0.22
-proc inverter {index x top bottom wn wp rail {tied_source 1}} {
-    set yn [nfet XMN$index sky130_fd_pr__nfet_01v8 $x $top $wn 0.15 1]
+proc inverter {index x top bottom wn wp rail {tied_source 1} {ground 0.25}} {
+    set yn [nfet XMN$index sky130_fd_pr__nfet_01v8 $x $top $wn 0.15 1 $ground]
     set yp [pfet XMP$index sky130_fd_pr__pfet_01v8 $x $bottom $wp 0.15 $rail $tied_source]
     strap $x [expr {$top + 0.16}] [expr {$bottom - 0.205}]
     via1 [expr {$x + 0.22}] $yn
@@ -130,37 +164,197 @@ proc finish {cell} {
 
 drc style drc(full)
 
+# Draw one bootstrapped mux switch on a row pair dy above the vss rail
+# Side names its devices (in or cal) and letter its phase logic (A or B). The
+# select and hold_request tracks of the NOR are the caller's.
+proc mux_switch {side letter dy x_switch} {
+    set ntop [expr {$dy + 6.985}]
+    set pbottom [expr {$dy + 11.1}]
+    set vdd_rail [expr {$dy + 14.75}]
+    set yn [expr {$ntop - 0.5}]
+    set yp [expr {$pbottom + 1.0}]
+    set y_small [expr {$pbottom + 0.21}]
+    set y_pad [expr {$ntop - 1.385}]
+    set ground [expr {$dy + 0.25}]
+    set y_track [expr {$dy + 2.4}]
+    set y_hold [expr {$dy + 3.0}]
+    set y_bottom [expr {$dy + 4.2}]
+    set y_low [expr {$dy + 8.2}]
+    set y_gate [expr {$dy + 9.0}]
+    set y_jog [expr {$dy + 9.3}]
+    set y_top [expr {$dy + 13.6}]
+    set y_control [expr {$dy + 14.1}]
+    set x_cascode [expr {$x_switch - 8.72}]
+    set x_bottom [expr {$x_switch - 6.52}]
+    set x_link [expr {$x_switch - 4.32}]
+    set x_source [expr {$x_switch - 2.2}]
+    set x_charger [expr {$x_switch - 7.4}]
+    set x_turnoff [expr {$x_switch - 3.6}]
+    rect metal1 0.6 [expr {$vdd_rail - 0.25}] [expr {$x_cascode + 0.3}] [expr {$vdd_rail + 0.25}]
+    rect nwell 0.945 [expr {$pbottom - 1.095}] 12.58 [expr {$pbottom + 3.095}]
+
+    # Take the track phase from a NOR of the select and hold_request
+    nfet XMN${letter}1 sky130_fd_pr__nfet_01v8 4.2 $ntop 1 0.15 1 $ground
+    nfet XMN${letter}2 sky130_fd_pr__nfet_01v8 6.4 $ntop 1 0.15 1 $ground
+    pfet XMP${letter}1 sky130_fd_pr__pfet_01v8 4.2 $pbottom 2 0.15 $vdd_rail 1
+    pfet XMP${letter}2 sky130_fd_pr__pfet_01v8 6.4 $pbottom 2 0.15 $vdd_rail
+    strap 4.2 [expr {$ntop + 0.16}] [expr {$pbottom - 0.205}]
+    strap 6.4 [expr {$ntop + 0.16}] [expr {$pbottom - 0.205}]
+    foreach x {4.42 6.62} {
+        via1 $x $yn
+    }
+    foreach x {4.42 6.18 6.62} {
+        via1 $x $yp
+    }
+    wire metal2 4.42 $yn 6.62 $yn
+    wire metal2 4.42 $yp 6.18 $yp
+    wire metal2 6.62 $yn 6.62 $yp
+
+    # Invert track into hold, and hold into gate_low
+    inverter ${letter}3 8.6 $ntop $pbottom 1 2 $vdd_rail 1 $ground
+    jog 6.4 $y_jog
+    wire metal1 7.1 $y_jog 8.6 $y_jog
+    nfet XM${side}GN sky130_fd_pr__nfet_01v8 11.1 $ntop 1 0.15 1 $ground
+    set y_keeper [pfet XM${side}GK sky130_fd_pr__pfet_01v8 11.1 $pbottom 0.42 1 $vdd_rail 1]
+    strap 11.1 [expr {$ntop + 0.16}] [expr {$pbottom - 0.205}]
+    jog 8.6 $y_jog
+    wire metal1 9.3 $y_jog 11.1 $y_jog
+    via1 11.32 $yn
+    via1 11.745 $y_keeper
+    wire metal2 11.32 $yn 11.32 $y_low
+    wire metal2 11.745 $y_keeper 11.745 $y_low
+
+    # Place the cascode onto the boosted gate, its own gate on vdd
+    nfet XM${side}GC sky130_fd_pr__nfet_01v8 $x_cascode $ntop 1 0.15 0 $ground
+    strap $x_cascode [expr {$ntop + 0.16}] $vdd_rail
+    via1 [expr {$x_cascode - 0.22}] [expr {$yn - 0.2}]
+    via1 [expr {$x_cascode + 0.22}] [expr {$yn + 0.2}]
+    wire metal2 [expr {$x_cascode - 0.22}] [expr {$yn - 0.2}] [expr {$x_cascode - 0.22}] $y_low
+    wire metal2 11.32 $y_low [expr {$x_cascode - 0.22}] $y_low
+    wire metal2 [expr {$x_cascode + 0.22}] [expr {$yn + 0.2}] [expr {$x_cascode + 0.22}] $y_gate
+
+    # Place the bottom plate switches, to vss in hold and to the source in track
+    # XM*X1 has no upper gate contact, so that control leaves its strip straight up.
+    nfet XM${side}B sky130_fd_pr__nfet_01v8 $x_bottom $ntop 1 0.15 1 $ground
+    spare $x_bottom $yn 1 0.15 nfet top
+    set y_link [expr {$ntop - 0.21}]
+    fet XM${side}X1 sky130_fd_pr__nfet_01v8 $x_link $y_link 0.42 0.15 viagl 100 topc 0
+    rect metal1 [expr {$x_link - 0.905}] $ground [expr {$x_link - 0.675}] [expr {$y_link - 0.155}]
+    rect metal1 [expr {$x_link - 0.145}] [expr {$y_link - 0.705}] [expr {$x_link + 0.145}] [expr {$y_link - 0.37}]
+    nfet XM${side}S sky130_fd_pr__nfet_01v8_lvt $x_source $ntop 1 0.15 0 $ground
+    foreach x [list [expr {$x_bottom + 0.22}] [expr {$x_link - 0.22}] [expr {$x_source - 0.22}]] \
+            y [list [expr {$yn - 0.185}] $y_link [expr {$yn - 0.185}]] {
+        via1 $x $y
+        wire metal2 $x $y $x $y_bottom
+    }
+    wire metal2 [expr {$x_bottom + 0.22}] $y_bottom [expr {$x_source - 0.22}] $y_bottom
+
+    # Place the switch with its ring tied on the right, and join its source to XM*S
+    set y_switch [expr {$ntop - 3.0}]
+    fet XM${side}SW sky130_fd_pr__nfet_01v8_lvt $x_switch $y_switch 6 0.15 viagr 100 botc 0
+    rect metal1 [expr {$x_switch + 0.675}] $ground [expr {$x_switch + 0.905}] [expr {$y_switch - 3.3}]
+    wire metal1 [expr {$x_source + 0.22}] [expr {$yn - 0.185}] [expr {$x_switch - 0.22}] [expr {$yn - 0.185}]
+    via1 [expr {$x_switch + 0.22}] [expr {$dy + 4.5}]
+    wire metal2 [expr {$x_switch + 0.22}] [expr {$dy + 4.5}] [expr {$x_switch + 2.0}] [expr {$dy + 4.5}]
+
+    # Place the chargers, each pfet in its own well on the boosted plate
+    # The charger's source is on vdd, taken from the cascode's gate strap.
+    boost_pfet XM${side}T $x_charger $yp 2 0.5
+    spare $x_charger $yp 2 0.5 pfet top
+    boost_pfet XM${side}X2 $x_turnoff $y_small 0.42 0.5
+    spare $x_turnoff $y_small 0.42 0.5 pfet top
+    boost_pfet XM${side}G $x_switch $yp 2 0.15
+    spare $x_switch $yp 2 0.15 pfet bottom
+    wire metal1 $x_cascode $yp [expr {$x_charger - 0.395}] $yp
+
+    # Run the gate along metal2
+    foreach x [list $x_charger $x_turnoff] {
+        strap $x [expr {$y_gate - 0.18}] [expr {$pbottom - 0.3}]
+    }
+    foreach x [list $x_source $x_switch] {
+        strap $x [expr {$ntop + 0.16}] [expr {$y_gate + 0.18}]
+    }
+    foreach x [list $x_charger $x_turnoff $x_source $x_switch] {
+        via1 $x $y_gate
+    }
+    via1 [expr {$x_switch - 0.22}] [expr {$pbottom + 0.3}]
+    wire metal2 [expr {$x_switch - 0.22}] [expr {$pbottom + 0.3}] [expr {$x_switch - 0.22}] $y_gate
+    wire metal2 [expr {$x_cascode + 0.22}] $y_gate [expr {$x_switch - 0.22}] $y_gate
+
+    # Run control up from XM*X1 to XM*X2 and over to the XM*G gate
+    strap [expr {$x_switch - 4.1}] [expr {$y_link - 0.21}] [expr {$y_control + 0.13}] 0.115
+    wire metal1 [expr {$x_switch - 4.1}] $y_control $x_switch $y_control
+    strap $x_switch [expr {$pbottom + 2.3}] [expr {$y_control + 0.13}]
+
+    # Join the chargers' rings on metal2 and take the top plate over the output
+    set x_ring [expr {$x_turnoff + 0.965}]
+    rect metal1 [expr {$x_ring - 0.115}] [expr {$y_small + 0.89}] [expr {$x_ring + 0.115}] [expr {$y_top + 0.18}]
+    foreach x [list [expr {$x_charger + 0.965}] $x_ring [expr {$x_switch + 0.79}]] {
+        via1 $x $y_top
+    }
+    wire metal2 [expr {$x_charger + 0.965}] $y_top [expr {$x_switch + 1.3}] $y_top
+    set y_capacitor [expr {$dy + 6.9}]
+    device XC${side}B sky130_fd_pr__cap_mim_m3_1 [expr {$x_switch + 8.5}] $y_capacitor w 10 l 10
+    plate_tap [expr {$x_switch + 1.3}] $y_top [expr {$x_switch + 4.0}]
+    rect metal4 [expr {$x_switch + 3.6}] [expr {$y_capacitor + 4.6}] [expr {$x_switch + 4.0}] [expr {$y_top + 0.2}]
+
+    # Take the bottom plate on metal3 under the switch
+    wire metal2 [expr {$x_source - 0.22}] $y_bottom [expr {$x_source - 0.22}] [expr {$dy + 2.6}]
+    via2 [expr {$x_source - 0.22}] [expr {$dy + 2.6}]
+    rect metal3 [expr {$x_source - 0.42}] [expr {$dy + 2.4}] [expr {$x_switch + 2.8}] [expr {$dy + 2.8}]
+
+    # Take track and hold to the bottom plate switches
+    wire metal2 6.62 $yn 6.62 $y_track
+    wire metal2 6.62 $y_track $x_link $y_track
+    wire metal2 8.82 $yn 8.82 $y_hold
+    wire metal2 8.82 $y_hold $x_bottom $y_hold
+    via1 $x_link $y_track
+    strap $x_link $y_track [expr {$y_link - 0.575}]
+    via1 $x_bottom $y_hold
+    strap $x_bottom $y_hold $y_pad
+}
+
 # Calibration mux
 load calmux -force
-set ntop 6.985
-set pbottom 11.1
-set vdd_rail 14.75
-rect metal1 0 0 47.75 0.5
-rect metal1 0 14.5 6.0 15.0
-rect nwell 0.945 10.005 5.255 14.195
-inverter 1 2.0 $ntop $pbottom 1 2 $vdd_rail
-inverter 2 4.2 $ntop $pbottom 1 2 $vdd_rail
+set switch_x 22.5
+set lift 16.0
+set width 74.7
+rect metal1 0 0 $width 0.5
+rect metal1 0 $lift [expr {$switch_x + 1.2}] [expr {$lift + 0.5}]
+rect metal1 0.07 0.25 0.3 [expr {$lift + 0.25}]
 
-# Input switches, out between them
-set y [nfet XMIN sky130_fd_pr__nfet_01v8_lvt 6.4 $ntop 5 0.15]
-nfet XMCAL sky130_fd_pr__nfet_01v8_lvt 8.6 $ntop 5 0.15
-foreach x {6.18 6.62 8.38 8.82} {
-    via1 $x $y
+# Draw the switch of in below and the switch of vcal above
+mux_switch in A 0 $switch_x
+mux_switch cal B $lift $switch_x
+
+# Join the vdd rails on metal3 at the left edge
+foreach y [list 14.75 [expr {$lift + 14.75}]] {
+    via1 1.4 $y
+    via2 1.4 $y
 }
-wire metal2 6.62 $y 8.38 $y
+rect metal3 1.2 14.5 1.6 [expr {$lift + 15.0}]
 
-# Route cal, cal_b and cal_on
-wire metal1 0.3 9.3 2.0 9.3
-jog 2.0 9.3
-wire metal1 2.7 9.3 6.4 9.3
-strap 6.4 [expr {$ntop + 0.16}] 9.43
-wire metal2 4.42 8.6 8.6 8.6
-via1 8.6 8.6
-strap 8.6 [expr {$ntop + 0.16}] 8.6
+# Invert cal into cal_b for the vcal switch's NOR
+inverter 1 2.0 6.985 11.1 1 2 14.75
+wire metal2 2.22 12.1 2.22 [expr {$lift + 1.2}]
+
+# Feed the NOR gates: cal and hold_request below, cal_b and hold_request above
+wire metal2 0.3 1.2 6.4 1.2
+wire metal2 1.0 1.8 4.2 1.8
+wire metal2 0.6 1.2 0.6 [expr {$lift + 1.8}]
+wire metal2 2.22 [expr {$lift + 1.2}] 4.2 [expr {$lift + 1.2}]
+wire metal2 0.6 [expr {$lift + 1.8}] 6.4 [expr {$lift + 1.8}]
+foreach x {6.4 2.0 4.2 4.2 6.4} y_track [list 1.2 1.8 1.8 [expr {$lift + 1.2}] [expr {$lift + 1.8}]] {
+    via1 $x $y_track
+    strap $x $y_track [expr {$y_track > $lift ? $lift + 5.6 : 5.6}]
+}
+
+# Join the outputs between the switches and their capacitors
+wire metal2 [expr {$switch_x + 2.0}] 4.5 [expr {$switch_x + 2.0}] [expr {$lift + 4.5}]
 
 # Decoupling units, bottom plates merged on metal3
-set left 20.93
-set right 38.79
+set left 47.9
+set right 65.76
 set lower 9.2
 set upper 26.6
 foreach x_unit [list $left $right $left $right] y_unit [list $lower $lower $upper $upper] index {1 2 3 4} {
@@ -176,15 +370,22 @@ rect metal4 [expr {$left - 0.5}] [expr {$lower + 8.5}] [expr {$right + 0.5}] [ex
 # Tie the bottom plates to vss
 plate_ground $left 1.0
 
-# Run vcal to the top plates
-wire metal2 8.82 $y 10.4 $y
-plate_tap 10.4 $y [expr {$left - 8.0}]
+# Run vcal between the switches to the top plates
+set y_vcal [expr {$lift - 0.5}]
+set x_vcal 37.5
+via1 [expr {$switch_x - 0.22}] [expr {$lift + 1.3}]
+wire metal2 [expr {$switch_x - 0.22}] [expr {$lift + 1.3}] [expr {$switch_x - 0.22}] $y_vcal
+via1 [expr {$switch_x - 0.22}] $y_vcal
+wire metal1 [expr {$switch_x - 0.22}] $y_vcal $x_vcal $y_vcal
+via1 $x_vcal $y_vcal
+plate_tap $x_vcal $y_vcal [expr {$left - 8.0}]
 
 # Label the ports
-pin in metal2 6.18 [expr {$y + 0.155}]
-pin out metal2 7.5 $y
-pin vcal metal2 9.6 $y
-pin cal metal1 0.5 9.3
+pin in metal1 [expr {$switch_x - 1.1}] 6.3
+pin vcal metal1 30.0 $y_vcal
+pin cal metal2 1.1 1.8
+pin hold_request metal2 0.4 1.2
+pin out metal2 [expr {$switch_x + 2.0}] 10.0
 pin vdd metal1 1.0 14.75
 pin vss metal1 1.0 0.25
 finish calmux
@@ -204,16 +405,17 @@ proc switch_feed {x y side x_bus} {
 load master_th -force
 set ntop 6.985
 set pbottom 11.1
-set vdd_rail 16.75
-rect metal1 0 0 32.8 0.5
-rect metal1 0 16.5 32.8 17.0
-rect nwell 0.945 10.005 7.455 16.195
+set vdd_rail 14.75
+set width 40.8
+rect metal1 0 0 $width 0.5
+rect metal1 0.6 14.5 20.0 15.0
+rect nwell 0.945 10.005 18.48 14.195
 
-# NOR hold gate, gate on metal2 at the drains
-set yn [nfet XMNA sky130_fd_pr__nfet_01v8 2.0 $ntop 4 0.15 1]
-nfet XMNB sky130_fd_pr__nfet_01v8 4.2 $ntop 4 0.15 1
-set yp [pfet XMPA sky130_fd_pr__pfet_01v8 2.0 $pbottom 4 0.15 $vdd_rail 1]
-pfet XMPB sky130_fd_pr__pfet_01v8 4.2 $pbottom 4 0.15 $vdd_rail
+# Take track from a NOR of strobe and hold_request
+set yn [nfet XMNA sky130_fd_pr__nfet_01v8 2.0 $ntop 1 0.15 1]
+nfet XMNB sky130_fd_pr__nfet_01v8 4.2 $ntop 1 0.15 1
+set yp [pfet XMPA sky130_fd_pr__pfet_01v8 2.0 $pbottom 2 0.15 $vdd_rail 1]
+pfet XMPB sky130_fd_pr__pfet_01v8 4.2 $pbottom 2 0.15 $vdd_rail
 strap 2.0 [expr {$ntop + 0.16}] [expr {$pbottom - 0.205}]
 strap 4.2 [expr {$ntop + 0.16}] [expr {$pbottom - 0.205}]
 foreach x {2.22 4.42} {
@@ -226,31 +428,105 @@ wire metal2 2.22 $yn 4.42 $yn
 wire metal2 2.22 $yp 3.98 $yp
 wire metal2 4.42 $yn 4.42 $yp
 
-# Dummy gate driver, pfet source left for the reservoir
-inverter 3 6.4 $ntop $pbottom 1 2 $vdd_rail 0
+# Invert track into hold, and hold into dummy_gate
+inverter I 6.4 $ntop $pbottom 1 2 $vdd_rail
+inverter 3 8.6 $ntop $pbottom 1 2 $vdd_rail
+jog 4.2 9.3
+wire metal1 4.9 9.3 6.4 9.3
+jog 6.4 9.3
+wire metal1 7.1 9.3 8.6 9.3
+
+# Pull gate_low down from strobe and hold_request, against the keeper
+nfet XMGS sky130_fd_pr__nfet_01v8 10.8 $ntop 4 0.15 1
+spare 10.8 [expr {$ntop - 2.0}] 4 0.15 nfet top
+nfet XMGH sky130_fd_pr__nfet_01v8 13.0 $ntop 1 0.15 1
+spare 13.0 $yn 1 0.15 nfet top
+set y_keeper [pfet XMGK sky130_fd_pr__pfet_01v8 11.1 $pbottom 0.42 1 $vdd_rail 1]
+foreach x {11.02 13.22} {
+    via1 $x $yn
+    wire metal2 $x $yn $x 8.2
+}
+via1 11.745 $y_keeper
+wire metal2 11.745 $y_keeper 11.745 8.2
+
+# Place the quiet node's resistor, its gate tied down to the vss rail
+set y_quiet [pfet XMQR sky130_fd_pr__pfet_01v8 15.5 $pbottom 0.42 4 $vdd_rail 1]
+strap 15.5 0.25 [expr {$pbottom - 0.3}]
+via1 17.645 $y_quiet
+
+# Place the quiet capacitors in two rows of two above the logic
+# One bar across each row joins every strip to the rings, and the left
+# rings run down the block's edge to the vss rail.
+set quiet_xs {3.9 11.9}
+set quiet_ys {18.67 25.87}
+foreach y $quiet_ys row {0 1} {
+    foreach x $quiet_xs column {1 2} {
+        fet XMQC[expr {2 * $row + $column}] sky130_fd_pr__nfet_01v8 $x $y 5 6 viagl 100
+    }
+    rect metal1 0.07 [expr {$y - 0.2}] 15.16 [expr {$y + 0.2}]
+}
+rect metal1 0.07 0.25 0.3 [lindex $quiet_ys 1]
+foreach x $quiet_xs {
+    strap $x 21.33 23.21
+}
+wire metal1 3.9 22.27 11.9 22.27
+
+# Run quiet from the capacitors to the resistor and the boost charger
+via1 14.0 15.9
+wire metal2 14.0 15.9 17.645 15.9
+wire metal2 17.645 15.9 17.645 $y_quiet
+wire metal2 17.645 $y_quiet 20.605 $y_quiet
+
+# Place the cascode onto the boosted gate, its own gate on vdd
+set boost_x 19.68
+nfet XMGC sky130_fd_pr__nfet_01v8 $boost_x $ntop 4 0.15
+strap $boost_x [expr {$ntop + 0.16}] $vdd_rail
+via1 [expr {$boost_x - 0.22}] 6.0
+wire metal2 [expr {$boost_x - 0.22}] 6.0 [expr {$boost_x - 0.22}] 8.2
+wire metal2 11.02 8.2 [expr {$boost_x - 0.22}] 8.2
+via1 [expr {$boost_x + 0.22}] 6.5
+wire metal2 [expr {$boost_x + 0.22}] 6.5 [expr {$boost_x + 0.22}] 9.0
+
+# Place the bottom plate switches, to vss in hold and to sample in track
+# XMX1 has no upper gate contact, so that control leaves its strip straight up.
+nfet XMB sky130_fd_pr__nfet_01v8 21.88 $ntop 1 0.15 1
+spare 21.88 $yn 1 0.15 nfet top
+set y_link [expr {$ntop - 0.21}]
+fet XMX1 sky130_fd_pr__nfet_01v8 24.08 $y_link 0.42 0.15 viagl 100 topc 0
+rect metal1 23.175 0.25 23.405 [expr {$y_link - 0.155}]
+rect metal1 23.935 [expr {$y_link - 0.705}] 24.225 [expr {$y_link - 0.37}]
+nfet XMSB sky130_fd_pr__nfet_01v8_lvt 26.2 $ntop 1 0.15
+via1 22.1 6.3
+via1 23.86 $y_link
+via1 25.98 6.3
+foreach x {22.1 23.86 25.98} y [list 6.3 $y_link 6.3] {
+    wire metal2 $x $y $x 4.2
+}
+wire metal2 22.1 4.2 25.98 4.2
 
 # Sampling switch, li1 strips only over its contacts
 # The contacts cover half the width, since each percent of cover adds about
-# 3 aF between sample and held. The generator centres the ring on the top gate
-# contact as well, so the cell origin sits 0.155 um above the diffusion centre.
-set switch_x 8.6
-set switch_y [expr {$ntop - 2.5}]
+# 3 aF between sample and held.
+set switch_x 28.4
+set switch_w 4
+set switch_y [expr {$ntop - $switch_w / 2.0}]
 set cover 50
-device XMSW sky130_fd_pr__nfet_01v8_lvt $switch_x [expr {$switch_y + 0.155}] w 5 l 0.15 \
+fet XMSW sky130_fd_pr__nfet_01v8_lvt $switch_x $switch_y $switch_w 0.15 \
     botc 0 viasrc 0 viadrn 0 diffcov $cover viagb 100
 
 # Find the strip ends
 # The generator spreads the contacts over cover % of the width less its two
 # 0.06 um surrounds, and li1 reaches 0.08 um beyond the end contacts.
-set half_strip [expr {4.88 * $cover / 200.0 + 0.08}]
+set half_strip [expr {($switch_w - 0.12) * $cover / 200.0 + 0.08}]
 set top_feed [expr {$switch_y + $half_strip - 0.085}]
 set bottom_feed [expr {$switch_y - $half_strip + 0.085}]
 
 # Tie the ring below, clear of the feeds, and run vss up the gate
 # The vss strap over the gate keeps the feeds of sample and held from facing
 # each other across the switch.
-rect metal1 [expr {$switch_x - 0.2}] 0.25 [expr {$switch_x + 0.2}] [expr {$switch_y - 2.86}]
-rect metal1 [expr {$switch_x - 0.07}] [expr {$switch_y - 2.9}] [expr {$switch_x + 0.07}] [expr {$top_feed + 0.3}]
+set ring_bottom [expr {$switch_y - $switch_w / 2.0 - 0.36}]
+rect metal1 [expr {$switch_x - 0.2}] 0.25 [expr {$switch_x + 0.2}] $ring_bottom
+rect metal1 [expr {$switch_x - 0.07}] [expr {$ring_bottom - 0.04}] [expr {$switch_x + 0.07}] [expr {$top_feed + 0.3}]
 
 # Feed both ends of each strip, sample from the left and held from the right
 set sample_x [expr {$switch_x - 1.05}]
@@ -263,79 +539,104 @@ foreach y_feed [list $top_feed $bottom_feed] {
 wire metal1 $sample_x $bottom_feed $sample_x $top_feed
 wire metal1 $held_x $bottom_feed $held_x [expr {max($top_feed, $y)}]
 via1 $sample_x $switch_y
+wire metal1 26.42 6.15 $sample_x 6.15
 
-# Dummy on the hold node
-nfet XMDUM sky130_fd_pr__nfet_01v8_lvt 10.8 $ntop 2.5 0.15
-foreach x [list $held_x 10.58 11.02] {
-    via1 $x $y
+# Place the dummy on the hold node, both strips up to a metal2 pad
+set y_dummy [expr {$ntop - 0.25}]
+nfet XMDUM sky130_fd_pr__nfet_01v8_lvt 30.6 $ntop 0.5 0.15
+spare 30.6 $y_dummy 0.5 0.15 nfet top
+foreach x [list $held_x 30.38 30.82] y_via [list $y $y_dummy $y_dummy] {
+    via1 $x $y_via
 }
-wire metal2 $held_x $y 12.0 $y
+rect metal2 30.25 [expr {$y_dummy - 0.18}] 30.95 [expr {$y_dummy + 0.18}]
+wire metal2 $held_x $y 30.3 $y
+wire metal2 30.3 $y 30.3 $y_dummy
+wire metal2 30.82 $y_dummy [expr {$switch_x + 3.4}] $y_dummy
 
-# Route strobe, hold_request, gate and dummy_gate
-wire metal1 0.3 9.3 2.0 9.3
-wire metal2 0.3 8.6 3.6 8.6
-via1 3.6 8.6
-wire metal1 3.6 8.6 4.2 8.6
-jog 4.2 9.3
-wire metal1 4.9 9.3 8.6 9.3
-strap 8.6 [expr {$ntop + 0.16}] 9.43
-wire metal2 6.62 8.6 10.8 8.6
-via1 10.8 8.6
-strap 10.8 [expr {$ntop + 0.16}] 8.6
+# Place the chargers, each pfet in its own well on top
+set y_charger [expr {$pbottom + 1.0}]
+set y_small [expr {$pbottom + 0.21}]
+boost_pfet XMT 21.0 $y_charger 2 0.5
+spare 21.0 $y_charger 2 0.5 pfet top
+boost_pfet XMX2 24.8 $y_small 0.42 0.5
+spare 24.8 $y_small 0.42 0.5 pfet top
+boost_pfet XMPG $switch_x $y_charger 2 0.15
+spare $switch_x $y_charger 2 0.15 pfet bottom
+via1 20.605 $y_quiet
+
+# Run gate along metal2 at 9.0, clear of held
+foreach x [list 21.0 24.8] {
+    strap $x 8.82 [expr {$pbottom - 0.3}] 0.145
+}
+foreach x [list 26.2 $switch_x] {
+    strap $x [expr {$ntop + 0.16}] 9.18
+}
+foreach x [list 21.0 24.8 26.2 $switch_x] {
+    via1 $x 9.0
+}
+via1 28.18 11.4
+wire metal2 28.18 11.4 28.18 9.0
+wire metal2 [expr {$boost_x + 0.22}] 9.0 28.18 9.0
+
+# Run control up from XMX1 to XMX2 and over to the XMPG gate
+strap 24.3 [expr {$y_link - 0.21}] 14.23 0.115
+wire metal1 24.3 14.1 $switch_x 14.1
+strap $switch_x 13.4 14.23
+
+# Join the chargers' rings on metal2 and take top up to the capacitor
+rect metal1 25.65 12.2 25.88 13.78
+foreach x {21.965 25.765 29.19} {
+    via1 $x 13.6
+}
+wire metal2 21.965 13.6 29.19 13.6
+plate_tap 27.0 13.6 16.0 y
+
+# Place the boost capacitor above the chargers, its bottom plate down to the bottom bus
+device XCB sky130_fd_pr__cap_mim_m3_1 24.0 21.5 w 12 l 12
+via2 23.0 4.2
+rect metal3 22.8 4.0 23.2 15.4
+
+# Route the logic to the bottom tracks
+# dummy_gate 3.6, hold 3.0, track 2.4, hold_request 1.8, strobe 1.2. Past
+# the bottom plate switches dummy_gate drops to 1.2, well below the feeds of
+# the sampling switch.
+wire metal2 8.82 $yn 8.82 3.6
+wire metal2 6.62 $yn 6.62 3.0
+wire metal2 4.42 $yn 4.42 2.4
+wire metal2 8.82 3.6 24.8 3.6
+wire metal2 24.8 3.6 24.8 1.2
+wire metal2 24.8 1.2 30.6 1.2
+wire metal2 6.62 3.0 21.88 3.0
+wire metal2 4.42 2.4 24.08 2.4
+wire metal2 0.3 1.8 13.0 1.8
+wire metal2 0.3 1.2 10.8 1.2
+foreach x {30.6 21.88 24.08 13.0 4.2 10.8 2.0} y_track {1.2 3.0 2.4 1.8 1.8 1.2 1.2} {
+    via1 $x $y_track
+}
+foreach x {21.88 13.0 4.2 2.0} y_track {3.0 1.8 1.8 1.2} {
+    strap $x $y_track 5.6
+}
+strap 30.6 1.2 6.1
+strap 24.08 2.4 6.2
+strap 10.8 1.2 2.6
+
+# Take hold over the pfet row to the keeper's gate
+wire metal2 6.62 $yp 6.62 13.9
+wire metal2 6.62 13.9 11.1 13.9
+via1 11.1 12.0
+wire metal2 11.1 12.0 11.1 13.9
 
 # Hold capacitor, top plate on held
-device XCH sky130_fd_pr__cap_mim_m3_1 17.1 $y w 5.5 l 5.5
-plate_tap 12.0 $y 14.3
-plate_ground 17.1 [expr {$y - 2.95}]
-
-# Reservoir inverter and capacitor right of the hold capacitor
-set inverter_x 22.0
-set capacitor_x 26.7
-inverter 4 $inverter_x $ntop $pbottom 1 2 $vdd_rail
-set y_capacitor [nfet XMCR sky130_fd_pr__nfet_01v8 $capacitor_x $ntop 5 5 1]
-
-# Tie the capacitor's drain to its source across the gate
-rect metal1 [expr {$capacitor_x - 2.76}] [expr {$y_capacitor - 0.2}] \
-    [expr {$capacitor_x + 2.76}] [expr {$y_capacitor + 0.2}]
-
-# Reservoir switch beside the inverter
-# It is drawn as four 5 um units, which LVS merges into the 20 um device of
-# the schematic. The units start 0.5 um below the pfet row to keep their top
-# gate contacts off the vdd rail.
-set units {24.4 26.8 29.2 31.6}
-set last_unit [lindex $units end]
-set reservoir_gate_y [expr {$pbottom - 0.88}]
-set supply_y 15.0
-rect nwell [expr {$inverter_x - 1.055}] 9.505 [expr {$last_unit + 1.155}] 16.695
-foreach index {1 2 3 4} x $units {
-    pfet XMRS$index sky130_fd_pr__pfet_01v8 $x [expr {$pbottom - 0.5}] 5 0.35 $vdd_rail 1
-    via1 $x $reservoir_gate_y
-    via1 [expr {$x + 0.32}] $supply_y
-}
-wire metal2 [expr {$inverter_x + 0.22}] $reservoir_gate_y $last_unit $reservoir_gate_y
-
-# Route gate and dummy_supply along the top
-# Both run over 6 um above the hold capacitor, since Magic still puts about
-# 17 aF between held and a wire 3 um above it.
-set gate_y 15.6
-strap 8.6 9.3 $gate_y
-wire metal1 8.6 $gate_y 20.6 $gate_y
-wire metal1 20.6 $gate_y 20.6 9.3
-wire metal1 20.6 9.3 $inverter_x 9.3
-via1 6.18 [expr {$pbottom + 1.0}]
-wire metal2 6.18 [expr {$pbottom + 1.0}] 6.18 $supply_y
-wire metal2 6.18 $supply_y [expr {$last_unit + 0.32}] $supply_y
-
-# Drop dummy_supply onto the capacitor between the first two units
-via1 25.32 $supply_y
-strap 25.32 [expr {$ntop + 0.16}] $supply_y
+device XCH sky130_fd_pr__cap_mim_m3_1 [expr {$switch_x + 8.5}] $y_dummy w 5.5 l 5.5
+plate_tap [expr {$switch_x + 3.4}] $y_dummy [expr {$switch_x + 5.7}]
+plate_ground [expr {$switch_x + 8.5}] [expr {$y_dummy - 2.95}]
 
 # Label the ports
 pin sample metal2 $sample_x $switch_y
-pin held metal2 11.5 $y
-pin strobe metal1 0.5 9.3
-pin hold_request metal2 0.5 8.6
-pin vdd metal1 1.0 16.75
+pin held metal2 31.3 $y_dummy
+pin strobe metal2 0.5 1.2
+pin hold_request metal2 0.5 1.8
+pin vdd metal1 1.0 14.75
 pin vss metal1 1.0 0.25
 finish master_th
 
