@@ -143,6 +143,40 @@ proc jog {x y} {
     via1 [expr {$x + 0.7}] $y
 }
 
+# Draw a three-input NOR in three columns from x, and return the x of its output
+# Each input comes up from a metal2 track in ys, and the output runs down on
+# metal1 right of the last column to a via at y_out.
+proc nor3 {names x top bottom rail ys y_out {ground 0.25}} {
+    set columns [list $x [expr {$x + 2.2}] [expr {$x + 4.4}]]
+    foreach column $columns name [lrange $names 0 2] y_track $ys {
+        set yn [nfet $name sky130_fd_pr__nfet_01v8 $column $top 0.42 0.15 1 $ground]
+        strap $column [expr {$top + 0.16}] [expr {$bottom - 0.205}]
+        via1 $column $y_track
+        strap $column $y_track [expr {$top - 0.8}]
+        via1 [expr {$column + 0.22}] $yn
+    }
+    foreach column $columns name [lrange $names 3 5] tied {1 0 0} {
+        set yp [pfet $name sky130_fd_pr__pfet_01v8 $column $bottom 1.26 0.15 $rail $tied]
+    }
+    lassign $columns x1 x2 x3
+    wire metal2 [expr {$x1 + 0.22}] $yn [expr {$x3 + 0.22}] $yn
+
+    # Chain the pfets from the vdd rail
+    foreach {from to} [list $x1 $x2 $x2 $x3] {
+        via1 [expr {$from + 0.22}] $yp
+        via1 [expr {$to - 0.22}] $yp
+        wire metal2 [expr {$from + 0.22}] $yp [expr {$to - 0.22}] $yp
+    }
+
+    # Join the output strips and take the output down
+    set x_out [expr {$x3 + 0.7}]
+    wire metal1 [expr {$x3 + 0.22}] $yn $x_out $yn
+    wire metal1 [expr {$x3 + 0.22}] $yp $x_out $yp
+    wire metal1 $x_out $y_out $x_out $yp
+    via1 $x_out $y_out
+    return $x_out
+}
+
 # Label a port on the metal under x y
 proc pin {name layer x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
@@ -166,8 +200,9 @@ drc style drc(full)
 
 # Draw one bootstrapped mux switch on a row pair dy above the vss rail
 # Side names its devices (in or cal) and letter its phase logic (A or B). The
-# select and hold_request tracks of the NOR are the caller's.
-proc mux_switch {side letter dy x_switch} {
+# caller draws the select and hold_request tracks up to the first NOR, and
+# this switch's late NOR takes them on from there.
+proc mux_switch {side letter dy x_switch y_select y_request} {
     set ntop [expr {$dy + 6.985}]
     set pbottom [expr {$dy + 11.1}]
     set vdd_rail [expr {$dy + 14.75}]
@@ -190,8 +225,10 @@ proc mux_switch {side letter dy x_switch} {
     set x_source [expr {$x_switch - 2.2}]
     set x_charger [expr {$x_switch - 7.4}]
     set x_turnoff [expr {$x_switch - 3.6}]
+    set x_late 13.8
+    set y_late [expr {$dy + 1.8}]
     rect metal1 0.6 [expr {$vdd_rail - 0.25}] [expr {$x_cascode + 0.3}] [expr {$vdd_rail + 0.25}]
-    rect nwell 0.945 [expr {$pbottom - 1.095}] 12.58 [expr {$pbottom + 3.095}]
+    rect nwell 0.945 [expr {$pbottom - 1.095}] [expr {$x_late + 5.455}] [expr {$pbottom + 3.095}]
 
     # Take the track phase from a NOR of the select and hold_request
     nfet XMN${letter}1 sky130_fd_pr__nfet_01v8 4.2 $ntop 1 0.15 1 $ground
@@ -221,8 +258,25 @@ proc mux_switch {side letter dy x_switch} {
     wire metal1 9.3 $y_jog 11.1 $y_jog
     via1 11.32 $yn
     via1 11.745 $y_keeper
-    wire metal2 11.32 $yn 11.32 $y_low
+    wire metal2 11.32 $y_bottom 11.32 $y_low
     wire metal2 11.745 $y_keeper 11.745 $y_low
+
+    # Load gate_low with a gate capacitor under the pull-down, both strips on vss
+    # Its left ring side lies under the pull-down's ring tie.
+    set x_load 11.325
+    set y_load [expr {$dy + 2.795}]
+    fet XM${side}GC2 sky130_fd_pr__nfet_01v8 $x_load $y_load 2 0.6 viagl 100 viagr 100
+    rect metal1 [expr {$x_load - 1.13}] $ground [expr {$x_load - 0.9}] $y_load
+    rect metal1 [expr {$x_load - 1.13}] [expr {$y_load - 0.2}] [expr {$x_load - 0.33}] [expr {$y_load + 0.2}]
+    rect metal1 [expr {$x_load + 0.33}] [expr {$y_load - 0.2}] [expr {$x_load + 1.13}] [expr {$y_load + 0.2}]
+    spare $x_load $y_load 2 0.6 nfet bottom
+    via1 11.32 $y_bottom
+
+    # Take the late track phase from a NOR of the select, hold_request and hold
+    set x_out [nor3 [list XM${side}L1 XM${side}L2 XM${side}L3 XM${side}L4 XM${side}L5 XM${side}L6] \
+        $x_late $ntop $pbottom $vdd_rail [list $y_select $y_request $y_hold] $y_late $ground]
+    wire metal2 4.2 $y_select $x_late $y_select
+    wire metal2 6.4 $y_request [expr {$x_late + 2.2}] $y_request
 
     # Place the cascode onto the boosted gate, its own gate on vdd
     nfet XM${side}GC sky130_fd_pr__nfet_01v8 $x_cascode $ntop 1 0.15 0 $ground
@@ -249,11 +303,23 @@ proc mux_switch {side letter dy x_switch} {
     }
     wire metal2 [expr {$x_bottom + 0.22}] $y_bottom [expr {$x_source - 0.22}] $y_bottom
 
-    # Place the switch with its ring tied on the right, and join its source to XM*S
+    # Place XM*SL under XM*S, the two sharing a ring side, its gate on the late track
+    # Its ring is tied through XM*S's, as its own ring contacts would crowd theirs.
+    set y_under [expr {$ntop - 3.07}]
+    fet XM${side}SL sky130_fd_pr__nfet_01v8_lvt $x_source $y_under 1 0.15
+    spare $x_source $y_under 1 0.15 nfet top
+    via1 [expr {$x_source - 0.22}] $y_under
+    wire metal2 $x_out $y_late $x_source $y_late
+    via1 $x_source $y_late
+    strap $x_source $y_late [expr {$y_under - 0.7}]
+
+    # Place the switch with its ring tied on the right, and join its source to XM*S and XM*SL
     set y_switch [expr {$ntop - 3.0}]
     fet XM${side}SW sky130_fd_pr__nfet_01v8_lvt $x_switch $y_switch 6 0.15 viagr 100 botc 0
     rect metal1 [expr {$x_switch + 0.675}] $ground [expr {$x_switch + 0.905}] [expr {$y_switch - 3.3}]
-    wire metal1 [expr {$x_source + 0.22}] [expr {$yn - 0.185}] [expr {$x_switch - 0.22}] [expr {$yn - 0.185}]
+    foreach y [list [expr {$yn - 0.185}] $y_under] {
+        wire metal1 [expr {$x_source + 0.22}] $y [expr {$x_switch - 0.22}] $y
+    }
     via1 [expr {$x_switch + 0.22}] [expr {$dy + 4.5}]
     wire metal2 [expr {$x_switch + 0.22}] [expr {$dy + 4.5}] [expr {$x_switch + 2.0}] [expr {$dy + 4.5}]
 
@@ -316,16 +382,16 @@ proc mux_switch {side letter dy x_switch} {
 
 # Calibration mux
 load calmux -force
-set switch_x 22.5
+set switch_x 29.2
 set lift 16.0
-set width 74.7
+set width [expr {$switch_x + 52.2}]
 rect metal1 0 0 $width 0.5
 rect metal1 0 $lift [expr {$switch_x + 1.2}] [expr {$lift + 0.5}]
 rect metal1 0.07 0.25 0.3 [expr {$lift + 0.25}]
 
 # Draw the switch of in below and the switch of vcal above
-mux_switch in A 0 $switch_x
-mux_switch cal B $lift $switch_x
+mux_switch in A 0 $switch_x 1.8 1.2
+mux_switch cal B $lift $switch_x [expr {$lift + 1.2}] [expr {$lift + 1.8}]
 
 # Join the vdd rails on metal3 at the left edge
 foreach y [list 14.75 [expr {$lift + 14.75}]] {
@@ -353,8 +419,8 @@ foreach x {6.4 2.0 4.2 4.2 6.4} y_track [list 1.2 1.8 1.8 [expr {$lift + 1.2}] [
 wire metal2 [expr {$switch_x + 2.0}] 4.5 [expr {$switch_x + 2.0}] [expr {$lift + 4.5}]
 
 # Decoupling units, bottom plates merged on metal3
-set left 47.9
-set right 65.76
+set left [expr {$switch_x + 25.4}]
+set right [expr {$left + 17.86}]
 set lower 9.2
 set upper 26.6
 foreach x_unit [list $left $right $left $right] y_unit [list $lower $lower $upper $upper] index {1 2 3 4} {
@@ -372,7 +438,7 @@ plate_ground $left 1.0
 
 # Run vcal between the switches to the top plates
 set y_vcal [expr {$lift - 0.5}]
-set x_vcal 37.5
+set x_vcal [expr {$switch_x + 15.0}]
 via1 [expr {$switch_x - 0.22}] [expr {$lift + 1.3}]
 wire metal2 [expr {$switch_x - 0.22}] [expr {$lift + 1.3}] [expr {$switch_x - 0.22}] $y_vcal
 via1 [expr {$switch_x - 0.22}] $y_vcal
@@ -382,7 +448,7 @@ plate_tap $x_vcal $y_vcal [expr {$left - 8.0}]
 
 # Label the ports
 pin in metal1 [expr {$switch_x - 1.1}] 6.3
-pin vcal metal1 30.0 $y_vcal
+pin vcal metal1 [expr {$switch_x + 7.5}] $y_vcal
 pin cal metal2 1.1 1.8
 pin hold_request metal2 0.4 1.2
 pin out metal2 [expr {$switch_x + 2.0}] 10.0
@@ -406,10 +472,13 @@ load master_th -force
 set ntop 6.985
 set pbottom 11.1
 set vdd_rail 14.75
-set width 40.8
+set x_late 17.8
+set switch_x 33.7
+set boost_x [expr {$switch_x - 8.98}]
+set width [expr {$switch_x + 12.4}]
 rect metal1 0 0 $width 0.5
-rect metal1 0.6 14.5 20.0 15.0
-rect nwell 0.945 10.005 18.48 14.195
+rect metal1 0.6 14.5 [expr {$boost_x + 0.55}] 15.0
+rect nwell 0.945 10.005 [expr {$x_late + 5.455}] 14.195
 
 # Take track from a NOR of strobe and hold_request
 set yn [nfet XMNA sky130_fd_pr__nfet_01v8 2.0 $ntop 1 0.15 1]
@@ -450,9 +519,13 @@ via1 11.745 $y_keeper
 wire metal2 11.745 $y_keeper 11.745 8.2
 
 # Place the quiet node's resistor, its gate tied down to the vss rail
-set y_quiet [pfet XMQR sky130_fd_pr__pfet_01v8 15.5 $pbottom 0.42 4 $vdd_rail 1]
-strap 15.5 0.25 [expr {$pbottom - 0.3}]
-via1 17.645 $y_quiet
+set x_quiet 14.7
+set y_quiet [pfet XMQR sky130_fd_pr__pfet_01v8 $x_quiet $pbottom 0.42 2 $vdd_rail 1]
+strap $x_quiet 0.25 [expr {$pbottom - 0.3}]
+via1 [expr {$x_quiet + 1.145}] $y_quiet
+
+# Take late from a NOR of strobe, hold_request and hold
+set x_out [nor3 {XMNL1 XMNL2 XMNL3 XMPL1 XMPL2 XMPL3} $x_late $ntop $pbottom $vdd_rail {1.2 1.8 3.0} 1.8]
 
 # Place the quiet capacitors in two rows of two above the logic
 # One bar across each row joins every strip to the rings, and the left
@@ -471,44 +544,68 @@ foreach x $quiet_xs {
 }
 wire metal1 3.9 22.27 11.9 22.27
 
-# Run quiet from the capacitors to the resistor and the boost charger
+# Run quiet from the capacitors over the vdd rail to the resistor and the boost charger
+set x_drain [expr {$x_quiet + 1.145}]
+set x_feed [expr {$switch_x - 7.795}]
 via1 14.0 15.9
-wire metal2 14.0 15.9 17.645 15.9
-wire metal2 17.645 15.9 17.645 $y_quiet
-wire metal2 17.645 $y_quiet 20.605 $y_quiet
+wire metal2 14.0 15.9 $x_feed 15.9
+wire metal2 $x_drain 15.9 $x_drain $y_quiet
+wire metal2 $x_feed 15.9 $x_feed $y_quiet
 
-# Place the cascode onto the boosted gate, its own gate on vdd
-set boost_x 19.68
-nfet XMGC sky130_fd_pr__nfet_01v8 $boost_x $ntop 4 0.15
-strap $boost_x [expr {$ntop + 0.16}] $vdd_rail
-via1 [expr {$boost_x - 0.22}] 6.0
-wire metal2 [expr {$boost_x - 0.22}] 6.0 [expr {$boost_x - 0.22}] 8.2
-wire metal2 11.02 8.2 [expr {$boost_x - 0.22}] 8.2
-via1 [expr {$boost_x + 0.22}] 6.5
-wire metal2 [expr {$boost_x + 0.22}] 6.5 [expr {$boost_x + 0.22}] 9.0
+# Place the cascode onto the boosted gate, two fingers that share their drain on gate
+# The generator gives the fingers' gate contacts alternately below and above
+# at this length, so a poly bar joins the left finger to the right one's upper
+# contact and the vdd strap. The lone lower contact gets the metal1 minimum area.
+set y_cascode [expr {$ntop - 1.0}]
+device XMGC sky130_fd_pr__nfet_01v8 $boost_x $y_cascode w 2 l 0.15 nf 2 viagl 100
+rect poly [expr {$boost_x - 0.315}] [expr {$ntop + 0.11}] [expr {$boost_x + 0.2}] [expr {$ntop + 0.28}]
+rect metal1 [expr {$boost_x - 0.385}] [expr {$ntop - 2.49}] [expr {$boost_x - 0.095}] [expr {$ntop - 2.16}]
+rect metal1 [expr {$boost_x - 1.165}] 0.25 [expr {$boost_x - 0.935}] $y_cascode
+strap [expr {$boost_x + 0.24}] [expr {$ntop + 0.16}] $vdd_rail
+
+# Join the outer strips below the drain's via and take them to gate_low
+foreach x [list [expr {$boost_x - 0.48}] [expr {$boost_x + 0.48}]] {
+    via1 $x 5.3
+}
+wire metal2 [expr {$boost_x - 0.48}] 5.3 [expr {$boost_x + 0.48}] 5.3
+wire metal2 [expr {$boost_x - 0.48}] 5.3 [expr {$boost_x - 0.48}] 8.2
+wire metal2 11.02 8.2 [expr {$boost_x - 0.48}] 8.2
+via1 $boost_x 6.6
+wire metal2 $boost_x 6.6 $boost_x 9.0
 
 # Place the bottom plate switches, to vss in hold and to sample in track
 # XMX1 has no upper gate contact, so that control leaves its strip straight up.
-nfet XMB sky130_fd_pr__nfet_01v8 21.88 $ntop 1 0.15 1
-spare 21.88 $yn 1 0.15 nfet top
+set x_bottom [expr {$switch_x - 6.52}]
+set x_link [expr {$switch_x - 4.32}]
+set x_source [expr {$switch_x - 2.2}]
+nfet XMB sky130_fd_pr__nfet_01v8 $x_bottom $ntop 1 0.15 1
+spare $x_bottom $yn 1 0.15 nfet top
 set y_link [expr {$ntop - 0.21}]
-fet XMX1 sky130_fd_pr__nfet_01v8 24.08 $y_link 0.42 0.15 viagl 100 topc 0
-rect metal1 23.175 0.25 23.405 [expr {$y_link - 0.155}]
-rect metal1 23.935 [expr {$y_link - 0.705}] 24.225 [expr {$y_link - 0.37}]
-nfet XMSB sky130_fd_pr__nfet_01v8_lvt 26.2 $ntop 1 0.15
-via1 22.1 6.3
-via1 23.86 $y_link
-via1 25.98 6.3
-foreach x {22.1 23.86 25.98} y [list 6.3 $y_link 6.3] {
+fet XMX1 sky130_fd_pr__nfet_01v8 $x_link $y_link 0.42 0.15 viagl 100 topc 0
+rect metal1 [expr {$x_link - 0.905}] 0.25 [expr {$x_link - 0.675}] [expr {$y_link - 0.155}]
+rect metal1 [expr {$x_link - 0.145}] [expr {$y_link - 0.705}] [expr {$x_link + 0.145}] [expr {$y_link - 0.37}]
+nfet XMSB sky130_fd_pr__nfet_01v8_lvt $x_source $ntop 1 0.15
+foreach x [list [expr {$x_bottom + 0.22}] [expr {$x_link - 0.22}] [expr {$x_source - 0.22}]] y [list 6.3 $y_link 6.3] {
+    via1 $x $y
     wire metal2 $x $y $x 4.2
 }
-wire metal2 22.1 4.2 25.98 4.2
+wire metal2 [expr {$x_bottom + 0.22}] 4.2 [expr {$x_source - 0.22}] 4.2
+
+# Place XMSL under XMSB, the two sharing a ring side, its gate on the late track
+# Its ring is tied through XMSB's, as its own ring contacts would crowd theirs.
+set y_under [expr {$ntop - 3.07}]
+fet XMSL sky130_fd_pr__nfet_01v8_lvt $x_source $y_under 1 0.15
+spare $x_source $y_under 1 0.15 nfet top
+via1 [expr {$x_source - 0.22}] $y_under
+wire metal2 [expr {$x_source - 0.22}] 4.2 [expr {$x_source - 0.22}] $y_under
+wire metal2 $x_out 1.8 $x_source 1.8
+via1 $x_source 1.8
+strap $x_source 1.8 [expr {$y_under - 0.7}]
 
 # Sampling switch, li1 strips only over its contacts
 # The contacts cover half the width, since each percent of cover adds about
 # 3 aF between sample and held.
-set switch_x 28.4
-set switch_w 4
+set switch_w 5
 set switch_y [expr {$ntop - $switch_w / 2.0}]
 set cover 50
 fet XMSW sky130_fd_pr__nfet_01v8_lvt $switch_x $switch_y $switch_w 0.15 \
@@ -536,88 +633,97 @@ foreach y_feed [list $top_feed $bottom_feed] {
     switch_feed $switch_x $y_feed -1 $sample_x
     switch_feed $switch_x $y_feed 1 $held_x
 }
-wire metal1 $sample_x $bottom_feed $sample_x $top_feed
+wire metal1 $sample_x $bottom_feed $sample_x [expr {max($top_feed, 6.15)}]
 wire metal1 $held_x $bottom_feed $held_x [expr {max($top_feed, $y)}]
 via1 $sample_x $switch_y
-wire metal1 26.42 6.15 $sample_x 6.15
+foreach y_strip [list 6.15 $y_under] {
+    wire metal1 [expr {$x_source + 0.22}] $y_strip $sample_x $y_strip
+}
 
 # Place the dummy on the hold node, both strips up to a metal2 pad
+set x_dummy [expr {$switch_x + 2.2}]
 set y_dummy [expr {$ntop - 0.25}]
-nfet XMDUM sky130_fd_pr__nfet_01v8_lvt 30.6 $ntop 0.5 0.15
-spare 30.6 $y_dummy 0.5 0.15 nfet top
-foreach x [list $held_x 30.38 30.82] y_via [list $y $y_dummy $y_dummy] {
+nfet XMDUM sky130_fd_pr__nfet_01v8_lvt $x_dummy $ntop 0.5 0.15
+spare $x_dummy $y_dummy 0.5 0.15 nfet top
+foreach x [list $held_x [expr {$x_dummy - 0.22}] [expr {$x_dummy + 0.22}]] y_via [list $y $y_dummy $y_dummy] {
     via1 $x $y_via
 }
-rect metal2 30.25 [expr {$y_dummy - 0.18}] 30.95 [expr {$y_dummy + 0.18}]
-wire metal2 $held_x $y 30.3 $y
-wire metal2 30.3 $y 30.3 $y_dummy
-wire metal2 30.82 $y_dummy [expr {$switch_x + 3.4}] $y_dummy
+rect metal2 [expr {$x_dummy - 0.35}] [expr {$y_dummy - 0.18}] [expr {$x_dummy + 0.35}] [expr {$y_dummy + 0.18}]
+wire metal2 $held_x $y [expr {$x_dummy - 0.3}] $y
+wire metal2 [expr {$x_dummy - 0.3}] $y [expr {$x_dummy - 0.3}] $y_dummy
+wire metal2 [expr {$x_dummy + 0.22}] $y_dummy [expr {$switch_x + 3.4}] $y_dummy
 
 # Place the chargers, each pfet in its own well on top
-set y_charger [expr {$pbottom + 1.0}]
+set x_charger [expr {$switch_x - 7.4}]
+set x_turnoff [expr {$switch_x - 3.6}]
+set y_charger [expr {$pbottom + 0.25}]
 set y_small [expr {$pbottom + 0.21}]
-boost_pfet XMT 21.0 $y_charger 2 0.5
-spare 21.0 $y_charger 2 0.5 pfet top
-boost_pfet XMX2 24.8 $y_small 0.42 0.5
-spare 24.8 $y_small 0.42 0.5 pfet top
-boost_pfet XMPG $switch_x $y_charger 2 0.15
-spare $switch_x $y_charger 2 0.15 pfet bottom
-via1 20.605 $y_quiet
+set y_gate_pfet [expr {$pbottom + 1.0}]
+boost_pfet XMT $x_charger $y_charger 0.5 0.5
+spare $x_charger $y_charger 0.5 0.5 pfet top
+boost_pfet XMX2 $x_turnoff $y_small 0.42 0.5
+spare $x_turnoff $y_small 0.42 0.5 pfet top
+boost_pfet XMPG $switch_x $y_gate_pfet 2 0.15
+spare $switch_x $y_gate_pfet 2 0.15 pfet bottom
+via1 $x_feed $y_quiet
 
 # Run gate along metal2 at 9.0, clear of held
-foreach x [list 21.0 24.8] {
+foreach x [list $x_charger $x_turnoff] {
     strap $x 8.82 [expr {$pbottom - 0.3}] 0.145
 }
-foreach x [list 26.2 $switch_x] {
+foreach x [list $x_source $switch_x] {
     strap $x [expr {$ntop + 0.16}] 9.18
 }
-foreach x [list 21.0 24.8 26.2 $switch_x] {
+foreach x [list $x_charger $x_turnoff $x_source $switch_x] {
     via1 $x 9.0
 }
-via1 28.18 11.4
-wire metal2 28.18 11.4 28.18 9.0
-wire metal2 [expr {$boost_x + 0.22}] 9.0 28.18 9.0
+via1 [expr {$switch_x - 0.22}] 11.4
+wire metal2 [expr {$switch_x - 0.22}] 11.4 [expr {$switch_x - 0.22}] 9.0
+wire metal2 $boost_x 9.0 [expr {$switch_x - 0.22}] 9.0
 
 # Run control up from XMX1 to XMX2 and over to the XMPG gate
-strap 24.3 [expr {$y_link - 0.21}] 14.23 0.115
-wire metal1 24.3 14.1 $switch_x 14.1
+strap [expr {$switch_x - 4.1}] [expr {$y_link - 0.21}] 14.23 0.115
+wire metal1 [expr {$switch_x - 4.1}] 14.1 $switch_x 14.1
 strap $switch_x 13.4 14.23
 
 # Join the chargers' rings on metal2 and take top up to the capacitor
-rect metal1 25.65 12.2 25.88 13.78
-foreach x {21.965 25.765 29.19} {
+foreach x [list $x_charger $x_turnoff] y_ring [list $y_charger $y_small] {
+    rect metal1 [expr {$x + 0.85}] [expr {$y_ring + 0.89}] [expr {$x + 1.08}] 13.78
+}
+foreach x [list [expr {$x_charger + 0.965}] [expr {$x_turnoff + 0.965}] [expr {$switch_x + 0.79}]] {
     via1 $x 13.6
 }
-wire metal2 21.965 13.6 29.19 13.6
-plate_tap 27.0 13.6 16.0 y
+wire metal2 [expr {$x_charger + 0.965}] 13.6 [expr {$switch_x + 0.79}] 13.6
+plate_tap [expr {$switch_x - 1.4}] 13.6 16.0 y
 
 # Place the boost capacitor above the chargers, its bottom plate down to the bottom bus
-device XCB sky130_fd_pr__cap_mim_m3_1 24.0 21.5 w 12 l 12
-via2 23.0 4.2
-rect metal3 22.8 4.0 23.2 15.4
+device XCB sky130_fd_pr__cap_mim_m3_1 [expr {$switch_x - 4.4}] 21.5 w 12 l 12
+via2 [expr {$switch_x - 5.4}] 4.2
+rect metal3 [expr {$switch_x - 5.6}] 4.0 [expr {$switch_x - 5.2}] 15.4
 
 # Route the logic to the bottom tracks
-# dummy_gate 3.6, hold 3.0, track 2.4, hold_request 1.8, strobe 1.2. Past
-# the bottom plate switches dummy_gate drops to 1.2, well below the feeds of
-# the sampling switch.
+# dummy_gate 3.6, hold 3.0, track 2.4, hold_request and late 1.8, strobe 1.2.
+# Past the bottom plate switches dummy_gate drops to 1.2 on metal1, under the
+# late track and well below the feeds of the sampling switch.
 wire metal2 8.82 $yn 8.82 3.6
 wire metal2 6.62 $yn 6.62 3.0
 wire metal2 4.42 $yn 4.42 2.4
-wire metal2 8.82 3.6 24.8 3.6
-wire metal2 24.8 3.6 24.8 1.2
-wire metal2 24.8 1.2 30.6 1.2
-wire metal2 6.62 3.0 21.88 3.0
-wire metal2 4.42 2.4 24.08 2.4
-wire metal2 0.3 1.8 13.0 1.8
-wire metal2 0.3 1.2 10.8 1.2
-foreach x {30.6 21.88 24.08 13.0 4.2 10.8 2.0} y_track {1.2 3.0 2.4 1.8 1.8 1.2 1.2} {
+wire metal2 8.82 3.6 $x_turnoff 3.6
+wire metal1 $x_turnoff 3.6 $x_turnoff 1.2
+wire metal2 $x_turnoff 1.2 $x_dummy 1.2
+wire metal2 6.62 3.0 $x_bottom 3.0
+wire metal2 4.42 2.4 $x_link 2.4
+wire metal2 0.3 1.8 [expr {$x_late + 2.2}] 1.8
+wire metal2 0.3 1.2 $x_late 1.2
+foreach x [list $x_dummy $x_turnoff $x_turnoff $x_bottom $x_link 13.0 4.2 10.8 2.0] \
+        y_track {1.2 1.2 3.6 3.0 2.4 1.8 1.8 1.2 1.2} {
     via1 $x $y_track
 }
-foreach x {21.88 13.0 4.2 2.0} y_track {3.0 1.8 1.8 1.2} {
+foreach x [list $x_bottom 13.0 4.2 2.0] y_track {3.0 1.8 1.8 1.2} {
     strap $x $y_track 5.6
 }
-strap 30.6 1.2 6.1
-strap 24.08 2.4 6.2
+strap $x_dummy 1.2 6.1
+strap $x_link 2.4 6.2
 strap 10.8 1.2 2.6
 
 # Take hold over the pfet row to the keeper's gate
@@ -633,7 +739,7 @@ plate_ground [expr {$switch_x + 8.5}] [expr {$y_dummy - 2.95}]
 
 # Label the ports
 pin sample metal2 $sample_x $switch_y
-pin held metal2 31.3 $y_dummy
+pin held metal2 [expr {$switch_x + 2.9}] $y_dummy
 pin strobe metal2 0.5 1.2
 pin hold_request metal2 0.5 1.8
 pin vdd metal1 1.0 14.75
