@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cli
+from .step import source_step
 from .table import MeasureError, read_table
 
 DEFAULT_PATTERN = "input_cap_*.txt"
@@ -14,29 +15,56 @@ DEFAULT_PATTERN = "input_cap_*.txt"
 # levels that the input_cap bench sweeps, as it names its files
 LEVELS = ("0.2", "0.3", "0.4", "0.5", "0.6", "0.7", "0.75")
 
+# The charge drawn over the last tenth of the record must stay below this
+# share of the whole, or the record was cut before the input settled.
+SETTLED_SHARE = 0.01
 
-def capacitance(frequency, admittance_imaginary):
-    """Capacitance in farads from the admittance at the lowest frequency."""
-    index = int(np.argmin(frequency))
-    lowest = frequency[index]
-    if lowest <= 0:
-        raise MeasureError(f"lowest frequency is {lowest:g} Hz, it must be positive")
 
-    value = admittance_imaginary[index] / (2 * np.pi * lowest)
+def _integral(time, values):
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2)
+
+
+def capacitance(time, source, current):
+    """Capacitance in farads from the charge that a step of source draws.
+    current is ngspice's branch current of the source, which flows into
+    its positive node, so the charge drawn is its negative integral."""
+    time = np.asarray(time, dtype=float)
+    source = np.asarray(source, dtype=float)
+    current = np.asarray(current, dtype=float)
+    size, flat_until = source_step(time, source)
+
+    # take the steady current before the step as the baseline
+    before = time <= flat_until
+    if np.count_nonzero(before) < 2:
+        raise MeasureError("fewer than 2 points before the step, so there is no baseline current")
+    baseline = _integral(time[before], current[before]) / (time[before][-1] - time[0])
+
+    # integrate the charge drawn after the baseline
+    drawn = -(current - baseline)
+    charge = _integral(time, drawn)
+    last = time >= time[0] + 0.9 * (time[-1] - time[0])
+    tail = _integral(time[last], drawn[last])
+    if abs(tail) > SETTLED_SHARE * abs(charge):
+        raise MeasureError(
+            f"{tail * 1e15:.4g} fC of the {charge * 1e15:.4g} fC flows in the last tenth "
+            "of the record, so the record ends before the input settles (cut short?)"
+        )
+
+    value = charge / size
 
     # catch a swapped current sign rather than report it as the smallest load
     if value <= 0:
         raise MeasureError(
-            f"imaginary admittance {admittance_imaginary[index]:.4g} A/V at {lowest:.4g} Hz "
-            "is not capacitive (check the sign of the input current)"
+            f"a {size * 1e3:.4g} mV step draws {charge * 1e15:.4g} fC, which is not capacitive "
+            "(check the sign of the source current)"
         )
     return value
 
 
 def file_capacitance(path):
     with cli.reading(path):
-        table = read_table(path, required=("frequency", "yre", "yim"))
-        return capacitance(table["frequency"], table["yim"])
+        table = read_table(path, required=("time", "source", "current"), min_rows=3)
+        return capacitance(table["time"], table["source"], table["current"])
 
 
 def level_files(directory):
@@ -64,11 +92,12 @@ def worst_capacitance(paths):
 def _figures(argv):
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.capacitance",
-        description="Worst input capacitance over a set of .ac admittance files.",
+        description="Worst input capacitance over a set of small-step records.",
     )
     parser.add_argument(
         "files", nargs="*", metavar="FILE",
-        help="admittance files (default: every level's input_cap_LEVEL.txt in $SIGNOFF_DIR)",
+        help="records of time, source and current (default: every level's "
+             "input_cap_LEVEL.txt in $SIGNOFF_DIR)",
     )
     arguments = parser.parse_args(argv)
 
