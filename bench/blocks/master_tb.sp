@@ -6,6 +6,11 @@
 .param vin=0.75
 .option num_threads=1
 
+* The boost capacitor only charges while the switch is open, so the run
+* starts in hold and tracks for 55 ns before the input steps by 5 mV. The
+* bandwidth comes from the step response (measure.bandwidth).
+.param release=20n step_at=75n step=5m edge=10p
+
 * Supply and bias
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
@@ -13,11 +18,12 @@ Xbias ibias vref i_ramp i_comp i_pfol i_servo vdd 0 bias
 Vramp vdd i_ramp 0
 Vcomp vdd i_comp 0
 
-* Probed node through 50 ohm straight into the master, tracking
-Vsource source 0 dc {vin} ac 1
+* Probed node through 50 ohm straight into the master, precharged in hold
+Vsource source 0 PWL(0 {vin} {step_at} {vin} {step_at+edge} {vin+step})
 Rsource source sample 50
 Vstrobe strobe 0 0
-Vhold hold_request 0 0
+Vhold hold_source 0 PWL(0 {vdd} {release} {vdd} {release+0.1n} 0)
+Rhold hold_source hold_request 50
 Xmaster sample held strobe hold_request vdd 0 master_th
 
 * Follower pair as the load, slave tracking behind it
@@ -27,19 +33,13 @@ Vtrack slave_track 0 {vdd}
 Xslave follower level slave_track vdd 0 slave_th
 
 .control
+set wr_singlescale
+set wr_vecnames
 save source held
 
-* Take the bandwidth from the source to the hold node
-ac dec 40 1e6 1e11
-let gain = mag(v(held) / v(source))
-let corner = gain[0] / sqrt(2)
-let bw_hz = -1
-meas ac bw_hz when gain=$&corner fall=1
-if bw_hz < 0
-  echo "measure failed: no -3 dB point below 100 GHz"
-  quit 1
-end
-let bw_mhz = bw_hz / 1e6
-echo "bw_mhz = $&bw_mhz"
+* Record the hold node from 1 ns before the step to 10 ns after it
+tran 0.5p 85n 74n 0.5p
+let output = v(held)
+wrdata master_tb.txt source output
 .endc
 .end
