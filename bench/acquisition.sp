@@ -2,10 +2,12 @@
 .include $ROOT/netlist/channel.spice
 .option num_threads=1
 
-* Each run starts settled at the edge's first level. The edge ends `delay`
-* before the strobe, and the slave is read after it opens, 140 ns after the
-* strobe as the sequencer opens it at the earliest.
-.param strobe=100n delay=50n level_from=0.2 level_to=0.75
+* Each run holds for its first 20 ns, so that the boost capacitors charge,
+* and then tracks the edge's first level for more than 200 ns, long enough for
+* the slave to settle. The edge ends `delay` before the strobe, and the slave
+* is read after it opens, 140 ns after the strobe as the sequencer opens it at
+* the earliest.
+.param precharge=20n strobe=300n delay=50n level_from=0.2 level_to=0.75
 .param edge_end={strobe-delay}
 
 * supplies and bias
@@ -21,10 +23,10 @@ Rcal vcal_source vcal 1k
 Vselect select_source 0 0
 Rselect select_source cal 50
 
-* sequencer pins: strobe, hold_request two clocks later, slave opening
+* sequencer pins: precharge, strobe, hold_request two clocks later, slave opening
 Vstrobe strobe_source 0 PWL(0 0 {strobe} 0 {strobe+0.1n} {vdd} {strobe+40n} {vdd} {strobe+40.1n} 0)
 Rstrobe strobe_source strobe 50
-Vhold hold_source 0 PWL(0 0 {strobe+20n} 0 {strobe+20.1n} {vdd})
+Vhold hold_source 0 PWL(0 {vdd} {precharge} {vdd} {precharge+0.1n} 0 {strobe+20n} 0 {strobe+20.1n} {vdd})
 Rhold hold_source hold_request 50
 Vtrack track_source 0 PWL(0 {vdd} {strobe+140n} {vdd} {strobe+140.1n} 0)
 Rtrack track_source slave_track 50
@@ -33,7 +35,12 @@ Rtrack track_source slave_track 50
 Xsampler in vcal cal strobe hold_request slave_track level vref i_pfol i_servo vdd 0 sampler
 Cw_level level 0 10f
 Xcomparator ramp level comparator_out i_comp vdd 0 comparator
-Vramp ramp 0 0
+
+* ramp held in reset
+Vramp_reset ramp_reset 0 {vdd}
+Vmode mode8 0 0
+Xramp i_ramp ramp_reset mode8 ramp vdd 0 ramp
+Cw_ramp ramp 0 10f
 
 .control
 save level
@@ -85,9 +92,9 @@ foreach sense 1 -1
       alterparam delay = $&delay_s
     end
     reset
-    tran 0.02n 250n 0 0.1n
+    tran 0.02n 450n 0 0.1n
     let level_read = -1
-    meas tran level_read find v(level) at=245n
+    meas tran level_read find v(level) at=445n
     if level_read < 0
       echo "acquisition: measure failed, direction $sense, delay $&delay_now ns"
       let failed = failed + 1

@@ -4,8 +4,10 @@
 
 * The sequencer's pins as in an 8-bit conversion: hold_request two clocks
 * after the strobe until done, the slave open from 140 ns after the strobe
-* to the end of the count.
-.param strobe=100n done={strobe+2710n}
+* to the end of the count. The run holds for its first 20 ns, so that the
+* boost capacitors charge, and tracks for 280 ns before the strobe, long
+* enough for the slave to settle.
+.param precharge=20n strobe=300n done={strobe+2710n}
 .param level_from=0.2 level_to=0.75
 
 * supplies and bias
@@ -24,16 +26,22 @@ Rselect select_source cal 50
 * sequencer pins
 Vstrobe strobe_source 0 PWL(0 0 {strobe} 0 {strobe+0.1n} {vdd} {strobe+40n} {vdd} {strobe+40.1n} 0)
 Rstrobe strobe_source strobe 50
-Vhold hold_source 0 PWL(0 0 {strobe+20n} 0 {strobe+20.1n} {vdd} {done} {vdd} {done+0.1n} 0)
+Vhold hold_source 0 PWL(0 {vdd} {precharge} {vdd} {precharge+0.1n} 0 {strobe+20n} 0 {strobe+20.1n} {vdd}
++ {done} {vdd} {done+0.1n} 0)
 Rhold hold_source hold_request 50
 Vtrack track_source 0 PWL(0 {vdd} {strobe+140n} {vdd} {strobe+140.1n} 0 {done} 0 {done+0.1n} {vdd})
 Rtrack track_source slave_track 50
 
-* sampler, comparator as the slave's load with the ramp in reset
+* sampler, comparator as the slave's load
 Xsampler in vcal cal strobe hold_request slave_track level vref i_pfol i_servo vdd 0 sampler
 Cw_level level 0 10f
 Xcomparator ramp level comparator_out i_comp vdd 0 comparator
-Vramp ramp 0 0
+
+* ramp held in reset
+Vramp_reset ramp_reset 0 {vdd}
+Vmode mode8 0 0
+Xramp i_ramp ramp_reset mode8 ramp vdd 0 ramp
+Cw_ramp ramp 0 10f
 
 .control
 save level xsampler.held
@@ -55,18 +63,18 @@ foreach sense 1 -1
     end
     alterparam level_to = $&level_to_now
     reset
-    tran 0.1n 2.82u 0 0.5n
+    tran 0.1n 3.02u 0 0.5n
 
     * read the master just before the slave opens, then the slave every 50 ns
     let value = -1
-    meas tran value find v(xsampler.held) at=239n
+    meas tran value find v(xsampler.held) at=439n
     let held_read[run] = value
     if value < 0
       let failed = failed + 1
     end
     let k = 0
     while k < points
-      let at_time = 245n + k * 50n
+      let at_time = 445n + k * 50n
       let value = -1
       meas tran value find v(level) at=$&at_time
       if value < 0

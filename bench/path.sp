@@ -2,8 +2,10 @@
 .include $ROOT/netlist/channel.spice
 .option num_threads=1
 
-* one strobe through in (cal low), one through vcal (cal high)
-.param s1=200n s2=700n
+* One strobe through in (cal low), one through vcal (cal high). The run holds
+* for its first 20 ns, so that the boost capacitors charge, and tracks for
+* 200 ns before the first strobe.
+.param precharge=20n s1=220n s2=720n
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -23,7 +25,8 @@ Vstrobe strobe_source 0 PWL(0 0
 + {s1} 0 {s1+0.1n} {vdd} {s1+40n} {vdd} {s1+40.1n} 0
 + {s2} 0 {s2+0.1n} {vdd} {s2+40n} {vdd} {s2+40.1n} 0)
 Rstrobe strobe_source strobe 50
-Vhold hold_source 0 PWL(0 0 {s1+20n} 0 {s1+20.1n} {vdd} {s1+220n} {vdd} {s1+220.1n} 0
+Vhold hold_source 0 PWL(0 {vdd} {precharge} {vdd} {precharge+0.1n} 0
++ {s1+20n} 0 {s1+20.1n} {vdd} {s1+220n} {vdd} {s1+220.1n} 0
 + {s2+20n} 0 {s2+20.1n} {vdd} {s2+220n} {vdd} {s2+220.1n} 0)
 Rhold hold_source hold_request 50
 
@@ -33,21 +36,26 @@ Rtrack track_source slave_track 50
 Xsampler in vcal cal strobe hold_request slave_track level vref i_pfol i_servo vdd 0 sampler
 Cw_level level 0 10f
 Xcomparator ramp level comparator_out i_comp vdd 0 comparator
-Vramp ramp 0 0
+
+* ramp held in reset
+Vramp_reset ramp_reset 0 {vdd}
+Vmode mode8 0 0
+Xramp i_ramp ramp_reset mode8 ramp vdd 0 ramp
+Cw_ramp ramp 0 10f
 
 .control
 save xsampler.held cal
-tran 0.05n 950n 0 0.2n
+tran 0.05n 970n 0 0.2n
 
 * read the held level 30 ns after each strobe, when the slave would still be settling
 let held_in = -1
 let held_vcal = -1
 let cal_at_in = -10
 let cal_at_vcal = -10
-meas tran held_in find v(xsampler.held) at=230n
-meas tran held_vcal find v(xsampler.held) at=730n
-meas tran cal_at_in find v(cal) at=230n
-meas tran cal_at_vcal find v(cal) at=730n
+meas tran held_in find v(xsampler.held) at=250n
+meas tran held_vcal find v(xsampler.held) at=750n
+meas tran cal_at_in find v(cal) at=250n
+meas tran cal_at_vcal find v(cal) at=750n
 if held_in < 0 | held_vcal < 0 | cal_at_in < -5 | cal_at_vcal < -5
   echo "path: measure failed"
   quit 1

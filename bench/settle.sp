@@ -4,8 +4,9 @@
 
 * Each strobe rises 0.2 ns before a clock edge, the phase at which the
 * synchroniser catches it soonest, so the sequencer opens the slave as
-* early as it ever does.
-.param s1=204.8n s2=1104.8n
+* early as it ever does. The master holds for the first 20 ns, so that the
+* boost capacitors charge, and then tracks until the first strobe.
+.param precharge=20n s1=204.8n s2=1104.8n
 
 * supplies, bias and reset
 Vdd vdd 0 {vdd}
@@ -36,7 +37,8 @@ Rselect select_source cal 50
 
 * The master holds for 400 ns after each strobe and the slave keeps tracking,
 * so the slave's final level is read before the master lets go.
-Vhold hold_source 0 PWL(0 0 {s1+20n} 0 {s1+20.1n} {vdd} {s1+400n} {vdd} {s1+400.1n} 0
+Vhold hold_source 0 PWL(0 {vdd} {precharge} {vdd} {precharge+0.1n} 0
++ {s1+20n} 0 {s1+20.1n} {vdd} {s1+400n} {vdd} {s1+400.1n} 0
 + {s2+20n} 0 {s2+20.1n} {vdd} {s2+400n} {vdd} {s2+400.1n} 0)
 Rhold hold_source hold_request 50
 Vtrack track_source 0 {vdd}
@@ -44,7 +46,11 @@ Rtrack track_source slave_track 50
 Xsampler in vcal cal strobe hold_request slave_track level vref i_pfol i_servo vdd 0 sampler
 Cw_level level 0 10f
 Xcomparator ramp level comparator_out i_comp vdd 0 comparator
-Vramp ramp 0 0
+
+* ramp held in reset
+Vramp_reset ramp_reset 0 {vdd}
+Xramp i_ramp ramp_reset mode8 ramp vdd 0 ramp
+Cw_ramp ramp 0 10f
 
 * sequencer in 6-bit mode for the opening time; the comparator stays low,
 * so each conversion runs its full 64 counts

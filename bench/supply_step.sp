@@ -4,9 +4,11 @@
 
 * The sequencer's pins as in an 8-bit conversion: hold_request two clocks
 * after the strobe, the slave open from 140 ns after the strobe. The pins
-* come from the logic on vddd, which does not step.
-.param strobe=100n done={strobe+2710n}
-.param level=0.2 step_at=120n step=0
+* come from the logic on vddd, which does not step. The run holds for its
+* first 20 ns, so that the boost capacitors charge, and tracks for 280 ns
+* before the strobe, long enough for the slave to settle.
+.param precharge=20n strobe=300n done={strobe+2710n}
+.param level=0.2 step_at=320n step=0
 
 * supplies and bias, vdd stepping by 50 mV in 1 ns
 Vdd vdd 0 PWL(0 {vdd} {step_at} {vdd} {step_at+1n} {vdd+step})
@@ -24,34 +26,40 @@ Rselect select_source cal 50
 * sequencer pins
 Vstrobe strobe_source 0 PWL(0 0 {strobe} 0 {strobe+0.1n} {vdd} {strobe+40n} {vdd} {strobe+40.1n} 0)
 Rstrobe strobe_source strobe 50
-Vhold hold_source 0 PWL(0 0 {strobe+20n} 0 {strobe+20.1n} {vdd} {done} {vdd} {done+0.1n} 0)
+Vhold hold_source 0 PWL(0 {vdd} {precharge} {vdd} {precharge+0.1n} 0 {strobe+20n} 0 {strobe+20.1n} {vdd}
++ {done} {vdd} {done+0.1n} 0)
 Rhold hold_source hold_request 50
 Vtrack track_source 0 PWL(0 {vdd} {strobe+140n} {vdd} {strobe+140.1n} 0 {done} 0 {done+0.1n} {vdd})
 Rtrack track_source slave_track 50
 
-* sampler, comparator as the slave's load with the ramp in reset
+* sampler, comparator as the slave's load
 Xsampler in vcal cal strobe hold_request slave_track level vref i_pfol i_servo vdd 0 sampler
 Cw_level level 0 10f
 Xcomparator ramp level comparator_out i_comp vdd 0 comparator
-Vramp ramp 0 0
+
+* ramp held in reset
+Vramp_reset ramp_reset 0 {vdd}
+Vmode mode8 0 0
+Xramp i_ramp ramp_reset mode8 ramp vdd 0 ramp
+Cw_ramp ramp 0 10f
 
 .control
 save level
 let points = 5
 let reads = vector(points)
-let reads[0] = 245n
-let reads[1] = 400n
-let reads[2] = 600n
-let reads[3] = 800n
-let reads[4] = 1000n
+let reads[0] = 445n
+let reads[1] = 600n
+let reads[2] = 800n
+let reads[3] = 1000n
+let reads[4] = 1200n
 
 * Steps start 0.5 ns before the strobe, so that the edge is centred on it, then
 * 20 ns and 100 ns after it and 10 ns before the slave opens.
 let starts = vector(4)
-let starts[0] = 99.5n
-let starts[1] = 120n
-let starts[2] = 200n
-let starts[3] = 230n
+let starts[0] = 299.5n
+let starts[1] = 320n
+let starts[2] = 400n
+let starts[3] = 430n
 let runs = 2 * (1 + 4 * 2)
 let slave = vector(runs * points)
 let failed = 0
@@ -76,7 +84,7 @@ foreach input 0.2 0.75
       end
     end
     reset
-    tran 0.1n 1.01u 0 0.5n
+    tran 0.1n 1.21u 0 0.5n
     let k = 0
     while k < points
       let at_time = reads[k]

@@ -4,8 +4,10 @@
 .option num_threads=1
 
 * Conversion steps as the sequencer times them: the slave opens 140 ns after
-* the strobe and the ramp is released one clock later.
-.param strobe=100n track_end=240n release=250n
+* the strobe and the ramp is released one clock later. The run holds for its
+* first 20 ns, so that the boost capacitors charge, and tracks for 280 ns
+* before the strobe, long enough for the slave to settle.
+.param precharge=20n strobe=300n track_end=440n release=450n
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -20,10 +22,11 @@ Rcal vcal_source vcal 1k
 Vselect select_source 0 0
 Rselect select_source cal 50
 
-* strobe, hold_request, slave_track and ramp_reset as the sequencer drives them
+* strobe, hold_request, slave_track and ramp_reset as the sequencer drives
+* them, after the precharge
 Vstrobe strobe_source 0 PWL(0 0 {strobe} 0 {strobe+0.1n} {vdd} {strobe+40n} {vdd} {strobe+40.1n} 0)
 Rstrobe strobe_source strobe 50
-Vhold hold_source 0 PWL(0 0 {strobe+20n} 0 {strobe+20.1n} {vdd})
+Vhold hold_source 0 PWL(0 {vdd} {precharge} {vdd} {precharge+0.1n} 0 {strobe+20n} 0 {strobe+20.1n} {vdd})
 Rhold hold_source hold_request 50
 Vtrack track_source 0 PWL(0 {vdd} {track_end} {vdd} {track_end+0.1n} 0)
 Rtrack track_source slave_track 50
@@ -54,7 +57,7 @@ let slot = 0
 foreach level 0.2 0.75
   alterparam vin = $level
   reset
-  tran 0.1n 910n 0 0.5n
+  tran 0.1n 1110n 0 0.5n
   let half = v(vdd)[0] / 2
 
   * read the held level, the crossing and the flip
@@ -62,10 +65,10 @@ foreach level 0.2 0.75
   let start = -1
   let crossed = -1
   let flipped = -1
-  meas tran held find v(level) at=249n
-  meas tran start find v(ramp) at=250.5n
-  meas tran crossed when v(ramp)=$&held cross=1 td=250n
-  meas tran flipped when v(comparator_out)=$&half rise=1 td=250n
+  meas tran held find v(level) at=449n
+  meas tran start find v(ramp) at=450.5n
+  meas tran crossed when v(ramp)=$&held cross=1 td=450n
+  meas tran flipped when v(comparator_out)=$&half rise=1 td=450n
   if held < 0 | start < -0.1 | crossed < 0 | flipped < 0
     echo "window: measure failed at $level V"
     let failed = failed + 1
@@ -78,7 +81,7 @@ foreach level 0.2 0.75
     if slot = 0
       let range_low = start
     else
-      let last = 250e-9 + 60 * 10e-9 - (flipped - crossed)
+      let last = 450e-9 + 60 * 10e-9 - (flipped - crossed)
       meas tran range_high find v(ramp) at=$&last
     end
   end

@@ -48,6 +48,10 @@ STROBE_WIDTH = 40e-9
 LEVEL_SETUP = 150e-9
 EDGE = 0.1e-9
 
+# The sampler run holds this long at the start, because the switches' boost
+# capacitors only charge while the switches are open.
+PRECHARGE = 20e-9
+
 # printed parameters: name, scale from the model's volts and ns
 PRINTED = {
     "MASTER_PEDESTAL": ("master_pedestal_mv", 1e3),
@@ -172,7 +176,7 @@ def sampler_schedule(cycles):
     in_changes = [(c.start, c.level) for c in cycles if not c.cal]
     cal_changes = [(c.start, c.level) for c in cycles if c.cal]
     strobe = [(0.0, "0")]
-    hold = [(0.0, "0")]
+    hold = [(0.0, "{vdd}"), (PRECHARGE, "{vdd}"), (PRECHARGE + EDGE, "0")]
     track = [(0.0, "{vdd}")]
     for c in cycles:
         strobe += [(c.start + c.STROBE, "0"), (c.start + c.STROBE + EDGE, "{vdd}"),
