@@ -7,24 +7,49 @@
 * the .noise output integrated over the band, on the circuit as it stands just
 * before the switch opens. The default matrix solver stays, because KLU breaks .noise.
 
+* The master and the mux only have a DC operating point while they hold, as
+* their boost capacitors float while they track. The master's part is
+* therefore taken as kT/C of its hold node, with C read from the node's
+* admittance at 10 MHz while the master holds, and kT from a reference RC at
+* the circuit's temperature. This assumes that the switch's channel adds no
+* noise beyond its kT/C, as for a resistor.
+
 * supply
 Vdd vdd 0 {vdd}
 
-* master tracking: the master's kT/C at its hold node
-Ibias_track vdd ibias_track 10u
-Xbias_track ibias_track vref_track i_ramp_track i_comp_track i_pfol_track i_servo_track vdd 0 bias
-Vsource_track source_track 0 dc {vin} ac 1
-Rsource_track source_track in_track 50
-Vcal_track vcal_source_track 0 0.5
-Rcal_track vcal_source_track vcal_track 1k
-Vselect_track cal_track 0 0
-Vstrobe_track strobe_track 0 0
-Vhold_track hold_track 0 0
-Vslave_track slave_track_track 0 {vdd}
-Xsampler_track in_track vcal_track cal_track strobe_track hold_track slave_track_track level_track
-+ vref_track i_pfol_track i_servo_track vdd 0 sampler
-Xcomparator_track ramp_track level_track out_track i_comp_track vdd 0 comparator
-Vramp_track ramp_track 0 0
+* master holding: the capacitance of its hold node, sampler laid out flat
+Ibias_master vdd ibias_master 10u
+Xbias_master ibias_master vref_master i_ramp_master i_comp_master i_pfol_master i_servo_master vdd 0 bias
+Vsource_master source_master 0 {vin}
+Rsource_master source_master in_master 50
+Vcal_master vcal_source_master 0 0.5
+Rcal_master vcal_source_master vcal_master 1k
+Vselect_master cal_master 0 0
+Vstrobe_master strobe_master 0 0
+Vhold_master hold_master 0 {vdd}
+Vslave_master slave_track_master 0 {vdd}
+Xmux_master in_master vcal_master cal_master hold_master sample_master vdd 0 calmux
+Cw_sample_master sample_master 0 4f
+Xmaster_master sample_master held_master strobe_master hold_master vdd 0 master_th
+Cw_held_master held_master 0 3f
+Xbuffer_master held_master follower_master vref_master replica_master vservo_master i_pfol_master vdd 0 buffer
+Xservo_master replica_master vref_master vservo_master i_servo_master vdd 0 servo
+Cw_replica_master replica_master 0 2f
+Cw_vservo_master vservo_master 0 4f
+Cw_follower_master follower_master 0 5f
+Xslave_master follower_master level_master slave_track_master vdd 0 slave_th
+Cw_level_master level_master 0 10f
+Xcomparator_master ramp_master level_master out_master i_comp_master vdd 0 comparator
+Vramp_reset_master ramp_reset_master 0 {vdd}
+Vmode_master mode8_master 0 0
+Xramp_master i_ramp_master ramp_reset_master mode8_master ramp_master vdd 0 ramp
+Cw_ramp_master ramp_master 0 10f
+Itest_master 0 held_master dc 0 ac 1
+
+* reference RC for kT, its pole at 16 MHz well inside the band
+Vreference reference_source 0 dc 0 ac 1
+Rreference reference_source reference 100k
+Creference reference 0 100f
 
 * follower driving the tracking slave from a quiet held level: the follower's
 * noise and the slave's kT/C
@@ -41,7 +66,10 @@ Vslave_hold slave_track_hold 0 {vdd}
 Xslave_hold follower_hold level_hold slave_track_hold vdd 0 slave_th
 Cw_level_hold level_hold 0 10f
 Xcomparator_hold ramp_hold level_hold out_hold i_comp_hold vdd 0 comparator
-Vramp_hold ramp_hold 0 0
+Vramp_reset_hold ramp_reset_hold 0 {vdd}
+Vmode_hold mode8_hold 0 0
+Xramp_hold i_ramp_hold ramp_reset_hold mode8_hold ramp_hold vdd 0 ramp
+Cw_ramp_hold ramp_hold 0 10f
 
 * slave alone from a quiet source: its own kT/C
 * The slave is drawn and extracted, so its devices carry no schematic names to
@@ -56,7 +84,10 @@ Vslave_quiet slave_track_quiet 0 {vdd}
 Xslave_quiet quiet level_quiet slave_track_quiet vdd 0 slave_th
 Cw_level_quiet level_quiet 0 10f
 Xcomparator_quiet ramp_quiet level_quiet out_quiet i_comp_quiet vdd 0 comparator
-Vramp_quiet ramp_quiet 0 0
+Vramp_reset_quiet ramp_reset_quiet 0 {vdd}
+Vmode_quiet mode8_quiet 0 0
+Xramp_quiet i_ramp_quiet ramp_reset_quiet mode8_quiet ramp_quiet vdd 0 ramp
+Cw_ramp_quiet ramp_quiet 0 10f
 
 * comparator at balance, both inputs through 50 ohm
 Ibias_compare vdd ibias_compare 10u
@@ -80,6 +111,8 @@ set band = "dec 20 $&fstart $&fstop 1"
 let follower_gain = -1
 let comparator_gain = -1
 let master_v = -1
+let held_c = -1
+let reference_v = -1
 let hold_total_v = -1
 let slave_v = -1
 let resistor_body = -1
@@ -88,14 +121,21 @@ let comparator_v = -1
 
 * take the follower's gain and the comparator's first-stage gain
 op
-echo "dc: held $&v(xsampler_track.held) V, slave $&v(level_hold) V"
+echo "dc: held $&v(held_master) V, slave $&v(level_hold) V"
 ac lin 1 1e5 1e5
 let follower_gain = mag(v(level_hold)/v(held_hold))
 let comparator_gain = mag(v(xcomparator_compare.first)/v(ramp_compare))
 
-* integrate the master's noise at its hold node
-noise v(xsampler_track.held) vsource_track $band
-let master_v = onoise_total
+* read the hold node's capacitance from the test current's admittance
+ac lin 1 1e7 1e7
+let held_c = imag(1 / v(held_master)) / (2 * pi * 1e7)
+
+* take the master's kT/C from the reference's
+noise v(reference) vreference $band
+let reference_v = onoise_total
+if held_c gt 0
+  let master_v = reference_v * sqrt(100e-15 / held_c)
+end
 
 * integrate the noise at the tracking slave, its input held quiet
 noise v(level_hold) vheld_hold $band
@@ -115,6 +155,7 @@ let comparator_v = onoise_total
 * stop if any part is missing
 let missing = (follower_gain lt 0) + (comparator_gain lt 0) + (master_v lt 0) + (hold_total_v lt 0)
 let missing = missing + (slave_v lt 0) + (resistor_body lt 0) + (resistor_head lt 0) + (comparator_v lt 0)
+let missing = missing + (held_c le 0) + (reference_v le 0)
 if missing gt 0
   echo "error: $&missing noise parts missing"
   quit 1
@@ -128,6 +169,7 @@ let comparator_uv_rms = comparator_v / comparator_gain * 1e6
 let noise_uv_rms = sqrt(master_uv_rms^2 + follower_uv_rms^2 + slave_uv_rms^2 + comparator_uv_rms^2)
 let master_held_uv_rms = master_v * 1e6
 let bias_resistor_uv_rms = sqrt(resistor_body^2 + resistor_head^2) * 1e6
+let master_held_cap_ff = held_c * 1e15
 
 * poly resistors must make noise, or the kit's resistor noise is off
 if bias_resistor_uv_rms le 0
@@ -141,6 +183,7 @@ echo "follower_uv_rms = $&follower_uv_rms"
 echo "slave_uv_rms = $&slave_uv_rms"
 echo "comparator_uv_rms = $&comparator_uv_rms"
 echo "master_held_uv_rms = $&master_held_uv_rms"
+echo "master_held_cap_ff = $&master_held_cap_ff"
 echo "bias_resistor_uv_rms = $&bias_resistor_uv_rms"
 echo "follower_gain = $&follower_gain"
 echo "comparator_gain = $&comparator_gain"
