@@ -4,9 +4,9 @@
 .option num_threads=1
 
 * The boost capacitors only charge while the switches are open, so each run
-* starts in hold and tracks for 55 ns before the input steps by 5 mV. The
+* starts in hold and tracks for 20 ns before the input steps by 5 mV. The
 * capacitance is the charge that the step draws (measure.capacitance).
-.param release=20n step_at=75n step=5m edge=10p
+.param release=10n step_at=30n step=5m edge=10p
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -44,7 +44,7 @@ save source vsource#branch
 foreach level 0.2 0.3 0.4 0.5 0.6 0.7 0.75
   alterparam vin = $level
   reset
-  tran 0.5p 85n 74n 0.5p
+  tran 5p 36n 29n 5p
   let current = i(vsource)
   wrdata input_cap_{$level}.txt source current
   destroy all

@@ -4,9 +4,9 @@
 .option num_threads=1
 
 * The boost capacitors only charge while the switches are open, so the run
-* starts in hold and tracks for 55 ns before the input steps by 5 mV. The
+* starts in hold and tracks for 20 ns before the input steps by 5 mV. The
 * bandwidth comes from the step response (measure.bandwidth).
-.param release=20n step_at=75n step=5m edge=10p
+.param release=10n step_at=30n step=5m edge=10p
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -40,8 +40,8 @@ set wr_singlescale
 set wr_vecnames
 save source xsampler.held
 
-* record from 1 ns before the step to 10 ns after it
-tran 0.5p 85n 74n 0.5p
+* record from 1 ns before the step to 6 ns after it
+tran 5p 36n 29n 5p
 let output = v(xsampler.held)
 wrdata track_bw.txt source output
 .endc

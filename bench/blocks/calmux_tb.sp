@@ -4,11 +4,11 @@
 .option num_threads=1
 
 * The boost capacitors only charge while the switches are open, so each run
-* starts in hold and tracks for 55 ns before the input steps by 5 mV. The
+* starts in hold and tracks for 20 ns before the input steps by 5 mV. The
 * bandwidth comes from the step response (measure.bandwidth). A second, coarser
 * run drives a test current into the output from 40 to 60 ns for the
 * on-resistance, and its input does not step.
-.param release=20n step_at=75n step=5m edge=10p test=0
+.param release=10n step_at=30n step=5m edge=10p test=0
 
 * Supply
 Vdd vdd 0 {vdd}
@@ -36,8 +36,8 @@ set wr_singlescale
 set wr_vecnames
 save source in sample
 
-* Record the mux output from 1 ns before the step to 10 ns after it
-tran 0.5p 85n 74n 0.5p
+* Record the mux output from 1 ns before the step to 6 ns after it
+tran 5p 36n 29n 5p
 let output = v(sample)
 wrdata calmux_tb.txt source output
 
