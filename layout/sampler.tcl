@@ -55,6 +55,13 @@ proc device {name type x y args} {
     magic::gencell sky130::$type $name {*}$args
     lassign [cellname list property [instance list celldef $name] FIXED_BBOX] llx lly
     select cell $name
+
+    # Centre a device drawn without its ring on its bounding box
+    if {$llx eq ""} {
+        lassign [select bbox] left bottom right top
+        set llx [expr {($left - $right) / 2.0}]
+        set lly [expr {($bottom - $top) / 2.0}]
+    }
     move [format %.3fum [expr {$x + $llx * 0.005}]] [format %.3fum [expr {$y + $lly * 0.005}]]
     select clear
 }
@@ -119,12 +126,28 @@ proc spare {x y w l type side} {
     }
 }
 
-# Place a pfet in its own well on a boosted plate, its right strip tied to its ring
-proc boost_pfet {name x y w l} {
-    fet $name sky130_fd_pr__pfet_01v8 $x $y $w $l viagr 100
-    set ring [expr {$l / 2.0 + 0.715}]
+# Place a pfet on a boosted plate in a well just around it, with its own tap
+# The kit's ring is left off, because every square micron of well on the
+# boosted plate adds 0.12 fF of input capacitance. The tap sits right of the
+# right strip and a metal1 riser takes both up to y_riser. Returns the riser's x.
+proc boost_pfet {name x y w l y_riser} {
+    fet $name sky130_fd_pr__pfet_01v8 $x $y $w $l guard 0
     set strip [expr {$l / 2.0 + 0.145}]
-    rect metal1 [expr {$x + $strip - 0.115}] [expr {$y - 0.2}] [expr {$x + $ring + 0.115}] [expr {$y + 0.2}]
+    set diff [expr {$l / 2.0 + 0.29}]
+    set tap [expr {$x + $l / 2.0 + 0.75}]
+
+    # Draw the tap and its well
+    rect nsubdiff [expr {$tap - 0.17}] [expr {$y - 0.205}] [expr {$tap + 0.17}] [expr {$y + 0.205}]
+    rect nsubdiffcont [expr {$tap - 0.085}] [expr {$y - 0.085}] [expr {$tap + 0.085}] [expr {$y + 0.085}]
+    rect nwell [expr {$x - $diff - 0.18}] [expr {$y - max($w / 2.0, 0.205) - 0.18}] \
+        [expr {$tap + 0.35}] [expr {$y + max($w / 2.0 + 0.18, 0.45)}]
+
+    # Tie the right strip to the tap and run the riser up
+    rect locali [expr {$x + $strip - 0.085}] [expr {$y - 0.085}] [expr {$tap + 0.165}] [expr {$y + 0.085}]
+    rect viali [expr {$tap - 0.085}] [expr {$y - 0.085}] [expr {$tap + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x + $strip - 0.115}] [expr {$y - 0.2}] [expr {$tap + 0.115}] [expr {$y + 0.2}]
+    rect metal1 [expr {$tap - 0.115}] $y [expr {$tap + 0.115}] [expr {$y_riser + 0.18}]
+    return $tap
 }
 
 # Draw an inverter, input strap on x and output on metal2 at x + 0.22
@@ -323,13 +346,13 @@ proc mux_switch {side letter dy x_switch y_select y_request} {
     via1 [expr {$x_switch + 0.22}] [expr {$dy + 4.5}]
     wire metal2 [expr {$x_switch + 0.22}] [expr {$dy + 4.5}] [expr {$x_switch + 2.0}] [expr {$dy + 4.5}]
 
-    # Place the chargers, each pfet in its own well on the boosted plate
+    # Place the chargers, each pfet in a small well on the boosted plate
     # The charger's source is on vdd, taken from the cascode's gate strap.
-    boost_pfet XM${side}T $x_charger $yp 2 0.5
+    set x_top_charger [boost_pfet XM${side}T $x_charger $yp 2 0.5 $y_top]
     spare $x_charger $yp 2 0.5 pfet top
-    boost_pfet XM${side}X2 $x_turnoff $y_small 0.42 0.5
+    set x_top_turnoff [boost_pfet XM${side}X2 $x_turnoff $y_small 0.42 0.5 $y_top]
     spare $x_turnoff $y_small 0.42 0.5 pfet top
-    boost_pfet XM${side}G $x_switch $yp 2 0.15
+    set x_top_gate [boost_pfet XM${side}G $x_switch $yp 2 0.15 $y_top]
     spare $x_switch $yp 2 0.15 pfet bottom
     wire metal1 $x_cascode $yp [expr {$x_charger - 0.395}] $yp
 
@@ -352,13 +375,11 @@ proc mux_switch {side letter dy x_switch y_select y_request} {
     wire metal1 [expr {$x_switch - 4.1}] $y_control $x_switch $y_control
     strap $x_switch [expr {$pbottom + 2.3}] [expr {$y_control + 0.13}]
 
-    # Join the chargers' rings on metal2 and take the top plate over the output
-    set x_ring [expr {$x_turnoff + 0.965}]
-    rect metal1 [expr {$x_ring - 0.115}] [expr {$y_small + 0.89}] [expr {$x_ring + 0.115}] [expr {$y_top + 0.18}]
-    foreach x [list [expr {$x_charger + 0.965}] $x_ring [expr {$x_switch + 0.79}]] {
+    # Join the chargers' risers on metal2 and take the top plate over the output
+    foreach x [list $x_top_charger $x_top_turnoff $x_top_gate] {
         via1 $x $y_top
     }
-    wire metal2 [expr {$x_charger + 0.965}] $y_top [expr {$x_switch + 1.3}] $y_top
+    wire metal2 $x_top_charger $y_top [expr {$x_switch + 1.3}] $y_top
     set y_capacitor [expr {$dy + 6.9}]
     device XC${side}B sky130_fd_pr__cap_mim_m3_1 [expr {$x_switch + 8.5}] $y_capacitor w 10 l 10
     plate_tap [expr {$x_switch + 1.3}] $y_top [expr {$x_switch + 4.0}]
@@ -653,17 +674,17 @@ wire metal2 $held_x $y [expr {$x_dummy - 0.3}] $y
 wire metal2 [expr {$x_dummy - 0.3}] $y [expr {$x_dummy - 0.3}] $y_dummy
 wire metal2 [expr {$x_dummy + 0.22}] $y_dummy [expr {$switch_x + 3.4}] $y_dummy
 
-# Place the chargers, each pfet in its own well on top
+# Place the chargers, each pfet in a small well on top
 set x_charger [expr {$switch_x - 7.4}]
 set x_turnoff [expr {$switch_x - 3.6}]
 set y_charger [expr {$pbottom + 0.25}]
 set y_small [expr {$pbottom + 0.21}]
 set y_gate_pfet [expr {$pbottom + 1.0}]
-boost_pfet XMT $x_charger $y_charger 0.5 0.5
+set x_top_charger [boost_pfet XMT $x_charger $y_charger 0.5 0.5 13.6]
 spare $x_charger $y_charger 0.5 0.5 pfet top
-boost_pfet XMX2 $x_turnoff $y_small 0.42 0.5
+set x_top_turnoff [boost_pfet XMX2 $x_turnoff $y_small 0.42 0.5 13.6]
 spare $x_turnoff $y_small 0.42 0.5 pfet top
-boost_pfet XMPG $switch_x $y_gate_pfet 2 0.15
+set x_top_gate [boost_pfet XMPG $switch_x $y_gate_pfet 2 0.15 13.6]
 spare $switch_x $y_gate_pfet 2 0.15 pfet bottom
 via1 $x_feed $y_quiet
 
@@ -686,14 +707,11 @@ strap [expr {$switch_x - 4.1}] [expr {$y_link - 0.21}] 14.23 0.115
 wire metal1 [expr {$switch_x - 4.1}] 14.1 $switch_x 14.1
 strap $switch_x 13.4 14.23
 
-# Join the chargers' rings on metal2 and take top up to the capacitor
-foreach x [list $x_charger $x_turnoff] y_ring [list $y_charger $y_small] {
-    rect metal1 [expr {$x + 0.85}] [expr {$y_ring + 0.89}] [expr {$x + 1.08}] 13.78
-}
-foreach x [list [expr {$x_charger + 0.965}] [expr {$x_turnoff + 0.965}] [expr {$switch_x + 0.79}]] {
+# Join the chargers' risers on metal2 and take top up to the capacitor
+foreach x [list $x_top_charger $x_top_turnoff $x_top_gate] {
     via1 $x 13.6
 }
-wire metal2 [expr {$x_charger + 0.965}] 13.6 [expr {$switch_x + 0.79}] 13.6
+wire metal2 $x_top_charger 13.6 $x_top_gate 13.6
 plate_tap [expr {$switch_x - 1.4}] 13.6 16.0 y
 
 # Place the boost capacitor above the chargers, its bottom plate down to the bottom bus
