@@ -388,3 +388,13 @@ middle node, which the pull-down's own gate edge had kicked 0.45 V above
 vdd. The worst fell to 2.30 V, 0.32 V above vdd, now at the first release
 after the precharge, when the sample node is itself floating, and on the
 middle node of the late phase's pfet stack. The row is not met.
+
+## Input capacitance of 170 fF with the drawn boost circuits
+The chain reads 113 fF at ss_cold on the schematic, but 170 fF with the
+drawn master and mux extracted (`input_cap`). While the switches track, every
+net of a boost circuit moves with the input, so its capacitance to any fixed
+net is input capacitance: about 18 fF in the master and 22 fF in the mux, of
+which the boost capacitors' metal3 bottom plates over the substrate are the
+largest part, then the n-wells on the top plates. Drawing the pfets on the top
+plates without rings, each in a small well, took the wells from about 22 to
+8 square um a switch and the row to 167 fF. The row is not met.
