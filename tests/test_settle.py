@@ -147,10 +147,10 @@ def test_slewing_slave_has_no_final_level(slews):
 
 
 @pytest.mark.parametrize("levels, message", [
-    (((0.66, 0.66), (0.66, 0.66)), "fall step at 0.6600 V .* not below 0.3 V"),
-    (((0.66, 0.31), (0.31, 0.67)), "fall step at 0.3100 V .* not below 0.3 V"),
-    (((0.66, 0.26), (0.26, 0.26)), "rise step at 0.2600 V .* not above 0.65 V"),
-    (((0.66, 0.26), (0.26, 0.64)), "rise step at 0.6400 V .* not above 0.65 V"),
+    (((0.66, 0.66), (0.66, 0.66)), "fall step at 0.6600 V .* 0 mV from 0.6600 V at the strobe, not 275 mV"),
+    (((0.66, 0.39), (0.39, 0.67)), "fall step at 0.3900 V .* 270 mV from 0.6600 V at the strobe, not 275 mV"),
+    (((0.66, 0.26), (0.26, 0.26)), "rise step at 0.2600 V .* 0 mV from 0.2600 V at the strobe, not 275 mV"),
+    (((0.66, 0.26), (0.26, 0.53)), "rise step at 0.5300 V .* 270 mV from 0.2600 V at the strobe, not 275 mV"),
 ])
 def test_stuck_slave_fails(levels, message):
     with pytest.raises(MeasureError, match=message + ", so it never made the step"):
