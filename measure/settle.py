@@ -15,9 +15,10 @@ DEFAULT_FILE = "settle.txt"
 STEPS = ("fall", "rise")
 BAND = 1e-3
 
-# A slave that moves less than MIN_STEP from its level at the strobe never
-# made the step, however still it stands. The input steps 0.55 V and the
-# chain's gain is about 0.8, while its offset follows the master's pedestal.
+# A slave whose final level after the rise is less than MIN_STEP above its
+# final level after the fall never made the steps, however still it stands.
+# The input steps 0.55 V and the chain's gain is about 0.8, while its offset
+# follows the master's pedestal.
 MIN_STEP = 0.275
 
 # The final level is read this long before the master lets go.
@@ -38,14 +39,13 @@ def late_slope(time, signal, name, strobe, final_time):
     return float(slope)
 
 
-def check_step(name, start, final, final_time):
-    moved = start - final if name == "fall" else final - start
+def check_steps(fall, rise):
+    moved = rise.final - fall.final
     if moved >= MIN_STEP:
         return
     raise MeasureError(
-        f"slave ends the {name} step at {final:.4f} V at {final_time * 1e9:.1f} ns, "
-        f"{moved * 1e3:.0f} mV from {start:.4f} V at the strobe, not {MIN_STEP * 1e3:.0f} mV, "
-        "so it never made the step"
+        f"slave ends the fall step at {fall.final:.4f} V and the rise step at {rise.final:.4f} V, "
+        f"{moved * 1e3:.0f} mV apart, not {MIN_STEP * 1e3:.0f} mV, so it never made the steps"
     )
 
 
@@ -107,7 +107,6 @@ def settling(time, strobe, hold, sequencer_track, held, slave):
         # read the final level just before the release
         final_time = float(release[0]) - FINAL_MARGIN
         final = float(np.interp(final_time, time, slave))
-        check_step(name, float(np.interp(rise, time, slave)), final, final_time)
 
         # The slave tracks the master's droop, so it settles onto a line with
         # the slope of held. The slave's own slope would fit away a slow tail.
@@ -121,6 +120,7 @@ def settling(time, strobe, hold, sequencer_track, held, slave):
             )
         steps.append(Step(float(rise), final_time, final, drift, slave_drift, settle,
                           float(opening[0] - rise)))
+    check_steps(*steps)
     return steps
 
 

@@ -147,13 +147,13 @@ def test_slewing_slave_has_no_final_level(slews):
 
 
 @pytest.mark.parametrize("levels, message", [
-    (((0.66, 0.66), (0.66, 0.66)), "fall step at 0.6600 V .* 0 mV from 0.6600 V at the strobe, not 275 mV"),
-    (((0.66, 0.39), (0.39, 0.67)), "fall step at 0.3900 V .* 270 mV from 0.6600 V at the strobe, not 275 mV"),
-    (((0.66, 0.26), (0.26, 0.26)), "rise step at 0.2600 V .* 0 mV from 0.2600 V at the strobe, not 275 mV"),
-    (((0.66, 0.26), (0.26, 0.53)), "rise step at 0.5300 V .* 270 mV from 0.2600 V at the strobe, not 275 mV"),
+    (((0.66, 0.66), (0.66, 0.66)), "fall step at 0.6600 V and the rise step at 0.6600 V, 0 mV apart"),
+    (((0.66, 0.40), (0.40, 0.67)), "fall step at 0.4000 V and the rise step at 0.6700 V, 270 mV apart"),
+    (((0.66, 0.26), (0.26, 0.26)), "fall step at 0.2600 V and the rise step at 0.2600 V, 0 mV apart"),
+    (((0.66, 0.26), (0.26, 0.53)), "fall step at 0.2600 V and the rise step at 0.5300 V, 270 mV apart"),
 ])
 def test_stuck_slave_fails(levels, message):
-    with pytest.raises(MeasureError, match=message + ", so it never made the step"):
+    with pytest.raises(MeasureError, match=message + ", not 275 mV, so it never made the steps"):
         settle.settling(**settle_columns(levels=levels))
 
 
@@ -163,7 +163,7 @@ def test_stuck_slave_prints_no_figure(tmp_path, capsys):
     assert settle.main([str(path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "never made the step" in captured.err
+    assert "never made the steps" in captured.err
 
 
 @pytest.mark.parametrize("taus", [(5e-9, 2e-9), (2e-9, 5e-9)])
