@@ -165,8 +165,8 @@ CPU time of one run of each bench at one corner, from `signoff sim signoff/jelsc
 
 | Bench | Corner | CPU time |
 |---|---|---|
-| track_bw | tt | 2.2 s |
-| input_cap | tt | 2.8 s |
+| track_bw | ss_cold | 178 s |
+| input_cap | ss_cold | 1096 s |
 | servo | tt | 2.1 s |
 | supply | tt | 12 s |
 | droop | ff_hot | 21 s |
@@ -178,14 +178,16 @@ CPU time of one run of each bench at one corner, from `signoff sim signoff/jelsc
 | bias_tb | tt | 2.6 s |
 | ramp_tb | tt | 3.0 s |
 | comparator_tb | tt | 24 s |
-| settle | tt | 6.6 s |
-| acquisition | ff_hot | 82 s |
+| settle | tt | 8.6 s |
+| acquisition | ff_hot | 214 s |
 | feedthrough | tt | 31 s |
 | supply_step | tt | 35 s |
 | wake_up | tt | 161 s |
-| path | tt | 4.9 s |
-| window | tt | 5.2 s |
-| noise | tt | 3.5 s |
+| path | tt | 7.4 s |
+| window | tt | 8.7 s |
+| noise | tt | 7.4 s |
+| master_tb | ss_cold | 99 s |
+| calmux_tb | ss_cold | 41 s |
 | model | tt | 197 s |
 | flow | none | 116 s |
 

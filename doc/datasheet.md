@@ -84,9 +84,9 @@ Every figure in the table was simulated in ngspice by `make test` (`signoff run`
 
 | Parameter | Condition | Limit | Result | Corner | Source |
 |---|---|---|---|---|---|
-| Track bandwidth, -3 dB | 50 ohm source, 0.75 V, 1.62 V, worst of 30 mismatch samples | at least 200 MHz | 586 / 1003 / 1284 MHz | ss_cold / tt / ff_hot | extracted |
+| Track bandwidth, -3 dB | response to a 5 mV step from a 50 ohm source, 0.75 V, 1.62 V, worst of 30 mismatch samples | at least 200 MHz | 586 / 1003 / 1284 MHz | ss_cold / tt / ff_hot | extracted |
 | Track bandwidth at 0.9 V (stretch) | as above, 0.9 V input | at least 200 MHz | 19 / 191 / 538 MHz | ss_cold / tt / ff_hot | extracted |
-| Input capacitance while tracking | worst of 0.2 to 0.75 V | at most 150 fF | 132 fF | ss_cold | extracted |
+| Input capacitance while tracking | charge drawn by a 5 mV step, worst of 0.2 to 0.75 V | at most 150 fF | 132 fF | ss_cold | extracted |
 | Slave droop | one 8-bit conversion | at most 4 mV | 0.54 mV | ff_hot | extracted |
 | Calibrated 6-bit error | 0.2, 0.5 and 0.75 V after calibration at 0.3 and 0.7 V | at most 1 LSB | 0.63 / 0.63 / 0.25 LSB | tt / ss_cold / ff_hot | extracted |
 | 100 MHz sine, amplitude error | 0.4 Vpp at 0.45 V through 50 ohm, 8 phases, 6-bit | at most 12 % | 0.83 % | tt | extracted |
@@ -159,7 +159,7 @@ Before calibration the error changes sign across the range, because the follower
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the sampled noise is an estimate. The `noise` bench adds the master's and the slave's kT/C, the followers' noise integrated over the slave's bandwidth and the comparator's input noise from .noise runs, as uncorrelated terms. It gives 274 uV rms at ss_cold, 316 uV at tt and 371 uV at ff_hot at the slave (`noise` bench of `make test`), about 0.07 LSB in 8-bit mode, with the comparator's input noise (150 to 249 uV) and the followers (183 to 207 uV) as the largest parts.
+ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the sampled noise is an estimate. The `noise` bench adds the master's and the slave's kT/C, the followers' noise integrated over the slave's bandwidth and the comparator's input noise from .noise runs, as uncorrelated terms. The master has no DC operating point while it tracks, because its boost capacitor floats, so its part is kT/C of the hold node with the capacitance read while the master holds. It gives 274 uV rms at ss_cold, 316 uV at tt and 371 uV at ff_hot at the slave (`noise` bench of `make test`), about 0.07 LSB in 8-bit mode, with the comparator's input noise (150 to 249 uV) and the followers (183 to 207 uV) as the largest parts.
 
 ## Channel model
 
