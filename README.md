@@ -15,6 +15,10 @@ The sampler is a master-follower-slave chain. The master track-and-hold samples 
                         bias ◄── ibias (feeds every block)
 ```
 
+## Status of the bootstrapped switches
+
+The master and the mux have bootstrapped switches, drawn and extracted, and the sequencer charges their boost capacitors through reset. This state does not meet the specification. A whole `signoff run signoff/jelscope.toml` at commit 4edd439 misses the input capacitance (167 fF at ss_cold), the calibrated 6-bit error (2.5 LSB at ss_cold) and both model agreement rows, besides the project's path, supply step, wake-up code, aperture (28.8 ps at ff_hot) and stress rows. The track bandwidth is 3244 MHz or more at every corner and sample, and the first conversion after 50 us of idle track moves 0.38 mV at ff_hot. doc/failures.md gives the figures and the causes found so far. The results below are those of the previous channel at commit 2be239c and have not been simulated again.
+
 ## Results
 
 The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and passes DRC and LVS. Every figure below was simulated in ngspice by `make test` (`signoff run` on each configuration in signoff/) on the commit that carries this file. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the bias, servo, ramp and comparator stay schematics, as planned, and the wires between blocks keep their estimated loads in `netlist/channel.spice`. Because part of each bench is still a schematic, `signoff run` prints these rows as "met on the schematic". "Model" means the real-number model of `model/channel.sv`, whose parameters come from block runs at the same corner. Every simulation runs at a relative tolerance of 1e-4, because the switches' charge injection does not converge at ngspice's default (doc/failures.md). doc/datasheet.md is the user guide, with the calibration procedure and the offsets before and after calibration.

@@ -398,3 +398,23 @@ which the boost capacitors' metal3 bottom plates over the substrate are the
 largest part, then the n-wells on the top plates. Drawing the pfets on the top
 plates without rings, each in a small well, took the wells from about 22 to
 8 square um a switch and the row to 167 fF. The row is not met.
+
+## Bootstrapped chain that breaks the path, calibration and model rows
+A whole `signoff run signoff/jelscope.toml` at commit 4edd439, with the
+master and mux drawn and extracted, fails rows that the previous channel met.
+The path check reads 4.19, 13.87 and 4.96 mV at tt, ss_cold and ff_hot against
+4.29 mV, with pedestals of -66 mV through `in` and -52 mV through `vcal` at
+ss_cold. The calibrated 6-bit error follows it (1.38, 2.50 and 0.63 LSB), and
+so do both model agreement rows (1.24 to 1.55 LSB in 6-bit mode, 4.51 LSB in
+8-bit mode at tt). The first conversion after power-up is 8 LSB off at ss_cold
+(`wake_up_code`), `supply_step` reads 2.40 to 2.68 mV at every corner, the
+input capacitance 155 fF at tt and 167 fF at ss_cold, and the aperture spread
+28.8 ps at ff_hot. On the schematic at ss_cold the path difference is 27.7 mV.
+A faster quiet node (its resistor 2 by 0.5 um) made it 45.9 mV, so the quiet
+node's recovery is not the cause. The large channel charge of the bootstrapped
+switch, about -70 to -110 mV of pedestal, is split between `held` and a sample
+node whose impedance differs between the two paths, and the bottom plate's
+pull-down acts while the switch may still conduct at ss_cold. These are the
+leads for the next attempt: a smaller pedestal (a dummy whose charge is
+referenced to the input), and the bottom plate released only once the gate is
+down.
