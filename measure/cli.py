@@ -14,6 +14,14 @@ def progress(message):
     print(message, file=sys.stderr, flush=True)
 
 
+def signoff_environment(names):
+    """Values of the SIGNOFF_ variables that a command bench needs."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError("not set: " + ", ".join(missing) + " (run it through signoff)")
+    return {name: os.environ[name] for name in names}
+
+
 def run_directory():
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:

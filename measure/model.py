@@ -1,7 +1,6 @@
 # Channel model against the transistors
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
@@ -95,11 +94,7 @@ def progress(message):
 # Decks
 
 def _environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError("not set: " + ", ".join(missing) + " (run it through signoff)")
-    return {name: os.environ[name] for name in names}
+    return cli.signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"))
 
 
 def _expand(path, root):

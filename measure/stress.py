@@ -1,6 +1,5 @@
 # Voltage stress on the master's and mux's devices
 
-import os
 import re
 import subprocess
 import sys
@@ -215,11 +214,7 @@ def largest_stress(circuits, names, vectors, vdd):
 # Run
 
 def _environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError("not set: " + ", ".join(missing) + " (run it through signoff)")
-    return {name: os.environ[name] for name in names}
+    return cli.signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
 
 
 def main():
