@@ -17,7 +17,7 @@ The sampler is a master-follower-slave chain. The master track-and-hold samples 
 
 ## Status of the bootstrapped switches
 
-The master and the mux have bootstrapped switches, drawn and extracted, and the sequencer charges their boost capacitors through reset. This state does not meet the specification. A whole `signoff run signoff/jelscope.toml` at commit 4edd439 misses the input capacitance (167 fF at ss_cold), the calibrated 6-bit error (2.5 LSB at ss_cold) and both model agreement rows, besides the project's path, supply step, wake-up code, aperture (28.8 ps at ff_hot) and stress rows. The track bandwidth is 3244 MHz or more at every corner and sample, and the first conversion after 50 us of idle track moves 0.38 mV at ff_hot. doc/failures.md gives the figures and the causes found so far. The results below are those of the previous channel at commit 2be239c and have not been simulated again.
+The master and the mux have bootstrapped switches, drawn and extracted, and the sequencer charges their boost capacitors through reset. This state does not meet the specification. A whole `signoff run signoff/jelscope.toml` at commit 4edd439 misses the input capacitance (167 fF at ss_cold), the calibrated 6-bit error (2.5 LSB at ss_cold) and both model agreement rows, besides the project's path, supply step, wake-up code, aperture (28.8 ps at ff_hot) and stress rows. The track bandwidth is 3244 MHz or more at every corner and sample, and the first conversion after 50 us of idle track moves 0.38 mV at ff_hot. Each of these rows stands in `signoff/pending` with its figure, so `signoff run signoff/jelscope.toml` ends SIGNOFF OPEN at best and the channel is not signed off. doc/failures.md gives the figures and the causes found so far. The results below are those of the previous channel at commit 2be239c and have not been simulated again.
 
 ## Results
 
