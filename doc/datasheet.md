@@ -76,7 +76,11 @@ The servo starts from an empty compensation capacitor and the reference from an 
 
 `hold_request` is high during reset and for 8 clocks after `rst_n` rises. The master holds and the calibration mux is open during that time, so the boost capacitors that drive the gates of their switches charge before the first sample. `hold_request` falls on the 8th rising clock edge after `rst_n` rises, and the master tracks for at least 5 clocks before a strobe can arm. The sequencer accepts a strobe from the 14th clock after `rst_n` rises, which means that the strobe's rising edge must come after the 13th rising clock edge, and it raises `hold_request` on the second clock edge after the strobe, as in every conversion. A strobe that is high through reset, or that rises during the precharge or the 5 track clocks, is ignored until it has been seen low. A strobe that rises close to the 13th clock edge can be taken either way by the synchroniser, so leave at least 16 clocks (160 ns at 100 MHz) from the release of `rst_n` to the first strobe, as every bench does.
 
-In the `wake_up` bench of `make test`, a transient in which every node starts at 0 V, the servo output was within 1 mV of its final level 5.9, 7.3 and 5.1 us after the ramp began at tt, ss_cold and ff_hot, and an 8-bit conversion of 0.45 V started at 20 us gave the same code as one at rest 10 us later at every corner.
+In the `wake_up` bench, a transient in which every node starts at 0 V, the servo output was within 1 mV of its final level 5.9, 7.3 and 5.1 us after the ramp began at tt, ss_cold and ff_hot (`signoff run signoff/jelscope.toml` at commit 4edd439, drawn blocks extracted). With the bootstrapped switches an 8-bit conversion of 0.45 V started at 20 us gave the same code as one at rest 10 us later at tt and ff_hot, but 8 codes apart at ss_cold in that run. The first valid conversion at ss_cold is therefore not established yet, and the row stands in `signoff/pending`.
+
+## Idle track
+
+The boost capacitors hold their charge while the channel tracks, and leak slowly at high temperature. The longest idle track between two strobes is 50 us, the period of a 20 kHz gate driver. After 50 us of idle track at ff_hot the first conversion's slave level differs by 0.38 mV from one in steady capture with strobes 1 us apart (`idle` bench, same run). A longer idle has not been simulated.
 
 ## Electrical characteristics
 
