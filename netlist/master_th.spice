@@ -19,7 +19,7 @@ XMPL2 late_b hold_request late_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.
 XMPL3 late hold late_b vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same
 
 * quiet supply of the boost capacitor
-XMQR quiet vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 50 kohm in triode, so the quiet node recovers from each refill within about 0.2 us and passes little of a glitch at the release
+XMQR quiet vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a triode resistor onto the quiet node, so a glitch at the release reaches the boost capacitor much reduced; its recovery after each refill was not simulated apart
 XMQC1 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of 1 pF, which gives each refill of the boost capacitor, about 25 fC, a 25 mV dip that has recovered long before the release
 XMQC2 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
 XMQC3 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
@@ -32,7 +32,7 @@ XMGH gate_low hold_request vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 XMGK gate_low hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper holds gate_low at vdd in track, where the strobe device leaks 1.1 nA at ff_hot; weak, so the strobe device overrides it
 
 * boost circuit
-XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 290 fF: about 20 times the gate load, and a 50 us idle track at ff_hot sags it by about 14 mV
+XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 290 fF: about 20 times the gate load; a 50 us idle track at ff_hot moved the slave 0.38 mV (`idle`, extracted)
 XMT top gate quiet top sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ refills the capacitor within a few ns of each hold; n-well on the boosted plate, and narrow and long, since its junctions leak off that plate in track
 XMB bottom hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom plate to vss in hold
 XMSB sample gate bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts the bottom plate on the input in track
@@ -46,8 +46,8 @@ XMN3 dummy_gate hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XMP3 dummy_gate hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 
 * sampling switch and dummy
-XMSW held gate sample vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 180 ohm at ss_cold with the boost: the follower's load current during a fast edge then moves the sampling instant by less than 20 ps over the range; each um adds about 22 mV of pedestal at ff_hot
-XMDUM held dummy_gate held vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ on in track and off in hold; its channel charge falls with the level as the switch's overlap charge rises, so the pedestal stays flat over the range
+XMSW held gate sample vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 180 ohm at ss_cold with the boost, from a lone-device run; 3 and 4 um gave an aperture spread of 25 and 20 ps at ff_hot on the schematic; each um adds about 22 mV of pedestal at ff_hot
+XMDUM held dummy_gate held vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ on in track and off in hold; its channel charge falls with the level as the switch's overlap charge rises, which left the DC pedestal within about 4 mV over the range in scratch runs
 
 * hold capacitor
 XCH held vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF: kT/C of 0.26 mV
