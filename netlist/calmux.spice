@@ -19,7 +19,7 @@ XMNB3 cal_hold cal_track vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 XMPB3 cal_hold cal_track vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 
 * in switch, bootstrapped
-XMinGC in_gate vdd in_gate_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate on vdd, so neither pull-down device sees the boosted gate; its body effect with its source at vdd in track keeps its leak near 13 pA at ff_hot
+XMinGC in_gate vdd in_gate_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate on vdd, so neither pull-down device sees the boosted gate; its body effect with its source at vdd in track keeps its leak to about 13 pA at ff_hot, scaled from a lone 4 um device
 XMinGN in_gate_low in_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the switch once the master holds; not a sampling edge
 XMinGC2 vss in_gate_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 fF of gate on the cascode's source, which the pull-down's own gate edge would otherwise kick about 0.45 V above vdd through its overlap
 XMinGK in_gate_low in_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the cascode's source at vdd in track; weak, as the cascode's leak is all it carries
@@ -40,7 +40,7 @@ XMinX2 in_control in_gate in_top in_top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=
 XMinSW out in_gate in vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 150 ohm at ss_cold with the boost; its charge goes to the sample node while the master holds, so only the input capacitance limits its width
 
 * vcal switch, bootstrapped
-XMcalGC cal_gate vdd cal_gate_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate on vdd, so neither pull-down device sees the boosted gate; its body effect with its source at vdd in track keeps its leak near 13 pA at ff_hot
+XMcalGC cal_gate vdd cal_gate_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate on vdd, so neither pull-down device sees the boosted gate; its body effect with its source at vdd in track keeps its leak to about 13 pA at ff_hot, scaled from a lone 4 um device
 XMcalGN cal_gate_low cal_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the switch once the master holds; not a sampling edge
 XMcalGC2 vss cal_gate_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 fF of gate on the cascode's source, which the pull-down's own gate edge would otherwise kick about 0.45 V above vdd through its overlap
 XMcalGK cal_gate_low cal_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the cascode's source at vdd in track; weak, as the cascode's leak is all it carries
