@@ -105,9 +105,10 @@ while index < 2
   let at_time = reads[index]
   let weight = 1
   foreach bit code0 code1 code2 code3 code4 code5 code6 code7
-    let pin = -1
+    * mark a missing reading far below vss, since a low pin may ring a few uV under it
+    let pin = -10
     meas tran pin find v($bit) at=$&at_time
-    if pin < 0
+    if pin < -5
       echo "wake_up: no reading of $bit"
       quit 1
     end
