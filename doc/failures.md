@@ -418,3 +418,43 @@ pull-down acts while the switch may still conduct at ss_cold. These are the
 leads for the next attempt: a smaller pedestal (a dummy whose charge is
 referenced to the input), and the bottom plate released only once the gate is
 down.
+
+## Boost capacitor drained through the sampling edge
+The cause of the path row's miss above was in the master's boost circuit.
+The strobe pulled the switch gate down at once, but the nfet that ties the
+pass pfet's gate to the bottom plate opened only with the `track` phase, one
+gate later. The pass pfet stayed on and drained the boost capacitor into the
+pull-down, the floating pair of plates fell, and the bottom plate pulled the
+sample node 62 mV down through its tie while the switch still conducted
+(`path` deck at ss_cold, schematic, nodes read every 10 ps). At ss_cold the
+bottom plate reached -0.57 V, which turned the tie nfet on with its gate at
+vss, so the pass pfet stayed on through the hold. The capacitor then settled
+at 0.55 V with the quiet node at 1.15 V, and the next conversion tracked with
+a 1.04 V gate, 20 mV short of its input. That was the 27.7 mV path difference.
+
+A 0.42 um pass pfet ended the stuck state, but the pedestal and the 2 to
+4.5 mV path difference stayed. A 2 um by 2 um kick capacitor from an inverted
+late phase onto the pass pfet's gate kept the bottom plate above -0.07 V, yet
+added 13 to 15 fF of input capacitance (`input_cap`, schematic). The fix
+kept is a different order of phases. The hold phase, not the strobe, pulls
+the gate down, so the tie has opened before the gate falls. The bottom plate
+is pulled to vss by the same phase and is tied to the input only through the
+late phase, which opens with the strobe, so its pull-down never draws on the
+sample node. The pedestal fell to -60, -84 and -114 mV at ss_cold, tt and
+ff_hot, nearly straight over the range. Two side effects were found and
+mended. With the tie on `late`, and as a minimum nfet on `track`, the tie
+lost to the pfet that holds the pass pfet off, and at ss_cold and 0.75 V the
+gate stayed unboosted for 100 ns. It is now a 1 um lvt device on `track`.
+The 0.42 um pass pfet let the gate lag a step of the input (`acquisition`
+2.75 ns at ff_hot), and a 2 um one drained the capacitor again at ss_cold, so
+it is 1 um.
+
+## Path difference from the probed source's 50 ohm
+With the boost circuit mended, `path` still read 2.1, 3.6 and 4.5 mV at
+ss_cold, tt and ff_hot on the schematic, constant over the range. Half of the
+master's channel charge leaves through the sample node, and its split
+follows the source impedance: 50 ohm on `in` and the 2 pF decoupling on
+`vcal`. The same 2 pF on `in` gave 0.3 to 0.6 mV, and 50 ohm in series with
+the decoupling about 0.2 mV. The vcal switch is now 4.5 um, against 6 um for
+`in`, so that its extra on-resistance stands in for the 50 ohm, which gave
+0.1 to 1.2 mV over the range and corners with no new device.
