@@ -496,7 +496,7 @@ set vdd_rail 14.75
 set x_late 17.8
 set switch_x 33.7
 set boost_x [expr {$switch_x - 8.98}]
-set width [expr {$switch_x + 12.4}]
+set width [expr {$switch_x + 11.9}]
 rect metal1 0 0 $width 0.5
 rect metal1 0.6 14.5 [expr {$boost_x + 0.55}] 15.0
 rect nwell 0.945 10.005 [expr {$x_late + 5.455}] 14.195
@@ -524,18 +524,14 @@ inverter 3 8.6 $ntop $pbottom 1 2 $vdd_rail
 jog 4.2 9.3
 wire metal1 4.9 9.3 6.4 9.3
 jog 6.4 9.3
-wire metal1 7.1 9.3 8.6 9.3
+wire metal1 7.1 9.3 11.1 9.3
 
-# Pull gate_low down from strobe and hold_request, against the keeper
-nfet XMGS sky130_fd_pr__nfet_01v8 10.8 $ntop 4 0.15 1
-spare 10.8 [expr {$ntop - 2.0}] 4 0.15 nfet top
-nfet XMGH sky130_fd_pr__nfet_01v8 13.0 $ntop 1 0.15 1
-spare 13.0 $yn 1 0.15 nfet top
+# Pull gate_low down from hold, against the keeper, one gate strap for both
+nfet XMGS sky130_fd_pr__nfet_01v8 11.1 $ntop 4 0.15 1
 set y_keeper [pfet XMGK sky130_fd_pr__pfet_01v8 11.1 $pbottom 0.42 1 $vdd_rail 1]
-foreach x {11.02 13.22} {
-    via1 $x $yn
-    wire metal2 $x $yn $x 8.2
-}
+strap 11.1 [expr {$ntop + 0.16}] [expr {$pbottom - 0.205}]
+via1 11.32 $yn
+wire metal2 11.32 $yn 11.32 8.2
 via1 11.745 $y_keeper
 wire metal2 11.745 $y_keeper 11.745 8.2
 
@@ -590,38 +586,34 @@ foreach x [list [expr {$boost_x - 0.48}] [expr {$boost_x + 0.48}]] {
 }
 wire metal2 [expr {$boost_x - 0.48}] 5.3 [expr {$boost_x + 0.48}] 5.3
 wire metal2 [expr {$boost_x - 0.48}] 5.3 [expr {$boost_x - 0.48}] 8.2
-wire metal2 11.02 8.2 [expr {$boost_x - 0.48}] 8.2
+wire metal2 11.32 8.2 [expr {$boost_x - 0.48}] 8.2
 via1 $boost_x 6.6
 wire metal2 $boost_x 6.6 $boost_x 9.0
 
 # Place the bottom plate switches, to vss in hold and to sample in track
 # XMX1 has no upper gate contact, so that control leaves its strip straight up.
+# XMSL, the plate's only tie to sample, takes its gate from the late track below.
 set x_bottom [expr {$switch_x - 6.52}]
 set x_link [expr {$switch_x - 4.32}]
 set x_source [expr {$switch_x - 2.2}]
 nfet XMB sky130_fd_pr__nfet_01v8 $x_bottom $ntop 1 0.15 1
 spare $x_bottom $yn 1 0.15 nfet top
-set y_link [expr {$ntop - 0.21}]
-fet XMX1 sky130_fd_pr__nfet_01v8 $x_link $y_link 0.42 0.15 viagl 100 topc 0
+set link_w 1
+set y_link [expr {$ntop - $link_w / 2.0}]
+fet XMX1 sky130_fd_pr__nfet_01v8_lvt $x_link $y_link $link_w 0.15 viagl 100 topc 0
 rect metal1 [expr {$x_link - 0.905}] 0.25 [expr {$x_link - 0.675}] [expr {$y_link - 0.155}]
-rect metal1 [expr {$x_link - 0.145}] [expr {$y_link - 0.705}] [expr {$x_link + 0.145}] [expr {$y_link - 0.37}]
-nfet XMSB sky130_fd_pr__nfet_01v8_lvt $x_source $ntop 1 0.15
+set link_contact [expr {$y_link - $link_w / 2.0 - 0.16}]
+rect metal1 [expr {$x_link - 0.145}] [expr {$link_contact - 0.33}] [expr {$x_link + 0.145}] $link_contact
+nfet XMSL sky130_fd_pr__nfet_01v8_lvt $x_source $ntop 1 0.15
+spare $x_source $yn 1 0.15 nfet top
 foreach x [list [expr {$x_bottom + 0.22}] [expr {$x_link - 0.22}] [expr {$x_source - 0.22}]] y [list 6.3 $y_link 6.3] {
     via1 $x $y
     wire metal2 $x $y $x 4.2
 }
 wire metal2 [expr {$x_bottom + 0.22}] 4.2 [expr {$x_source - 0.22}] 4.2
-
-# Place XMSL under XMSB, the two sharing a ring side, its gate on the late track
-# Its ring is tied through XMSB's, as its own ring contacts would crowd theirs.
-set y_under [expr {$ntop - 3.07}]
-fet XMSL sky130_fd_pr__nfet_01v8_lvt $x_source $y_under 1 0.15
-spare $x_source $y_under 1 0.15 nfet top
-via1 [expr {$x_source - 0.22}] $y_under
-wire metal2 [expr {$x_source - 0.22}] 4.2 [expr {$x_source - 0.22}] $y_under
 wire metal2 $x_out 1.8 $x_source 1.8
 via1 $x_source 1.8
-strap $x_source 1.8 [expr {$y_under - 0.7}]
+strap $x_source 1.8 5.6
 
 # Sampling switch, li1 strips only over its contacts
 # The contacts cover half the width, since each percent of cover adds about
@@ -657,9 +649,7 @@ foreach y_feed [list $top_feed $bottom_feed] {
 wire metal1 $sample_x $bottom_feed $sample_x [expr {max($top_feed, 6.15)}]
 wire metal1 $held_x $bottom_feed $held_x [expr {max($top_feed, $y)}]
 via1 $sample_x $switch_y
-foreach y_strip [list 6.15 $y_under] {
-    wire metal1 [expr {$x_source + 0.22}] $y_strip $sample_x $y_strip
-}
+wire metal1 [expr {$x_source + 0.22}] 6.15 $sample_x 6.15
 
 # Place the dummy on the hold node, both strips up to a metal2 pad
 set x_dummy [expr {$switch_x + 2.2}]
@@ -679,31 +669,29 @@ set x_charger [expr {$switch_x - 7.4}]
 set x_turnoff [expr {$switch_x - 3.6}]
 set y_charger [expr {$pbottom + 0.25}]
 set y_small [expr {$pbottom + 0.21}]
-set y_gate_pfet [expr {$pbottom + 1.0}]
+set y_gate_pfet [expr {$pbottom + 1.5}]
 set x_top_charger [boost_pfet XMT $x_charger $y_charger 0.5 0.5 13.6]
 spare $x_charger $y_charger 0.5 0.5 pfet top
 set x_top_turnoff [boost_pfet XMX2 $x_turnoff $y_small 0.42 0.5 13.6]
 spare $x_turnoff $y_small 0.42 0.5 pfet top
-set x_top_gate [boost_pfet XMPG $switch_x $y_gate_pfet 2 0.15 13.6]
-spare $switch_x $y_gate_pfet 2 0.15 pfet bottom
+set x_top_gate [boost_pfet XMPG $switch_x $y_gate_pfet 1 0.15 13.6]
+spare $switch_x $y_gate_pfet 1 0.15 pfet bottom
 via1 $x_feed $y_quiet
 
 # Run gate along metal2 at 9.0, clear of held
 foreach x [list $x_charger $x_turnoff] {
     strap $x 8.82 [expr {$pbottom - 0.3}] 0.145
 }
-foreach x [list $x_source $switch_x] {
-    strap $x [expr {$ntop + 0.16}] 9.18
-}
-foreach x [list $x_charger $x_turnoff $x_source $switch_x] {
+strap $switch_x [expr {$ntop + 0.16}] 9.18
+foreach x [list $x_charger $x_turnoff $switch_x] {
     via1 $x 9.0
 }
-via1 [expr {$switch_x - 0.22}] 11.4
-wire metal2 [expr {$switch_x - 0.22}] 11.4 [expr {$switch_x - 0.22}] 9.0
+via1 [expr {$switch_x - 0.22}] $y_gate_pfet
+wire metal2 [expr {$switch_x - 0.22}] $y_gate_pfet [expr {$switch_x - 0.22}] 9.0
 wire metal2 $boost_x 9.0 [expr {$switch_x - 0.22}] 9.0
 
 # Run control up from XMX1 to XMX2 and over to the XMPG gate
-strap [expr {$switch_x - 4.1}] [expr {$y_link - 0.21}] 14.23 0.115
+strap [expr {$switch_x - 4.1}] [expr {$y_link - 0.3}] 14.23 0.115
 wire metal1 [expr {$switch_x - 4.1}] 14.1 $switch_x 14.1
 strap $switch_x 13.4 14.23
 
@@ -715,7 +703,9 @@ wire metal2 $x_top_charger 13.6 $x_top_gate 13.6
 plate_tap [expr {$switch_x - 1.4}] 13.6 16.0 y
 
 # Place the boost capacitor above the chargers, its bottom plate down to the bottom bus
-device XCB sky130_fd_pr__cap_mim_m3_1 [expr {$switch_x - 4.4}] 21.5 w 12 l 12
+# Its left edge stays right of the quiet track at 15.9, which its bottom plate
+# would otherwise cover.
+device XCB sky130_fd_pr__cap_mim_m3_1 [expr {$switch_x - 1.47}] 20.5 w 10 l 10
 via2 [expr {$switch_x - 5.4}] 4.2
 rect metal3 [expr {$switch_x - 5.6}] 4.0 [expr {$switch_x - 5.2}] 15.4
 
@@ -733,27 +723,20 @@ wire metal2 6.62 3.0 $x_bottom 3.0
 wire metal2 4.42 2.4 $x_link 2.4
 wire metal2 0.3 1.8 [expr {$x_late + 2.2}] 1.8
 wire metal2 0.3 1.2 $x_late 1.2
-foreach x [list $x_dummy $x_turnoff $x_turnoff $x_bottom $x_link 13.0 4.2 10.8 2.0] \
-        y_track {1.2 1.2 3.6 3.0 2.4 1.8 1.8 1.2 1.2} {
+foreach x [list $x_dummy $x_turnoff $x_turnoff $x_bottom $x_link 4.2 2.0] \
+        y_track {1.2 1.2 3.6 3.0 2.4 1.8 1.2} {
     via1 $x $y_track
 }
-foreach x [list $x_bottom 13.0 4.2 2.0] y_track {3.0 1.8 1.8 1.2} {
+foreach x [list $x_bottom 4.2 2.0] y_track {3.0 1.8 1.2} {
     strap $x $y_track 5.6
 }
 strap $x_dummy 1.2 6.1
-strap $x_link 2.4 6.2
-strap 10.8 1.2 2.6
-
-# Take hold over the pfet row to the keeper's gate
-wire metal2 6.62 $yp 6.62 13.9
-wire metal2 6.62 13.9 11.1 13.9
-via1 11.1 12.0
-wire metal2 11.1 12.0 11.1 13.9
+strap $x_link 2.4 [expr {$link_contact - 0.2}]
 
 # Hold capacitor, top plate on held
-device XCH sky130_fd_pr__cap_mim_m3_1 [expr {$switch_x + 8.5}] $y_dummy w 5.5 l 5.5
+device XCH sky130_fd_pr__cap_mim_m3_1 [expr {$switch_x + 8.25}] $y_dummy w 5 l 5
 plate_tap [expr {$switch_x + 3.4}] $y_dummy [expr {$switch_x + 5.7}]
-plate_ground [expr {$switch_x + 8.5}] [expr {$y_dummy - 2.95}]
+plate_ground [expr {$switch_x + 8.25}] [expr {$y_dummy - 2.7}]
 
 # Label the ports
 pin sample metal2 $sample_x $switch_y
