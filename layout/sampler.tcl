@@ -224,8 +224,9 @@ drc style drc(full)
 # Draw one bootstrapped mux switch on a row pair dy above the vss rail
 # Side names its devices (in or cal) and letter its phase logic (A or B). The
 # caller draws the select and hold_request tracks up to the first NOR, and
-# this switch's late NOR takes them on from there.
-proc mux_switch {side letter dy x_switch y_select y_request} {
+# this switch's late NOR takes them on from there. The switch is w_switch wide,
+# its diffusion hanging from the nfet row's top.
+proc mux_switch {side letter dy x_switch y_select y_request w_switch} {
     set ntop [expr {$dy + 6.985}]
     set pbottom [expr {$dy + 11.1}]
     set vdd_rail [expr {$dy + 14.75}]
@@ -337,9 +338,9 @@ proc mux_switch {side letter dy x_switch y_select y_request} {
     strap $x_source $y_late [expr {$y_under - 0.7}]
 
     # Place the switch with its ring tied on the right, and join its source to XM*S and XM*SL
-    set y_switch [expr {$ntop - 3.0}]
-    fet XM${side}SW sky130_fd_pr__nfet_01v8_lvt $x_switch $y_switch 6 0.15 viagr 100 botc 0
-    rect metal1 [expr {$x_switch + 0.675}] $ground [expr {$x_switch + 0.905}] [expr {$y_switch - 3.3}]
+    set y_switch [expr {$ntop - $w_switch / 2.0}]
+    fet XM${side}SW sky130_fd_pr__nfet_01v8_lvt $x_switch $y_switch $w_switch 0.15 viagr 100 botc 0
+    rect metal1 [expr {$x_switch + 0.675}] $ground [expr {$x_switch + 0.905}] [expr {$ntop - $w_switch - 0.3}]
     foreach y [list [expr {$yn - 0.185}] $y_under] {
         wire metal1 [expr {$x_source + 0.22}] $y [expr {$x_switch - 0.22}] $y
     }
@@ -380,10 +381,11 @@ proc mux_switch {side letter dy x_switch y_select y_request} {
         via1 $x $y_top
     }
     wire metal2 $x_top_charger $y_top [expr {$x_switch + 1.3}] $y_top
-    set y_capacitor [expr {$dy + 6.9}]
-    device XC${side}B sky130_fd_pr__cap_mim_m3_1 [expr {$x_switch + 8.5}] $y_capacitor w 10 l 10
+    # The capacitor's lower left corner stays where the bottom plate's strip meets it.
+    set y_capacitor [expr {$dy + 5.9}]
+    device XC${side}B sky130_fd_pr__cap_mim_m3_1 [expr {$x_switch + 7.5}] $y_capacitor w 8 l 8
     plate_tap [expr {$x_switch + 1.3}] $y_top [expr {$x_switch + 4.0}]
-    rect metal4 [expr {$x_switch + 3.6}] [expr {$y_capacitor + 4.6}] [expr {$x_switch + 4.0}] [expr {$y_top + 0.2}]
+    rect metal4 [expr {$x_switch + 3.6}] [expr {$y_capacitor + 3.6}] [expr {$x_switch + 4.0}] [expr {$y_top + 0.2}]
 
     # Take the bottom plate on metal3 under the switch
     wire metal2 [expr {$x_source - 0.22}] $y_bottom [expr {$x_source - 0.22}] [expr {$dy + 2.6}]
@@ -405,14 +407,14 @@ proc mux_switch {side letter dy x_switch y_select y_request} {
 load calmux -force
 set switch_x 29.2
 set lift 16.0
-set width [expr {$switch_x + 52.2}]
+set width [expr {$switch_x + 50.2}]
 rect metal1 0 0 $width 0.5
 rect metal1 0 $lift [expr {$switch_x + 1.2}] [expr {$lift + 0.5}]
 rect metal1 0.07 0.25 0.3 [expr {$lift + 0.25}]
 
 # Draw the switch of in below and the switch of vcal above
-mux_switch in A 0 $switch_x 1.8 1.2
-mux_switch cal B $lift $switch_x [expr {$lift + 1.2}] [expr {$lift + 1.8}]
+mux_switch in A 0 $switch_x 1.8 1.2 6
+mux_switch cal B $lift $switch_x [expr {$lift + 1.2}] [expr {$lift + 1.8}] 4.5
 
 # Join the vdd rails on metal3 at the left edge
 foreach y [list 14.75 [expr {$lift + 14.75}]] {
@@ -440,7 +442,7 @@ foreach x {6.4 2.0 4.2 4.2 6.4} y_track [list 1.2 1.8 1.8 [expr {$lift + 1.2}] [
 wire metal2 [expr {$switch_x + 2.0}] 4.5 [expr {$switch_x + 2.0}] [expr {$lift + 4.5}]
 
 # Decoupling units, bottom plates merged on metal3
-set left [expr {$switch_x + 25.4}]
+set left [expr {$switch_x + 23.4}]
 set right [expr {$left + 17.86}]
 set lower 9.2
 set upper 26.6
@@ -459,9 +461,9 @@ plate_ground $left 1.0
 
 # Run vcal between the switches to the top plates
 set y_vcal [expr {$lift - 0.5}]
-set x_vcal [expr {$switch_x + 15.0}]
-via1 [expr {$switch_x - 0.22}] [expr {$lift + 1.3}]
-wire metal2 [expr {$switch_x - 0.22}] [expr {$lift + 1.3}] [expr {$switch_x - 0.22}] $y_vcal
+set x_vcal [expr {$switch_x + 13.0}]
+via1 [expr {$switch_x - 0.22}] [expr {$lift + 2.7}]
+wire metal2 [expr {$switch_x - 0.22}] [expr {$lift + 2.7}] [expr {$switch_x - 0.22}] $y_vcal
 via1 [expr {$switch_x - 0.22}] $y_vcal
 wire metal1 [expr {$switch_x - 0.22}] $y_vcal $x_vcal $y_vcal
 via1 $x_vcal $y_vcal
