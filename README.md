@@ -59,8 +59,8 @@ The settling, acquisition, feedthrough, path, window and crossing rows are the p
 
 | Block | Row | Limit | Result | Size |
 |---|---|---|---|---|
-| calmux | Bandwidth from 50 ohm at 0.75 V, master as load | at least 600 MHz | 1021 MHz at ss_cold | 81.4 x 34.8 um |
-| master_th | Track bandwidth from 50 ohm at 0.75 V to the hold node | at least 600 MHz | 1363 MHz at ss_cold | 46.1 x 29.4 um |
+| calmux | Bandwidth from 50 ohm at 0.75 V, master as load | at least 600 MHz | 1021 MHz at ss_cold | 79.4 x 34.8 um |
+| master_th | Track bandwidth from 50 ohm at 0.75 V to the hold node | at least 600 MHz | 1363 MHz at ss_cold | 45.6 x 29.4 um |
 | buffer | Net shift at 0.45 V, 30 mismatch samples | -50 to 50 mV | -29.6 to 32.5 mV | 31.2 x 38.6 um |
 | slave_th | Droop over 2.56 us | at most 2.5 mV | 1.55 mV at ff_hot | 33.8 x 23.8 um |
 
