@@ -367,7 +367,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - The sequencer holds ``hold_request`` high through reset and for 8
        clocks after it, and accepts a strobe only after 5 more clocks. The
        boosted nodes carry small junctions, the pull-down cascode's source
-       is kept at vdd in track, and the master's capacitor is 290 fF.
+       is kept at vdd in track, and the master's capacitor is 200 fF.
      - The sequencer testbench's reset cases, ``wake_up`` and
        ``wake_up_code`` from a transient with no operating point, and
        ``idle`` (50 us of idle track at ff_hot).
@@ -382,9 +382,22 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        bottom plate swings outside the rails for about 100 ps at each phase
        change, and the row is pending.
    * - 30
-     - A boost capacitor drawn a tenth of its size, a slip that leaves every
-       static figure in place.
+     - A boost capacitor resized without moving its connections, a slip
+       that leaves every static figure in place.
      - medium
-     - The capacitor is 290 fF, about 20 times the gate load.
+     - The capacitor is 200 fF, about 13 times the gate load.
      - Planted fault ``tests/faults/boost_capacitor.patch``, caught by
        ``idle``.
+   * - 31
+     - The strobe pulled the boosted gate down one gate before the pass
+       pfet's gate tie opened, so the pull-down drained the boost capacitor
+       and its floating bottom plate pulled the sample node down at the
+       sampling instant. At ss_cold the capacitor stayed drained through
+       the next track.
+     - high
+     - The hold phase pulls the gate down, after the tie has opened, and
+       pulls the bottom plate to vss at the same time. The bottom plate is
+       tied to the input only through the late phase, which opens with the
+       strobe.
+     - ``path`` and ``cal6_error`` at every corner, ``aperture``, and the
+       model's fitted master pedestal over the range.

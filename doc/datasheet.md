@@ -17,8 +17,8 @@ jelscope is an equivalent-time waveform probe for SKY130. You place it beside a 
 
 | Block | Function |
 |---|---|
-| calmux | Two bootstrapped nfet_01v8_lvt switches connect `in` (cal low) or `vcal` (cal high) to the master. Each opens once `hold_request` rises, with the master already holding, and closes again when the master lets go, so its 200 fF boost capacitor is recharged from vdd in every hold. `vcal` is decoupled by 2 pF inside the block. |
-| master_th | A bootstrapped nfet_01v8_lvt switch holds the input on 60 fF from the rising edge of `strobe` until the sequencer drops `hold_request`. While it tracks, a 290 fF boost capacitor, charged in hold from a filtered copy of vdd, holds its gate about 0.9 vdd above the input, so its on-resistance and turn-off instant do not follow the level. The strobe alone pulls the gate down, through two nfets in series. A 0.5 um dummy, on in track and off in hold, keeps the pedestal flat over the range. |
+| calmux | Two bootstrapped nfet_01v8_lvt switches connect `in` (cal low) or `vcal` (cal high) to the master. Each opens once `hold_request` rises, with the master already holding, and closes again when the master lets go, so its 130 fF boost capacitor is recharged from vdd in every hold. `vcal` is decoupled by 2 pF inside the block, and its switch is narrower than the `in` switch (4.5 against 6 um), so that both paths show the master the same source impedance as a 50 ohm node. |
+| master_th | A bootstrapped nfet_01v8_lvt switch holds the input on 50 fF from the rising edge of `strobe` until the sequencer drops `hold_request`. While it tracks, a 200 fF boost capacitor, charged in hold from a filtered copy of vdd, holds its gate about 0.9 vdd above the input, so its on-resistance and turn-off instant do not follow the level. Two gate delays after the strobe, the hold phase pulls the gate down through two nfets in series and the capacitor's bottom plate to vss, after the plate has been cut from the input. A 0.5 um dummy, on in track and off in hold, flattens the pedestal over the range. |
 | buffer | A pfet_01v8_lvt follower with its body on its source shifts the level up, and an nfet_01v8_lvt follower shifts it back down. A replica pair at the reference `vref`, a quarter of vdd (0.45 V at 1.8 V), sets the sink current through a slow servo, so the two shifts cancel at mid-range at every corner. |
 | slave_th | A transmission gate onto 1 pF holds the copied level for the whole conversion. |
 | ramp | Cascoded pfet legs charge a 2 pF MIM capacitor from 0 V, one leg in 8-bit mode and four in 6-bit mode. |
