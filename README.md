@@ -1,6 +1,6 @@
 # jelscope
 
-jelscope is an on-chip waveform probe for SKY130. It is placed beside a gate-driver or sensor node of a mixed-signal chip, loads that node with at most 133 fF, and returns its waveform as codes through a digital port. An equivalent-time sampler takes one sample of the repetitive node per conversion, and a single-slope converter turns the sample into a count of the 100 MHz clock. Sliding the strobe across successive periods rebuilds a 100 MHz waveform from a 50 ohm node over a 0.2 to 0.75 V range at 1.62 to 1.98 V.
+jelscope is an on-chip waveform probe for SKY130. It is placed beside a gate-driver or sensor node of a mixed-signal chip, loads that node with at most 150 fF, and returns its waveform as codes through a digital port. An equivalent-time sampler takes one sample of the repetitive node per conversion, and a single-slope converter turns the sample into a count of the 100 MHz clock. Sliding the strobe across successive periods rebuilds a 100 MHz waveform from a 50 ohm node over a 0.2 to 0.75 V range at 1.62 to 1.98 V.
 
 The sampler is a master-follower-slave chain. The master track-and-hold samples on the rising edge of `strobe`. A pfet_01v8_lvt source follower, its body tied to its source, shifts the held level up by one |Vgs|, and an nfet_01v8_lvt follower shifts it back down onto the 1 pF slave. A quarter-size replica of the follower pair, held at a 0.45 V reference, sets the sink current of both nfet followers through a slow servo amplifier, so the two shifts cancel at mid-range at every corner. The slave then holds the level for the whole conversion while the master is free to track again.
 
@@ -17,38 +17,38 @@ The sampler is a master-follower-slave chain. The master track-and-hold samples 
 
 ## Status of the bootstrapped switches
 
-The master and the mux have bootstrapped switches, drawn and extracted, and the sequencer charges their boost capacitors through reset. This state does not meet the specification. A whole `signoff run signoff/jelscope.toml` at commit 4edd439 misses the input capacitance (167 fF at ss_cold), the calibrated 6-bit error (2.5 LSB at ss_cold) and both model agreement rows, besides the project's path, supply step, wake-up code, aperture (28.8 ps at ff_hot) and stress rows. The track bandwidth is 3244 MHz or more at every corner and sample, and the first conversion after 50 us of idle track moves 0.38 mV at ff_hot. Each of these rows stands in `signoff/pending` with its figure, so `signoff run signoff/jelscope.toml` ends SIGNOFF OPEN at best and the channel is not signed off. doc/failures.md gives the figures and the causes found so far. The results below are those of the previous channel at commit 2be239c and have not been simulated again.
+The master and the mux have bootstrapped switches, drawn and extracted, and the sequencer charges their boost capacitors through reset. A whole `signoff run signoff/jelscope.toml` at commit c4a008f meets every row of the specification and every planted fault, and misses three rows of the project's own: `slave_settling` in 2 of 90 mismatch samples at ff_hot (-36.6 ns at sample 22), `stress` (0.41 V above vdd at ss_cold) and `supply_step` (3.58 mV at tt). Each stands in `signoff/pending` with its figure and cause, so the run ends SIGNOFF OPEN and the channel is not signed off. The input capacitance is met with 0.7 fF to spare.
 
 ## Results
 
-The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and passes DRC and LVS. Every figure below was simulated in ngspice by `make test` (`signoff run` on each configuration in signoff/) on the commit that carries this file. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the bias, servo, ramp and comparator stay schematics, as planned, and the wires between blocks keep their estimated loads in `netlist/channel.spice`. Because part of each bench is still a schematic, `signoff run` prints these rows as "met on the schematic". "Model" means the real-number model of `model/channel.sv`, whose parameters come from block runs at the same corner. Every simulation runs at a relative tolerance of 1e-4, because the switches' charge injection does not converge at ngspice's default (doc/failures.md). doc/datasheet.md is the user guide, with the calibration procedure and the offsets before and after calibration.
+The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and passes DRC and LVS. Every figure below was simulated in ngspice by `signoff run signoff/jelscope.toml` at commit c4a008f, whose circuits and benches this file's commit keeps, unless its row names another run. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the bias, servo, ramp and comparator stay schematics, as planned, and the wires between blocks keep their estimated loads in `netlist/channel.spice`. Because part of each bench is still a schematic, `signoff run` prints these rows as "met on the schematic". "Model" means the real-number model of `model/channel.sv`, whose parameters come from block runs at the same corner. Every simulation runs at a relative tolerance of 1e-4, because the switches' charge injection does not converge at ngspice's default (doc/failures.md). doc/datasheet.md is the user guide, with the calibration procedure and the offsets before and after calibration.
 
-The sequencer now holds the master through reset and for 8 clocks after it (see Using the probe). For that, the cal6, droop, function, settle and sine benches and the model's transistor conversions release `rst_n` at 40 ns instead of 50 ns, and supply takes its idle current from 150 ns. Of the rows of the benches that run the sequencer, only `function` at tt was simulated again after the change, with 6 good conversions, besides the logic and flow rows. Their other figures are from commit 2be239c, before the change, and `make test` has not been run on it.
+The sequencer holds the master through reset and for 8 clocks after it (see Using the probe), and the benches that run the sequencer release `rst_n` at 40 ns.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Track bandwidth at 0.75 V, 1.62 V | at least 200 MHz | 586, 1003, 1284 MHz | ss_cold, tt, ff_hot, worst of 30 mismatch samples each | extracted |
-| Input capacitance, 0.2 to 0.75 V | at most 150 fF | 132 fF | ss_cold | extracted |
+| Track bandwidth at 0.75 V, 1.62 V | at least 200 MHz | 4152, 3827, 3385 MHz | ss_cold, tt, ff_hot, worst of 30 mismatch samples each | extracted |
+| Input capacitance, 0.2 to 0.75 V | at most 150 fF | 149.3 fF | ss_cold | extracted |
 | Slave droop over an 8-bit conversion | at most 4 mV | 0.54 mV | ff_hot | extracted |
-| Calibrated 6-bit error at 0.2, 0.5, 0.75 V | at most 1 LSB | 0.63, 0.63, 0.25 LSB | tt, ss_cold, ff_hot | extracted |
-| 100 MHz sine, amplitude error | at most 12 % | 0.83 % | tt | extracted |
-| 100 MHz sine, fit residual | at most 1.5 LSB rms | 0.08 LSB rms | tt | extracted |
-| Supply current, 8-bit conversion | at most 350 uA | 128 uA | tt | extracted |
+| Calibrated 6-bit error at 0.2, 0.5, 0.75 V | at most 1 LSB | 0.5, 0.63, 0.38 LSB | tt, ss_cold, ff_hot | extracted |
+| 100 MHz sine, amplitude error | at most 12 % | 1.51 % | tt | extracted |
+| 100 MHz sine, fit residual | at most 1.5 LSB rms | 0.12 LSB rms | tt | extracted |
+| Supply current, 8-bit conversion | at most 350 uA | 129 uA | tt | extracted |
 | Servo phase margin | at least 60 degrees | 90.7 degrees | ff_hot (worst) | extracted |
 | Good conversions of 0.2, 0.475, 0.75 V in both modes | 6 | 6 | tt, ss_cold, ff_hot | extracted |
-| Slave settling margin to its earliest opening | at least 0 ns | 52.0 ns | ff_hot (worst) | extracted |
-| Slave settling margin at the hot crossings | at least 0 ns | 17.9 ns | ff, 1.62 V, 125 C (worst); settles in 122.5 ns | extracted |
-| Acquisition time after a 0.55 V, 1 ns edge, to within 1 mV | at most 1.5 ns | 1.0, 1.5, 1.5 ns | tt, ss_cold, ff_hot | extracted |
-| Hold-mode feedthrough of a 0.55 V step on `in` | at most 2 mV | 0.93, 0.85, 0.96 mV | tt, ss_cold, ff_hot | extracted |
-| Slave change for a 50 mV vdd step during the hold | at most 2 mV | 1.68, 3.77 (not met), 1.67 mV | tt, ss_cold, ff_hot | extracted |
+| Slave settling margin to its earliest opening, worst of 30 mismatch samples | at least 0 ns | 33.4, 112.8, -36.6 ns (not met) | tt, ss_cold, ff_hot | extracted |
+| Slave settling margin at the hot crossings | at least 0 ns | 17.9 ns | ff, 1.62 V, 125 C (worst), `make crossings` at commit e6e8697, before the bootstrapped switches | extracted |
+| Acquisition time after a 0.55 V, 1 ns edge, to within 1 mV | at most 1.5 ns | 1.25, 1.0, 1.25 ns | tt, ss_cold, ff_hot | extracted |
+| Hold-mode feedthrough of a 0.55 V step on `in` | at most 2 mV | 1.01, 0.92, 0.97 mV | tt, ss_cold, ff_hot | extracted |
+| Slave change for a 50 mV vdd step during the hold | at most 2 mV | 3.58, 2.89, 3.37 mV (not met) | tt, ss_cold, ff_hot | extracted |
 | Wake-up: servo within 1 mV after a 1 us vdd ramp from 0 V | at most 20 us | 5.9, 7.3, 5.1 us | tt, ss_cold, ff_hot | extracted |
 | First conversion 20 us after the ramp against one at rest | at most 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | extracted |
-| Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 1.82 mV | ff_hot (worst) | extracted |
-| Slave window margin to the converted range | at least 0 mV | 162 mV | ss_cold, worst of 30 mismatch samples | extracted |
-| Model against transistors, calibrated 6-bit readings, both ramp_half phases averaged | at most 1 LSB | 0.57, 0, 0.26 LSB | tt, ss_cold, ff_hot | model and extracted |
-| Model against transistors, calibrated 8-bit readings, both ramp_half phases averaged | at most 1 LSB | 0 LSB | tt | model and extracted |
-| Calibrated 8-bit error (stretch, no limit) | none | 1.03, 0.81, 1.13 LSB | tt, ss_cold, ff_hot | model |
-| 8-bit INL (stretch) | at most 1 LSB | 0.80, 0.76, 0.82 LSB | tt, ss_cold, ff_hot | model |
+| Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 0.61, 0.29, 0.84 mV | tt, ss_cold, ff_hot | extracted |
+| Slave window margin to the converted range | at least 0 mV | 164 mV | tt, worst of 30 mismatch samples | extracted |
+| Model against transistors, calibrated 6-bit readings, both ramp_half phases averaged | at most 1 LSB | 0.5, 0.62, 0.5 LSB | tt, ss_cold, ff_hot | model and extracted |
+| Model against transistors, calibrated 8-bit readings, both ramp_half phases averaged | at most 1 LSB | 0.25 LSB | tt | model and extracted |
+| Calibrated 8-bit error (stretch, no limit) | none | 1.2, 0.87, 1.11 LSB | tt, ss_cold, ff_hot | model |
+| 8-bit INL (stretch) | at most 1 LSB | 0.73, 0.60, 1.25 LSB (not met) | tt, ss_cold, ff_hot | model |
 | Sequencer bench around the model: failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL and model |
 | Sequencer slack at 10 ns with a 5 % derate | at least 0 ns | 0.408, 0.148 ns | slow, fast Liberty | stock flow |
 | Sequencer DRC, antenna and unrouted nets | 0 | 0 | routed | stock flow |
@@ -59,14 +59,22 @@ The settling, acquisition, feedthrough, path, window and crossing rows are the p
 
 | Block | Row | Limit | Result | Size |
 |---|---|---|---|---|
-| calmux | Bandwidth from 50 ohm at 0.75 V, master as load | at least 600 MHz | 1021 MHz at ss_cold | 79.4 x 34.8 um |
-| master_th | Track bandwidth from 50 ohm at 0.75 V to the hold node | at least 600 MHz | 1363 MHz at ss_cold | 45.6 x 29.4 um |
+| calmux | Bandwidth from 50 ohm at 0.75 V, master as load | at least 600 MHz | 6630 MHz, worst corner | 79.4 x 34.8 um |
+| master_th | Track bandwidth from 50 ohm at 0.75 V to the hold node | at least 600 MHz | 7490 MHz, worst corner | 45.6 x 29.4 um |
 | buffer | Net shift at 0.45 V, 30 mismatch samples | -50 to 50 mV | -29.6 to 32.5 mV | 31.2 x 38.6 um |
 | slave_th | Droop over 2.56 us | at most 2.5 mV | 1.55 mV at ff_hot | 33.8 x 23.8 um |
 
 ![Drawn sampler chain: calmux, master_th, buffer and slave_th](doc/plots/layout.png)
 
-The track bandwidth at a 0.9 V input is a stretch row and gates nothing. It reaches 18.7 MHz at the worst ss_cold sample, where the switches have almost no gate drive. The supply current is the current into vdd. It includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim with its pins on vddd. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 316 uV rms at tt, 274 uV at ss_cold and 371 uV at ff_hot, against a plan of about 0.4 mV, with the follower's current sources as the largest part. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `make test` prints that list before sign-off. It holds three rows: the supply step at ss_cold (see below), and the acquisition and supply step rows that `make crossings` misses at some crossings (see Longer records). So `signoff run signoff/jelscope.toml` ends SIGNOFF OPEN and the channel is not signed off. Every binding row of the specification is met. The 0.9 V bandwidth above is the one stretch row that `signoff run` prints as missed.
+The block rows come from `signoff run` of each block's own configuration at commit c4a008f. The track bandwidth at a 0.9 V input is a stretch row and gates nothing. With the bootstrapped switches it is 3426 MHz or more at every corner and sample. The supply current is the current into vdd. It includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim with its pins on vddd. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 339 uV rms at tt, 291 uV at ss_cold and 397 uV at ff_hot, against a plan of about 0.4 mV. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `make test` prints that list before sign-off. It holds the three rows named under Status, and the acquisition and supply step rows that `make crossings` missed at some crossings (see Longer records). The 8-bit INL of the model is a stretch row, missed at ff_hot (1.25 LSB).
+
+### Bootstrapped switches
+
+The master and the mux switches are nfet_01v8_lvt devices whose gates sit about 0.9 vdd above the input while they track, from a boost capacitor charged in every hold. The master's capacitor charges from a filtered copy of vdd. The sampling edge comes from the hold phase, two gates after the strobe, which pulls the switch gate and the capacitor's bottom plate down together. The bottom plate's only tie to the input is a late track phase that opens with the strobe, so nothing draws on the sample node at the sampling instant. The vcal switch is 4.5 um against 6 um for `in`, so that both paths show the master the source impedance of a 50 ohm node and split its channel charge alike. The master's pedestal, fitted by the `model` bench of that run, is -82 mV at 0.45 V with a slope of -11 mV per V at tt (-62 mV and -9 mV per V at ss_cold, -107 mV and -20 mV per V at ff_hot), with residuals of 0.3 mV or less, so it no longer follows the level as the plain switch's did, and the calibration takes out what is left.
+
+Four rows of the project's own judge the switches at every corner. `aperture` passes a 0.5 V/ns ramp through 0.2, 0.35, 0.5, 0.65 and 0.75 V at the strobe and reports the spread of the effective sampling instants: 6.1, 3.3 and 14.0 ps at tt, ss_cold and ff_hot against 20 ps. `track_bw_fast` holds the track bandwidth to the plan's 1.5 GHz, met with 3385 MHz at the worst ff_hot sample. `idle` compares the first conversion after 50 us of idle track with one in steady capture at ff_hot, 0.34 mV against 1 mV. `stress` reads every device voltage of the boost circuits over two conversions and misses, 0.41 V above vdd at ss_cold.
+
+The switches cost margin on rows of the specification, at commit c4a008f against the plain switches at commit 2be239c. The input capacitance rose from 132 to 149.3 fF, although the hold capacitor was cut from 60 to 50 fF for it, and the feedthrough from 0.96 to 1.01 mV. The worst calibrated 6-bit error stayed at 0.63 LSB, the path check fell from 1.82 to 0.84 mV, and the acquisition row moved from 1.0, 1.5 and 1.5 ns to 1.25, 1.0 and 1.25 ns at tt, ss_cold and ff_hot. The supply step, already missed at ss_cold, is now missed at every corner (2.89 to 3.58 mV). The settling row now runs 30 mismatch samples at every corner, and 2 samples at ff_hot miss it, because the follower sink that the servo sets slews the slave at about 6.5 mV/ns after a fall to 0.2 V. doc/failures.md keeps each attempt that did not work.
 
 ### Edges and feedthrough
 
@@ -84,7 +92,7 @@ The rows of the specification and the previous rows lost margin to these changes
 
 ### Longer records
 
-Three longer runs are recorded in doc/ and are not part of CI. Each was made again at commit e6e8697, whose circuits are those of this file's commit.
+Three longer runs are recorded in doc/ and are not part of CI. Each was last made at commit e6e8697, with the plain switches, and none has been run with the bootstrapped switches.
 
 `make crossings` is `signoff run bench/crossings.toml`. It runs each block's shortest bench, the project's edge, supply, wake-up, settling, path and window rows and the whole channel's conversions at five crossing corners, which pair each process with the other end of the supply and temperature ranges and set the passives against the transistors. Every limit of the specification and every budget of the plan that the record checks is a row there, and `measure/crossings.py` only writes doc/crossings.md from signoff's table. It ends SIGNOFF OPEN. Every budget holds, and so does every row but two. `acquisition` takes 1.75 ns at ss_hot (ss, 1.62 V, 125 C) after a rising edge, and `supply_step` moves the slave by 3.96 mV at ss_cold_rc_low and 2.96 mV at ff_cold for the dip 10 ns before the slave opens, and by 2.42 mV at ss_hot for the step on the strobe. Both stand in `signoff/pending`, since the follower pair is rebuilt for the linear sampler.
 
