@@ -80,7 +80,7 @@ The switches cost margin on rows of the specification, at commit c4a008f against
 
 A gate-driver node is sampled on or just after fast edges and keeps moving while the master holds, so three rows of the project's own hold the channel to edges at every corner. `acquisition` strobes at 0.5 to 3 ns, 5, 10, 20 and 50 ns after the end of a 0.55 V edge of 1 ns, rising and falling, and reports the shortest delay from which the slave stays within 1 mV of its level for a DC input. `feedthrough` steps `in` across the range 5 ns after the strobe and reports the largest change of the slave until the end of an 8-bit count. `slave_settling` now takes the drift from the master's hold node, so a slow tail is no longer fitted away.
 
-Three changes meet them. The master switch is drawn with li1-only source and drain strips, which takes the coupling across it from 0.87 to 0.18 fF. The pfet follower runs at 40 uA in eight units, with half the nfet follower and 2 pF of gate on its source's bias node, so it is on and settled when a strobe comes 1.5 ns after an edge. The sequencer keeps the master holding until `done` and waits 13 clocks before it opens the slave. doc/failures.md keeps the attempts that did not work. The rows of the specification lost margin to these changes at commit 67a78c0 against commit 4388cde, all from `make test`. The supply current rose from 117 to 128 uA, the input capacitance from 130 to 132 fF, the worst calibrated 6-bit error from 0.56 to 0.63 LSB (ss_cold) and the 6-bit model agreement at ss_cold from 0.95 to 1.0 LSB, which is exactly its limit. The path check moved from 1.29 to 1.59 mV. The acquisition row is met at its limit at ss_cold and ff_hot, and the slave's settling margin at ff, 1.62 V and 125 C fell from 56.3 ns (read by the old measure) to 16.8 ns.
+Three changes meet them. The master switch is drawn with li1-only source and drain strips, which takes the coupling across it from 0.87 to 0.18 fF. The pfet follower runs in eight units (40 uA then, 60 uA since the bootstrapped switches), with half the nfet follower and 2 pF of gate on its source's bias node, so it is on and settled when a strobe comes 1.5 ns after an edge. The sequencer keeps the master holding until `done` and waits 13 clocks before it opens the slave. doc/failures.md keeps the attempts that did not work. The rows of the specification lost margin to these changes at commit 67a78c0 against commit 4388cde, all from `make test`. The supply current rose from 117 to 128 uA, the input capacitance from 130 to 132 fF, the worst calibrated 6-bit error from 0.56 to 0.63 LSB (ss_cold) and the 6-bit model agreement at ss_cold from 0.95 to 1.0 LSB, which is exactly its limit. The path check moved from 1.29 to 1.59 mV. The acquisition row is met at its limit at ss_cold and ff_hot, and the slave's settling margin at ff, 1.62 V and 125 C fell from 56.3 ns (read by the old measure) to 16.8 ns.
 
 ### Supply bounce and wake-up
 

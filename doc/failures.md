@@ -458,3 +458,17 @@ follows the source impedance: 50 ohm on `in` and the 2 pF decoupling on
 the decoupling about 0.2 mV. The vcal switch is now 4.5 um, against 6 um for
 `in`, so that its extra on-resistance stands in for the 50 ohm, which gave
 0.1 to 1.2 mV over the range and corners with no new device.
+
+## Slave settling after a fall at ff_hot
+Run under 30 mismatch samples for the first time, `slave_settling` missed in
+2 of 90 samples at ff_hot, by 36.6 ns at sample 22 (`signoff run` at commit
+c4a008f). After the fall to 0.2 V the slave came down at about 6.5 mV/ns and
+took 177 ns to come within 1 mV, against 140 ns to its opening. The servo
+sets the follower sink so that the nfet follower's Vgs equals the pfet
+follower's |Vgs|, and at ff_hot and 125 C that leaves the nfet near threshold
+and the sink at a few uA. Scratch runs of sample 22's extracted deck gave
+three ways out. A 1.5 or 2 times wider sink brought the fall to 72 or 61 ns
+but moved the pair's shift by -42 and -57 mV, since the replica no longer
+matched. A bias of 15 uA in place of 10 uA into the follower pair brought it
+to 41 ns with the shift moved by -15 mV, and is kept, as the bias block is a
+schematic and no block is redrawn.
