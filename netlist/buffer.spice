@@ -3,11 +3,11 @@
 .subckt buffer in out vref replica vservo i_pfol vdd vss
 
 * pfet source reference
-XMPD1 i_pfol i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of 7.5 uA; long for matching
-XMPD2 i_pfol i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second unit: the diode takes the 15 uA from bias
+XMPD1 i_pfol i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of 6.25 uA; long for matching
+XMPD2 i_pfol i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second unit: the diode takes the 12.5 uA from bias
 
-* main pfet follower source, 60 uA
-XMPS1 shift i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 60 uA: shift settles within 1.5 ns of a 1 ns edge; long and wide, so its Vdsat leaves the follower headroom at 0.75 V input, ss_cold
+* main pfet follower source, 50 uA
+XMPS1 shift i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA: shift settles within 1.5 ns of a 1 ns edge; long and wide, so its Vdsat leaves the follower headroom at 0.75 V input, ss_cold
 XMPS2 shift i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMPS3 shift i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMPS4 shift i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
@@ -17,7 +17,7 @@ XMPS7 shift i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.
 XMPS8 shift i_pfol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 
 * main pfet follower, body tied to source
-XMPF1 vss in shift shift sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 7.5 uA a unit; wide for a small |Vgs|, which leaves the source headroom at ss_cold
+XMPF1 vss in shift shift sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 6.25 uA a unit; wide for a small |Vgs|, which leaves the source headroom at ss_cold
 XMPF2 vss in shift shift sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit
 XMPF3 vss in shift shift sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit
 XMPF4 vss in shift shift sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit
