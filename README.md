@@ -17,38 +17,38 @@ The sampler is a master-follower-slave chain. The master track-and-hold samples 
 
 ## Status of the bootstrapped switches
 
-The master and the mux have bootstrapped switches, drawn and extracted, and the sequencer charges their boost capacitors through reset. A whole `signoff run signoff/jelscope.toml` at commit c4a008f meets every row of the specification and every planted fault, and misses three rows of the project's own: `slave_settling` in 2 of 90 mismatch samples at ff_hot (-36.6 ns at sample 22), `stress` (0.41 V above vdd at ss_cold) and `supply_step` (3.58 mV at tt). Each stands in `signoff/pending` with its figure and cause, so the run ends SIGNOFF OPEN and the channel is not signed off. The input capacitance is met with 0.7 fF to spare.
+The master and the mux have bootstrapped switches, drawn and extracted, and the sequencer charges their boost capacitors through reset. A whole `signoff run signoff/jelscope.toml` at commit ed492c3 meets every row of the specification and every planted fault, and misses two rows of the project's own: `stress` (0.41 V above vdd at ss_cold) and `supply_step` (3.88 mV at ss_cold). Both stand in `signoff/pending` with their figures and causes, so the run ends SIGNOFF OPEN and the channel is not signed off. The input capacitance is met with 0.6 fF to spare.
 
 ## Results
 
-The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and passes DRC and LVS. Every figure below was simulated in ngspice by `signoff run signoff/jelscope.toml` at commit c4a008f, whose circuits and benches this file's commit keeps, unless its row names another run. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the bias, servo, ramp and comparator stay schematics, as planned, and the wires between blocks keep their estimated loads in `netlist/channel.spice`. Because part of each bench is still a schematic, `signoff run` prints these rows as "met on the schematic". "Model" means the real-number model of `model/channel.sv`, whose parameters come from block runs at the same corner. Every simulation runs at a relative tolerance of 1e-4, because the switches' charge injection does not converge at ngspice's default (doc/failures.md). doc/datasheet.md is the user guide, with the calibration procedure and the offsets before and after calibration.
+The sampler chain (calmux, master_th, buffer and slave_th) is drawn in Magic and passes DRC and LVS. Every figure below was simulated in ngspice by `signoff run signoff/jelscope.toml` at commit ed492c3, whose circuits and benches this file's commit keeps, unless its row names another run. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the bias, servo, ramp and comparator stay schematics, as planned, and the wires between blocks keep their estimated loads in `netlist/channel.spice`. Because part of each bench is still a schematic, `signoff run` prints these rows as "met on the schematic". "Model" means the real-number model of `model/channel.sv`, whose parameters come from block runs at the same corner. Every simulation runs at a relative tolerance of 1e-4, because the switches' charge injection does not converge at ngspice's default (doc/failures.md). doc/datasheet.md is the user guide, with the calibration procedure and the offsets before and after calibration.
 
 The sequencer holds the master through reset and for 8 clocks after it (see Using the probe), and the benches that run the sequencer release `rst_n` at 40 ns.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Track bandwidth at 0.75 V, 1.62 V | at least 200 MHz | 4152, 3827, 3385 MHz | ss_cold, tt, ff_hot, worst of 30 mismatch samples each | extracted |
-| Input capacitance, 0.2 to 0.75 V | at most 150 fF | 149.3 fF | ss_cold | extracted |
+| Track bandwidth at 0.75 V, 1.62 V | at least 200 MHz | 4117, 3808, 3363 MHz | ss_cold, tt, ff_hot, worst of 30 mismatch samples each | extracted |
+| Input capacitance, 0.2 to 0.75 V | at most 150 fF | 149.4 fF | ss_cold | extracted |
 | Slave droop over an 8-bit conversion | at most 4 mV | 0.54 mV | ff_hot | extracted |
 | Calibrated 6-bit error at 0.2, 0.5, 0.75 V | at most 1 LSB | 0.5, 0.63, 0.38 LSB | tt, ss_cold, ff_hot | extracted |
 | 100 MHz sine, amplitude error | at most 12 % | 1.51 % | tt | extracted |
 | 100 MHz sine, fit residual | at most 1.5 LSB rms | 0.12 LSB rms | tt | extracted |
-| Supply current, 8-bit conversion | at most 350 uA | 129 uA | tt | extracted |
-| Servo phase margin | at least 60 degrees | 90.7 degrees | ff_hot (worst) | extracted |
+| Supply current, 8-bit conversion | at most 350 uA | 164 uA | tt | extracted |
+| Servo phase margin | at least 60 degrees | 90.9 degrees | ff_hot (worst) | extracted |
 | Good conversions of 0.2, 0.475, 0.75 V in both modes | 6 | 6 | tt, ss_cold, ff_hot | extracted |
-| Slave settling margin to its earliest opening, worst of 30 mismatch samples | at least 0 ns | 33.4, 112.8, -36.6 ns (not met) | tt, ss_cold, ff_hot | extracted |
+| Slave settling margin to its earliest opening, worst of 30 mismatch samples | at least 0 ns | 83.1, 116.8, 40.0 ns | tt, ss_cold, ff_hot | extracted |
 | Slave settling margin at the hot crossings | at least 0 ns | 17.9 ns | ff, 1.62 V, 125 C (worst), `make crossings` at commit e6e8697, before the bootstrapped switches | extracted |
-| Acquisition time after a 0.55 V, 1 ns edge, to within 1 mV | at most 1.5 ns | 1.25, 1.0, 1.25 ns | tt, ss_cold, ff_hot | extracted |
-| Hold-mode feedthrough of a 0.55 V step on `in` | at most 2 mV | 1.01, 0.92, 0.97 mV | tt, ss_cold, ff_hot | extracted |
-| Slave change for a 50 mV vdd step during the hold | at most 2 mV | 3.58, 2.89, 3.37 mV (not met) | tt, ss_cold, ff_hot | extracted |
-| Wake-up: servo within 1 mV after a 1 us vdd ramp from 0 V | at most 20 us | 5.9, 7.3, 5.1 us | tt, ss_cold, ff_hot | extracted |
-| First conversion 20 us after the ramp against one at rest | at most 1 LSB | 0, 0, 0 LSB | tt, ss_cold, ff_hot | extracted |
-| Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 0.61, 0.29, 0.84 mV | tt, ss_cold, ff_hot | extracted |
-| Slave window margin to the converted range | at least 0 mV | 164 mV | tt, worst of 30 mismatch samples | extracted |
-| Model against transistors, calibrated 6-bit readings, both ramp_half phases averaged | at most 1 LSB | 0.5, 0.62, 0.5 LSB | tt, ss_cold, ff_hot | model and extracted |
-| Model against transistors, calibrated 8-bit readings, both ramp_half phases averaged | at most 1 LSB | 0.25 LSB | tt | model and extracted |
-| Calibrated 8-bit error (stretch, no limit) | none | 1.2, 0.87, 1.11 LSB | tt, ss_cold, ff_hot | model |
-| 8-bit INL (stretch) | at most 1 LSB | 0.73, 0.60, 1.25 LSB (not met) | tt, ss_cold, ff_hot | model |
+| Acquisition time after a 0.55 V, 1 ns edge, to within 1 mV | at most 1.5 ns | 0.75, 1.0, 1.0 ns | tt, ss_cold, ff_hot | extracted |
+| Hold-mode feedthrough of a 0.55 V step on `in` | at most 2 mV | 1.00, 0.91, 0.99 mV | tt, ss_cold, ff_hot | extracted |
+| Slave change for a 50 mV vdd step during the hold | at most 2 mV | 3.27, 3.88, 3.20 mV (not met) | tt, ss_cold, ff_hot | extracted |
+| Wake-up: servo within 1 mV after a 1 us vdd ramp from 0 V | at most 20 us | 6.0, 7.6, 5.2 us | tt, ss_cold, ff_hot | extracted |
+| First conversion 20 us after the ramp against one at rest | at most 1 LSB | 0, 1, 0 LSB | tt, ss_cold, ff_hot | extracted |
+| Master held level, vcal path against in, at 0.5 V | at most 4.29 mV | 0.62, 0.05, 0.92 mV | tt, ss_cold, ff_hot | extracted |
+| Slave window margin to the converted range | at least 0 mV | 163 mV | tt, worst of 30 mismatch samples | extracted |
+| Model against transistors, calibrated 6-bit readings, both ramp_half phases averaged | at most 1 LSB | 0.5, 0.5, 0.5 LSB | tt, ss_cold, ff_hot | model and extracted |
+| Model against transistors, calibrated 8-bit readings, both ramp_half phases averaged | at most 1 LSB | 0.62 LSB | tt | model and extracted |
+| Calibrated 8-bit error (stretch, no limit) | none | 0.88, 0.75, 1.11 LSB | tt, ss_cold, ff_hot | model |
+| 8-bit INL (stretch) | at most 1 LSB | 0.72, 0.66, 1.19 LSB (not met) | tt, ss_cold, ff_hot | model |
 | Sequencer bench around the model: failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL and model |
 | Sequencer slack at 10 ns with a 5 % derate | at least 0 ns | 0.408, 0.148 ns | slow, fast Liberty | stock flow |
 | Sequencer DRC, antenna and unrouted nets | 0 | 0 | routed | stock flow |
@@ -61,26 +61,26 @@ The settling, acquisition, feedthrough, path, window and crossing rows are the p
 |---|---|---|---|---|
 | calmux | Bandwidth from 50 ohm at 0.75 V, master as load | at least 600 MHz | 6630 MHz, worst corner | 79.4 x 34.8 um |
 | master_th | Track bandwidth from 50 ohm at 0.75 V to the hold node | at least 600 MHz | 7490 MHz, worst corner | 45.6 x 29.4 um |
-| buffer | Net shift at 0.45 V, 30 mismatch samples | -50 to 50 mV | -29.6 to 32.5 mV | 31.2 x 38.6 um |
+| buffer | Net shift at 0.45 V, 30 mismatch samples | -50 to 50 mV | -36.1 to 24.8 mV | 31.2 x 38.6 um |
 | slave_th | Droop over 2.56 us | at most 2.5 mV | 1.55 mV at ff_hot | 33.8 x 23.8 um |
 
 ![Drawn sampler chain: calmux, master_th, buffer and slave_th](doc/plots/layout.png)
 
-The block rows come from `signoff run` of each block's own configuration at commit c4a008f. The track bandwidth at a 0.9 V input is a stretch row and gates nothing. With the bootstrapped switches it is 3426 MHz or more at every corner and sample. The supply current is the current into vdd. It includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim with its pins on vddd. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 339 uV rms at tt, 291 uV at ss_cold and 397 uV at ff_hot, against a plan of about 0.4 mV. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `make test` prints that list before sign-off. It holds the three rows named under Status, and the acquisition and supply step rows that `make crossings` missed at some crossings (see Longer records). The 8-bit INL of the model is a stretch row, missed at ff_hot (1.25 LSB).
+The block rows come from `signoff run` of each block's own configuration at commit c4a008f, and the buffer's at commit ed492c3. The track bandwidth at a 0.9 V input is a stretch row and gates nothing. With the bootstrapped switches it is 3402 MHz or more at every corner and sample. The supply current is the current into vdd. It includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim with its pins on vddd. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 347 uV rms at tt, 296 uV at ss_cold and 404 uV at ff_hot, against a plan of about 0.4 mV. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `make test` prints that list before sign-off. It holds the three rows named under Status, and the acquisition and supply step rows that `make crossings` missed at some crossings (see Longer records). The 8-bit INL of the model is a stretch row, missed at ff_hot (1.19 LSB).
 
 ### Bootstrapped switches
 
 The master and the mux switches are nfet_01v8_lvt devices whose gates sit about 0.9 vdd above the input while they track, from a boost capacitor charged in every hold. The master's capacitor charges from a filtered copy of vdd. The sampling edge comes from the hold phase, two gates after the strobe, which pulls the switch gate and the capacitor's bottom plate down together. The bottom plate's only tie to the input is a late track phase that opens with the strobe, so nothing draws on the sample node at the sampling instant. The vcal switch is 4.5 um against 6 um for `in`, so that both paths show the master the source impedance of a 50 ohm node and split its channel charge alike. The master's pedestal, fitted by the `model` bench of that run, is -82 mV at 0.45 V with a slope of -11 mV per V at tt (-62 mV and -9 mV per V at ss_cold, -107 mV and -20 mV per V at ff_hot), with residuals of 0.3 mV or less, so it no longer follows the level as the plain switch's did, and the calibration takes out what is left.
 
-Four rows of the project's own judge the switches at every corner. `aperture` passes a 0.5 V/ns ramp through 0.2, 0.35, 0.5, 0.65 and 0.75 V at the strobe and reports the spread of the effective sampling instants: 6.1, 3.3 and 14.0 ps at tt, ss_cold and ff_hot against 20 ps. `track_bw_fast` holds the track bandwidth to the plan's 1.5 GHz, met with 3385 MHz at the worst ff_hot sample. `idle` compares the first conversion after 50 us of idle track with one in steady capture at ff_hot, 0.34 mV against 1 mV. `stress` reads every device voltage of the boost circuits over two conversions and misses, 0.41 V above vdd at ss_cold.
+Four rows of the project's own judge the switches at every corner. `aperture` passes a 0.5 V/ns ramp through 0.2, 0.35, 0.5, 0.65 and 0.75 V at the strobe and reports the spread of the effective sampling instants: 9.9, 1.6 and 12.1 ps at tt, ss_cold and ff_hot against 20 ps. `track_bw_fast` holds the track bandwidth to the plan's 1.5 GHz, met with 3363 MHz at the worst ff_hot sample. `idle` compares the first conversion after 50 us of idle track with one in steady capture at ff_hot, 0.35 mV against 1 mV. `stress` reads every device voltage of the boost circuits over two conversions and misses, 0.41 V above vdd at ss_cold.
 
-The switches cost margin on rows of the specification, at commit c4a008f against the plain switches at commit 2be239c. The input capacitance rose from 132 to 149.3 fF, although the hold capacitor was cut from 60 to 50 fF for it, and the feedthrough from 0.96 to 1.01 mV. The worst calibrated 6-bit error stayed at 0.63 LSB, the path check fell from 1.82 to 0.84 mV, and the acquisition row moved from 1.0, 1.5 and 1.5 ns to 1.25, 1.0 and 1.25 ns at tt, ss_cold and ff_hot. The supply step, already missed at ss_cold, is now missed at every corner (2.89 to 3.58 mV). The settling row now runs 30 mismatch samples at every corner, and 2 samples at ff_hot miss it, because the follower sink that the servo sets slews the slave at about 6.5 mV/ns after a fall to 0.2 V. doc/failures.md keeps each attempt that did not work.
+The switches cost margin on rows of the specification, at commit ed492c3 against the plain switches at commit 2be239c. The input capacitance rose from 132 to 149.4 fF, although the hold capacitor was cut from 60 to 50 fF for it, and the feedthrough from 0.96 to 0.99 mV. The first conversion after power-up at ss_cold is 1 LSB from one at rest, at its limit, where it was 0. The worst calibrated 6-bit error stayed at 0.63 LSB, the path check fell from 1.82 to 0.92 mV, and the acquisition row moved from 1.0, 1.5 and 1.5 ns to 0.75, 1.0 and 1.0 ns at tt, ss_cold and ff_hot. The supply step, already missed at ss_cold, is now missed at every corner (3.20 to 3.88 mV). The settling row now runs 30 mismatch samples at every corner. With the follower bias at 10 uA, 2 samples at ff_hot missed it, because the follower sink that the servo sets slewed the slave at about 6.5 mV/ns after a fall to 0.2 V. The bias is now 12.5 uA, which leaves a margin of 40.0 ns there and raised the supply current from 129 to 164 uA. doc/failures.md keeps each attempt that did not work.
 
 ### Edges and feedthrough
 
 A gate-driver node is sampled on or just after fast edges and keeps moving while the master holds, so three rows of the project's own hold the channel to edges at every corner. `acquisition` strobes at 0.5 to 3 ns, 5, 10, 20 and 50 ns after the end of a 0.55 V edge of 1 ns, rising and falling, and reports the shortest delay from which the slave stays within 1 mV of its level for a DC input. `feedthrough` steps `in` across the range 5 ns after the strobe and reports the largest change of the slave until the end of an 8-bit count. `slave_settling` now takes the drift from the master's hold node, so a slow tail is no longer fitted away.
 
-Three changes meet them. The master switch is drawn with li1-only source and drain strips, which takes the coupling across it from 0.87 to 0.18 fF. The pfet follower runs in eight units (40 uA then, 60 uA since the bootstrapped switches), with half the nfet follower and 2 pF of gate on its source's bias node, so it is on and settled when a strobe comes 1.5 ns after an edge. The sequencer keeps the master holding until `done` and waits 13 clocks before it opens the slave. doc/failures.md keeps the attempts that did not work. The rows of the specification lost margin to these changes at commit 67a78c0 against commit 4388cde, all from `make test`. The supply current rose from 117 to 128 uA, the input capacitance from 130 to 132 fF, the worst calibrated 6-bit error from 0.56 to 0.63 LSB (ss_cold) and the 6-bit model agreement at ss_cold from 0.95 to 1.0 LSB, which is exactly its limit. The path check moved from 1.29 to 1.59 mV. The acquisition row is met at its limit at ss_cold and ff_hot, and the slave's settling margin at ff, 1.62 V and 125 C fell from 56.3 ns (read by the old measure) to 16.8 ns.
+Three changes meet them. The master switch is drawn with li1-only source and drain strips, which takes the coupling across it from 0.87 to 0.18 fF. The pfet follower runs in eight units (40 uA then, 50 uA since the bootstrapped switches), with half the nfet follower and 2 pF of gate on its source's bias node, so it is on and settled when a strobe comes 1.5 ns after an edge. The sequencer keeps the master holding until `done` and waits 13 clocks before it opens the slave. doc/failures.md keeps the attempts that did not work. The rows of the specification lost margin to these changes at commit 67a78c0 against commit 4388cde, all from `make test`. The supply current rose from 117 to 128 uA, the input capacitance from 130 to 132 fF, the worst calibrated 6-bit error from 0.56 to 0.63 LSB (ss_cold) and the 6-bit model agreement at ss_cold from 0.95 to 1.0 LSB, which is exactly its limit. The path check moved from 1.29 to 1.59 mV. The acquisition row is met at its limit at ss_cold and ff_hot, and the slave's settling margin at ff, 1.62 V and 125 C fell from 56.3 ns (read by the old measure) to 16.8 ns.
 
 ### Supply bounce and wake-up
 

@@ -76,38 +76,38 @@ The servo starts from an empty compensation capacitor and the reference from an 
 
 `hold_request` is high during reset and for 8 clocks after `rst_n` rises. The master holds and the calibration mux is open during that time, so the boost capacitors that drive the gates of their switches charge before the first sample. `hold_request` falls on the 8th rising clock edge after `rst_n` rises, and the master tracks for at least 5 clocks before a strobe can arm. The sequencer accepts a strobe from the 14th clock after `rst_n` rises, which means that the strobe's rising edge must come after the 13th rising clock edge, and it raises `hold_request` on the second clock edge after the strobe, as in every conversion. A strobe that is high through reset, or that rises during the precharge or the 5 track clocks, is ignored until it has been seen low. A strobe that rises close to the 13th clock edge can be taken either way by the synchroniser, so leave at least 16 clocks (160 ns at 100 MHz) from the release of `rst_n` to the first strobe, as every bench does.
 
-In the `wake_up` bench, a transient in which every node starts at 0 V, the servo output was within 1 mV of its final level 5.9, 7.3 and 5.1 us after the ramp began at tt, ss_cold and ff_hot (`signoff run signoff/jelscope.toml` at commit c4a008f, drawn blocks extracted). An 8-bit conversion of 0.45 V started 20 us after the ramp began gave the same code as one at rest 10 us later at every corner, so the first valid conversion may come 20 us after vdd starts to rise, with the reset sequence above.
+In the `wake_up` bench, a transient in which every node starts at 0 V, the servo output was within 1 mV of its final level 6.0, 7.6 and 5.2 us after the ramp began at tt, ss_cold and ff_hot (`signoff run signoff/jelscope.toml` at commit ed492c3, drawn blocks extracted). An 8-bit conversion of 0.45 V started 20 us after the ramp began gave the same code as one at rest 10 us later at tt and ff_hot, and a code 1 LSB away at ss_cold, within the limit. The first valid conversion may therefore come 20 us after vdd starts to rise, with the reset sequence above.
 
 ## Idle track
 
-The boost capacitors hold their charge while the channel tracks, and leak slowly at high temperature. The longest idle track between two strobes is 50 us, the period of a 20 kHz gate driver. After 50 us of idle track at ff_hot the first conversion's slave level differs by 0.34 mV from one in steady capture with strobes 1 us apart (`idle` bench, same run). The boosted gate holds at least 50 us. A longer idle has not been simulated.
+The boost capacitors hold their charge while the channel tracks, and leak slowly at high temperature. The longest idle track between two strobes is 50 us, the period of a 20 kHz gate driver. After 50 us of idle track at ff_hot the first conversion's slave level differs by 0.35 mV from one in steady capture with strobes 1 us apart (`idle` bench, same run). The boosted gate holds at least 50 us. A longer idle has not been simulated.
 
 ## Electrical characteristics
 
-Every figure in the table was simulated in ngspice by `signoff run signoff/jelscope.toml` at commit c4a008f, whose circuits this file's commit keeps, at a relative tolerance of 1e-4. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the ramp, comparator, bias and servo are schematics and the wires between blocks keep their estimated loads. "Model" means the real-number model of model/channel.sv, whose parameters come from block runs of the same netlists at the same corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The exception is the sequencer's reset, which now holds the master for 8 clocks after `rst_n` rises (see Power-up). The benches that run the sequencer were changed with it, and of their rows only the conversions at tt were simulated again, with 6 good conversions. Their other figures are from the design before the change.
+Every figure in the table was simulated in ngspice by `signoff run signoff/jelscope.toml` at commit ed492c3, whose circuits this file's commit keeps, at a relative tolerance of 1e-4. "Extracted" means that the four drawn blocks are simulated from their capacitance-only extraction, while the ramp, comparator, bias and servo are schematics and the wires between blocks keep their estimated loads. "Model" means the real-number model of model/channel.sv, whose parameters come from block runs of the same netlists at the same corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The exception is the sequencer's reset, which now holds the master for 8 clocks after `rst_n` rises (see Power-up). The benches that run the sequencer were changed with it, and of their rows only the conversions at tt were simulated again, with 6 good conversions. Their other figures are from the design before the change.
 
 | Parameter | Condition | Limit | Result | Corner | Source |
 |---|---|---|---|---|---|
-| Track bandwidth, -3 dB | response to a 5 mV step from a 50 ohm source, 0.75 V, 1.62 V, worst of 30 mismatch samples | at least 200 MHz | 4152 / 3827 / 3385 MHz | ss_cold / tt / ff_hot | extracted |
-| Track bandwidth at 0.9 V (stretch) | as above, 0.9 V input | at least 200 MHz | 4136 / 3903 / 3426 MHz | ss_cold / tt / ff_hot | extracted |
-| Input capacitance while tracking | charge drawn by a 5 mV step, worst of 0.2 to 0.75 V | at most 150 fF | 149.3 fF | ss_cold | extracted |
+| Track bandwidth, -3 dB | response to a 5 mV step from a 50 ohm source, 0.75 V, 1.62 V, worst of 30 mismatch samples | at least 200 MHz | 4117 / 3808 / 3363 MHz | ss_cold / tt / ff_hot | extracted |
+| Track bandwidth at 0.9 V (stretch) | as above, 0.9 V input | at least 200 MHz | 4109 / 3876 / 3402 MHz | ss_cold / tt / ff_hot | extracted |
+| Input capacitance while tracking | charge drawn by a 5 mV step, worst of 0.2 to 0.75 V | at most 150 fF | 149.4 fF | ss_cold | extracted |
 | Slave droop | one 8-bit conversion | at most 4 mV | 0.54 mV | ff_hot | extracted |
 | Calibrated 6-bit error | 0.2, 0.5 and 0.75 V after calibration at 0.3 and 0.7 V | at most 1 LSB | 0.5 / 0.63 / 0.38 LSB | tt / ss_cold / ff_hot | extracted |
 | 100 MHz sine, amplitude error | 0.4 Vpp at 0.45 V through 50 ohm, 8 phases, 6-bit | at most 12 % | 1.51 % | tt | extracted |
 | 100 MHz sine, fit residual | as above | at most 1.5 LSB rms | 0.12 LSB rms | tt | extracted |
-| Supply current | into vdd over an 8-bit conversion, 1.8 V, with the 10 uA `ibias`; the sequencer runs on vddd | at most 350 uA | 129 uA | tt | extracted |
-| Servo phase margin | follower servo loop | at least 60 degrees | 90.7 degrees | ff_hot (worst) | extracted |
+| Supply current | into vdd over an 8-bit conversion, 1.8 V, with the 10 uA `ibias`; the sequencer runs on vddd | at most 350 uA | 164 uA | tt | extracted |
+| Servo phase margin | follower servo loop | at least 60 degrees | 90.9 degrees | ff_hot (worst) | extracted |
 | Conversions that complete in range | 0.2, 0.475 and 0.75 V in both modes | 6 | 6 | every corner | extracted |
-| Slave settling margin | full-range step 5 ns before the strobe, to 1 mV, worst of 30 mismatch samples | at least 0 ns | 33.4 / 112.8 / -36.6 ns, not met at ff_hot | tt / ss_cold / ff_hot | extracted |
-| Acquisition time | 0.55 V edge of 1 ns, rising and falling, to within 1 mV | at most 1.5 ns | 1.25 / 1.0 / 1.25 ns | tt / ss_cold / ff_hot | extracted |
-| Hold-mode feedthrough | 0.55 V step on `in` 5 ns after the strobe, slave until the end of an 8-bit count | at most 2 mV | 1.01 / 0.92 / 0.97 mV | tt / ss_cold / ff_hot | extracted |
-| Calibration path against `in` | master's held level at 0.5 V | at most 4.29 mV | 0.84 mV | ff_hot (worst) | extracted |
-| Slave window inside the converted range | 6-bit, worst of 30 mismatch samples | at least 0 mV | 164 mV | tt (worst) | extracted |
-| Sampled noise at the slave (estimate) | .noise, see below | none | 291 / 339 / 397 uV rms | ss_cold / tt / ff_hot | extracted |
-| Model against transistors, 6-bit | calibrated readings of 0.2, 0.35, 0.5, 0.6 and 0.75 V, both ramp_half phases averaged | at most 1 LSB | 0.5 / 0.62 / 0.5 LSB | tt / ss_cold / ff_hot | model and extracted |
-| Model against transistors, 8-bit | calibrated readings of 0.2, 0.5 and 0.75 V, both ramp_half phases averaged | at most 1 LSB | 0.25 LSB | tt | model and extracted |
-| Calibrated 8-bit error (stretch) | 0.2 to 0.75 V in 5 mV steps, with quantization | none | 1.2 / 0.87 / 1.11 LSB | tt / ss_cold / ff_hot | model |
-| 8-bit INL (stretch) | 0.25 mV steps, end-point line, clipped ends counted | at most 1 LSB | 0.73 / 0.60 / 1.25 LSB, not met at ff_hot | tt / ss_cold / ff_hot | model |
+| Slave settling margin | full-range step 5 ns before the strobe, to 1 mV, worst of 30 mismatch samples | at least 0 ns | 83.1 / 116.8 / 40.0 ns | tt / ss_cold / ff_hot | extracted |
+| Acquisition time | 0.55 V edge of 1 ns, rising and falling, to within 1 mV | at most 1.5 ns | 0.75 / 1.0 / 1.0 ns | tt / ss_cold / ff_hot | extracted |
+| Hold-mode feedthrough | 0.55 V step on `in` 5 ns after the strobe, slave until the end of an 8-bit count | at most 2 mV | 1.00 / 0.91 / 0.99 mV | tt / ss_cold / ff_hot | extracted |
+| Calibration path against `in` | master's held level at 0.5 V | at most 4.29 mV | 0.92 mV | ff_hot (worst) | extracted |
+| Slave window inside the converted range | 6-bit, worst of 30 mismatch samples | at least 0 mV | 163 mV | tt (worst) | extracted |
+| Sampled noise at the slave (estimate) | .noise, see below | none | 296 / 347 / 404 uV rms | ss_cold / tt / ff_hot | extracted |
+| Model against transistors, 6-bit | calibrated readings of 0.2, 0.35, 0.5, 0.6 and 0.75 V, both ramp_half phases averaged | at most 1 LSB | 0.5 / 0.5 / 0.5 LSB | tt / ss_cold / ff_hot | model and extracted |
+| Model against transistors, 8-bit | calibrated readings of 0.2, 0.5 and 0.75 V, both ramp_half phases averaged | at most 1 LSB | 0.62 LSB | tt | model and extracted |
+| Calibrated 8-bit error (stretch) | 0.2 to 0.75 V in 5 mV steps, with quantization | none | 0.88 / 0.75 / 1.11 LSB | tt / ss_cold / ff_hot | model |
+| 8-bit INL (stretch) | 0.25 mV steps, end-point line, clipped ends counted | at most 1 LSB | 0.72 / 0.66 / 1.19 LSB, not met at ff_hot | tt / ss_cold / ff_hot | model |
 | Sequencer slack, 10 ns clock, 5 % derate | routed on sky130_fd_sc_hd | at least 0 ns | 0.408 / 0.148 ns | slow / fast Liberty | flow |
 | Sequencer DRC, antenna and unrouted nets | routed | 0 | 0 | | flow |
 
@@ -117,22 +117,22 @@ The 8-bit model figures of `make model-sweep` are recorded in doc/model-sweep.md
 
 ## Dynamic accuracy
 
-The probe is placed on nodes that switch fast, so you will often strobe on or just after an edge, and the node keeps moving while the master holds. The figures below were simulated by `signoff run signoff/jelscope.toml` at commit c4a008f on the extracted sampler chain, with the sequencer's pins driven through 50 ohm.
+The probe is placed on nodes that switch fast, so you will often strobe on or just after an edge, and the node keeps moving while the master holds. The figures below were simulated by `signoff run signoff/jelscope.toml` at commit ed492c3 on the extracted sampler chain, with the sequencer's pins driven through 50 ohm.
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Acquisition time | end of a 0.55 V edge of 1 ns to the strobe, slave within 1 mV of its DC level for every later strobe | at most 1.5 ns | 1.25 ns | 1.0 ns | 1.25 ns |
-| Error with the strobe 1 ns after the edge | worse of rising and falling | none | -1.02 mV | +0.62 mV | -1.16 mV |
-| Hold-mode feedthrough | 0.55 V step on `in` 5 ns after the strobe, either way | at most 2 mV | 1.01 mV | 0.92 mV | 0.97 mV |
-| Supply step | 50 mV vdd step of 1 ns, up or down, centred on the strobe or 20, 100 or 130 ns after it; 0.2 and 0.75 V | at most 2 mV | 3.58 mV, not met | 2.89 mV, not met | 3.37 mV, not met |
-| Wake-up | vdd ramped from 0 V in 1 us with `ibias` applied, until the servo is within 1 mV of its final level | at most 20 us | 5.9 us | 7.3 us | 5.1 us |
-| First conversion after wake-up | 8-bit code of 0.45 V, 20 us after the ramp starts, against one at rest | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB |
+| Acquisition time | end of a 0.55 V edge of 1 ns to the strobe, slave within 1 mV of its DC level for every later strobe | at most 1.5 ns | 0.75 ns | 1.0 ns | 1.0 ns |
+| Error with the strobe 1 ns after the edge | worse of rising and falling | none | -0.85 mV | +0.85 mV | -0.93 mV |
+| Hold-mode feedthrough | 0.55 V step on `in` 5 ns after the strobe, either way | at most 2 mV | 1.00 mV | 0.91 mV | 0.99 mV |
+| Supply step | 50 mV vdd step of 1 ns, up or down, centred on the strobe or 20, 100 or 130 ns after it; 0.2 and 0.75 V | at most 2 mV | 3.27 mV, not met | 3.88 mV, not met | 3.20 mV, not met |
+| Wake-up | vdd ramped from 0 V in 1 us with `ibias` applied, until the servo is within 1 mV of its final level | at most 20 us | 6.0 us | 7.6 us | 5.2 us |
+| First conversion after wake-up | 8-bit code of 0.45 V, 20 us after the ramp starts, against one at rest | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB |
 
 Leave at least 1.5 ns between the end of an edge and the strobe if you need the level to within 1 mV. Closer to the edge, the pfet follower is still settling when the master switch opens, and its gate charge moves the held level by a few mV.
 
 Feedthrough is the coupling across the open master switch, which is drawn with li1-only strips to keep it to 0.18 fF. The master holds until `done`, so the probed node may switch during a conversion without moving the follower output under the slave. The coupling appears at the slave as soon as it is sampled, and nothing adds to it during the count.
 
-The supply of a gate driver bounces with the node that you probe. A step of vdd between the strobe and the slave's opening reaches the held level through three paths, and each is answered in the channel. The servo's reference reaches the buffer through a 1 us filter. A capacitor from vdd to the sinks' gates raises the follower current with a step by the share that the followers' drains need, before the servo could answer. With the bootstrapped switches the row is not met at any corner. The worst case is the step centred on the strobe, 3.58 mV at tt, while steps 20 and 100 ns after it move the slave by 1.13 and 0.63 mV there.
+The supply of a gate driver bounces with the node that you probe. A step of vdd between the strobe and the slave's opening reaches the held level through three paths, and each is answered in the channel. The servo's reference reaches the buffer through a 1 us filter. A capacitor from vdd to the sinks' gates raises the follower current with a step by the share that the followers' drains need, before the servo could answer. With the bootstrapped switches the row is not met at any corner. At tt the worst case is the step centred on the strobe, 3.27 mV, while steps 20 and 100 ns after it move the slave by 0.90 and 0.29 mV. At ss_cold the dip 10 ns before the slave opens is the worst, 3.88 mV.
 
 ## Calibration
 

@@ -470,5 +470,9 @@ and the sink at a few uA. Scratch runs of sample 22's extracted deck gave
 three ways out. A 1.5 or 2 times wider sink brought the fall to 72 or 61 ns
 but moved the pair's shift by -42 and -57 mV, since the replica no longer
 matched. A bias of 15 uA in place of 10 uA into the follower pair brought it
-to 41 ns with the shift moved by -15 mV, and is kept, as the bias block is a
-schematic and no block is redrawn.
+to 41 ns with the shift moved by -15 mV, as the bias block is a schematic
+and no block is redrawn. In a whole run that bias left the pfet follower's
+source too little headroom at ss_cold, where `acquisition` read 5 ns after a
+rising edge and `supply_step` 5.5 mV. 12.5 uA is kept, which gave a margin of
+76.9 ns for sample 22 and 0.75, 0.75 and 1 ns of acquisition at tt, ss_cold
+and ff_hot in scratch runs of the extracted decks.
