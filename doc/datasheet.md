@@ -132,7 +132,7 @@ Leave at least 1.5 ns between the end of an edge and the strobe if you need the 
 
 Feedthrough is the coupling across the open master switch, which is drawn with li1-only strips to keep it to 0.18 fF. The master holds until `done`, so the probed node may switch during a conversion without moving the follower output under the slave. The coupling appears at the slave as soon as it is sampled, and nothing adds to it during the count.
 
-The supply of a gate driver bounces with the node that you probe. A step of vdd between the strobe and the slave's opening reaches the held level through three paths, and each is answered in the channel. The servo's reference reaches the buffer through a 1 us filter. A capacitor from vdd to the sinks' gates raises the follower current with a step by the share that the followers' drains need, before the servo could answer. With the bootstrapped switches the row is not met at any corner. At tt the worst case is the step centred on the strobe, 3.27 mV, while steps 20 and 100 ns after it move the slave by 0.90 and 0.29 mV. At ss_cold the dip 10 ns before the slave opens is the worst, 3.88 mV.
+The supply of a gate driver bounces with the node that you probe. A step of vdd between the strobe and the slave's opening reaches the slave through the followers and through the master. The servo's reference reaches the buffer through a 1 us filter. A capacitor from vdd to the sinks' gates raises the follower current with a step by the share that the followers' drains need, before the servo could answer. With the bootstrapped switches the row is not met at any corner. At tt the worst case is the step centred on the strobe, 3.27 mV, while steps 20 and 100 ns after it move the slave by 0.90 and 0.29 mV. At ss_cold the dip 10 ns before the slave opens is the worst, 3.88 mV. The step on the strobe reaches the master while it samples, and that path is not answered yet.
 
 ## Calibration
 
