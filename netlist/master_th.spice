@@ -36,7 +36,7 @@ XMT top gate quiet top sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=
 XMB bottom hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom plate to vss in hold, with the gate's pull-down, so the top plate falls with the gate
 XMSL sample late bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the bottom plate's only tie to the input; the late phase opens it with the strobe, before the sampling edge, so the plate's pull-down never draws on the sample node
 XMPG gate control top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ capacitor across gate and input in track; off in hold, so it leaks nothing off the boosted nodes; a 2 um device drained the capacitor into the pull-down as the gate fell at ss_cold and left it empty, and 0.42 um let the gate lag a step of the input (`acquisition` 2.75 ns at ff_hot, schematic)
-XMX1 control track bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the pfet's gate to the input in track, so it sees vdd at most; lvt and 1 um, because at ss_cold and 0.75 V a minimum nfet lost to the pfet below and left the gate unboosted for 100 ns
+XMX1 control track bottom vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the pfet's gate to the input in track; as the hold starts its drain follows the top plate while its gate is at vss, the worst case of the `stress` row; lvt and 1 um, because at ss_cold and 0.75 V a minimum nfet lost to the pfet below and left the gate unboosted for 100 ns
 XMX2 control gate top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the pfet off as the gate falls; L=0.5 for its leak in track
 
 * dummy gate driver
@@ -48,5 +48,5 @@ XMSW held gate sample vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45
 XMDUM held dummy_gate held vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ on in track and off in hold; its channel charge falls with the level as the switch's overlap charge rises, which left the DC pedestal within about 4 mV over the range in scratch runs
 
 * hold capacitor
-XCH held vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF: kT/C of 0.29 mV; the hold capacitor is the largest part of the input capacitance in track, and 60 fF left no margin under its limit once the boost circuits were drawn
+XCH held vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF: kT/C of 0.29 mV; the hold capacitor is the largest part of the input capacitance in track, and with 60 fF the drawn chain read 155 to 167 fF against 150
 .ends master_th
