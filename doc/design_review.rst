@@ -378,9 +378,10 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - Two nfets in series pull the gate down, the upper with its gate on
        vdd. Each pfet on a boosted node has its n-well on the boost
        capacitor's top plate.
-     - ``stress``, every corner. It is not met: the boost capacitor's
-       bottom plate swings outside the rails for about 100 ps at each phase
-       change, and the row is pending.
+     - ``stress``, every corner. It is not met: as the hold starts, the
+       nfet that ties the pass pfet's gate to the bottom plate has its gate
+       at vss while its drain follows the top plate, 0.41 V above vdd at
+       ss_cold, and the row is pending.
    * - 30
      - A boost capacitor resized without moving its connections, a slip
        that leaves every static figure in place.
