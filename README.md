@@ -59,14 +59,14 @@ The settling, acquisition, feedthrough, path, window and crossing rows are the p
 
 | Block | Row | Limit | Result | Size |
 |---|---|---|---|---|
-| calmux | Bandwidth from 50 ohm at 0.75 V, master as load | at least 600 MHz | 6630 MHz, worst corner | 79.4 x 34.8 um |
-| master_th | Track bandwidth from 50 ohm at 0.75 V to the hold node | at least 600 MHz | 7490 MHz, worst corner | 45.6 x 29.4 um |
+| calmux | Bandwidth from 50 ohm at 0.75 V, master as load | at least 600 MHz | 6633 MHz at ff_hot | 79.4 x 34.8 um |
+| master_th | Track bandwidth from 50 ohm at 0.75 V to the hold node | at least 600 MHz | 7441 MHz at ff_hot | 45.6 x 29.4 um |
 | buffer | Net shift at 0.45 V, 30 mismatch samples | -50 to 50 mV | -36.1 to 24.8 mV | 31.2 x 38.6 um |
 | slave_th | Droop over 2.56 us | at most 2.5 mV | 1.55 mV at ff_hot | 33.8 x 23.8 um |
 
 ![Drawn sampler chain: calmux, master_th, buffer and slave_th](doc/plots/layout.png)
 
-The block rows come from `signoff run` of each block's own configuration at commit c4a008f, and the buffer's at commit ed492c3. The track bandwidth at a 0.9 V input is a stretch row and gates nothing. With the bootstrapped switches it is 3402 MHz or more at every corner and sample. The supply current is the current into vdd. It includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim with its pins on vddd. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 347 uV rms at tt, 296 uV at ss_cold and 404 uV at ff_hot, against a plan of about 0.4 mV. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `make test` prints that list before sign-off. It holds the three rows named under Status, and the acquisition and supply step rows that `make crossings` missed at some crossings (see Longer records). The 8-bit INL of the model is a stretch row, missed at ff_hot (1.19 LSB).
+The block rows come from `signoff run` of each block's own configuration in `.ci/run` on a fresh clone of commit 3b46295, and the buffer's at commit ed492c3. The track bandwidth at a 0.9 V input is a stretch row and gates nothing. With the bootstrapped switches it is 3402 MHz or more at every corner and sample. The supply current is the current into vdd. It includes the 10 uA `ibias` but not the sequencer, which runs as Verilog in d_cosim with its pins on vddd. Sampled noise at the slave is an estimate from .noise (`noise` bench, printed as a stretch row): 347 uV rms at tt, 296 uV at ss_cold and 404 uV at ff_hot, against a plan of about 0.4 mV. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason, and `make test` prints that list before sign-off. It holds the three rows named under Status, and the acquisition and supply step rows that `make crossings` missed at some crossings (see Longer records). The 8-bit INL of the model is a stretch row, missed at ff_hot (1.19 LSB).
 
 ### Bootstrapped switches
 

@@ -441,13 +441,21 @@ the gate down, so the tie has opened before the gate falls. The bottom plate
 is pulled to vss by the same phase and is tied to the input only through the
 late phase, which opens with the strobe, so its pull-down never draws on the
 sample node. The pedestal fell to -60, -84 and -114 mV at ss_cold, tt and
-ff_hot, nearly straight over the range. Two side effects were found and
+ff_hot (`path` deck, schematic), nearly straight over the range. Two side effects were found and
 mended. With the tie on `late`, and as a minimum nfet on `track`, the tie
 lost to the pfet that holds the pass pfet off, and at ss_cold and 0.75 V the
 gate stayed unboosted for 100 ns. It is now a 1 um lvt device on `track`.
 The 0.42 um pass pfet let the gate lag a step of the input (`acquisition`
 2.75 ns at ff_hot), and a 2 um one drained the capacitor again at ss_cold, so
 it is 1 um.
+
+These were also attempts at the `stress` row, read on the schematic at
+ff_hot. The arrangements with the kick capacitor gave 0.28 to 0.31 V above
+vdd, and those that tied the pass pfet's gate to the bottom plate only on
+the late phase 0.57 to 0.61 V, because at the start of track the top plate
+rose to vin + vdd while the gate was still at vss. The arrangement kept gives
+0.25, 0.35 and 0.45 V at ff_hot, tt and ss_cold on the schematic, its worst
+device the tie nfet as the hold starts, and the row is still not met.
 
 ## Path difference from the probed source's 50 ohm
 With the boost circuit mended, `path` still read 2.1, 3.6 and 4.5 mV at
@@ -468,9 +476,9 @@ sets the follower sink so that the nfet follower's Vgs equals the pfet
 follower's |Vgs|, and at ff_hot and 125 C that leaves the nfet near threshold
 and the sink at a few uA. Scratch runs of sample 22's extracted deck gave
 three ways out. A 1.5 or 2 times wider sink brought the fall to 72 or 61 ns
-but moved the pair's shift by -42 and -57 mV, since the replica no longer
+but moved the slave's level by -42 and -57 mV, since the replica no longer
 matched. A bias of 15 uA in place of 10 uA into the follower pair brought it
-to 41 ns with the shift moved by -15 mV, as the bias block is a schematic
+to 41 ns with the slave's level moved by -15 mV, as the bias block is a schematic
 and no block is redrawn. In a whole run that bias left the pfet follower's
 source too little headroom at ss_cold, where `acquisition` read 5 ns after a
 rising edge and `supply_step` 5.5 mV. 12.5 uA is kept, which gave a margin of
